@@ -10,20 +10,26 @@
 * ============================================================================
 * PMOS master and its copies
 * ============================================================================
-* unit: lvt W=4 L=0.5 per 5 uA, short enough for the Wilson headroom at ss_cold
-XMPMA  IIN  IIN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPMB  IIN  IIN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* unit: lvt W=32 L=4 per 5 uA. The long channel holds the copies whose
+* drains sit far from the diode's voltage, and weak inversion keeps the
+* Wilson headroom.
+XMPMA  IIN   IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XMPMB  IIN   IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 * 15 uA into the n tail reference of the input pairs
-XMPIBN IBN  IIN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPIBN IBN   IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=96 L=4 nf=12 ad=27.84 as=27.84 pd=199 ps=199
 * 15 uA into the NMOS line master
-XMPNL  VBN  IIN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPNL  VBN   IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=96 L=4 nf=12 ad=27.84 as=27.84 pd=199 ps=199
 * 5 uA into the VABN replica stack
-XMPABN VABN IIN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPABN VABN  IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 * 5 uA into the NMOS cascode bias
-XMPBCN VBCN IIN  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1 uA into the trim master, 16 units of about 63 nA: 0.44 mV a step at tt,
-* and 31 steps still cover 8 mV at every corner
-XMPTR  VTRIM IIN VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=0.8 L=0.5 ad=0.23 as=0.23 pd=2.18 ps=2.18
+XMPBCN VBCN  IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+* 1 uA into the trim master: five units in series act as one unit five
+* times as long, at the unit's own width
+XMPTRD TR4   IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XMPTRC TR3   IIN  TR4   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XMPTRB TR2   IIN  TR3   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XMPTRA TR1   IIN  TR2   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XMPTR  VTRIM IIN  TR1   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 
 * ============================================================================
 * NMOS line master and its sinks
@@ -81,11 +87,11 @@ XMSBCN BCNM RANGEB VSS VSS  sky130_fd_pr__nfet_01v8 W=4 L=0.35 ad=1.16 as=1.16 p
 * Output devices over ten at 5 uA, then the class-AB devices at their own
 * size, so that the translinear loops set about 87 uA in the output stage at tt.
 * output PMOS over 10, then the class-AB PMOS
-XMRP1  RP1  RP1  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMRP2  VABP VABP RP1  VDD  sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRP1  RP1  RP1  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRP2  VABP VABP RP1  VDD  sky130_fd_pr__pfet_01v8_lvt W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * output NMOS over 10, then the class-AB NMOS
-XMRN2  VABN VABN RN1  VSS  sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRN1  RN1  RN1  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRN2  VABN VABN RN1  VSS  sky130_fd_pr__nfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMRN1  RN1  RN1  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ============================================================================
 * Trim master

@@ -8,16 +8,16 @@
 * Floating class-AB control
 * ============================================================================
 * same sizes as the replica stacks' upper devices in the bias tree
-XMABP GN  VABP GP  VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMABN GP  VABN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMABP GN  VABP GP  VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMABN GP  VABN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ============================================================================
 * Output devices
 * ============================================================================
 * ten times the replicas: about 87 uA quiescent at tt. L=0.5 on the PMOS raises
 * its Vsg, so the PMOS cascode above GP keeps its Vsd at tt and ff.
-XMOP  OUT GP   VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=20 ad=29 as=29 pd=200.58 ps=200.58
-XMON  OUT GN   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMOP  OUT GP   VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+XMON  OUT GN   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=12 ad=17.4 as=17.4 pd=127 ps=127
 
 * ============================================================================
 * Miller capacitors

@@ -24,8 +24,8 @@ XMC2  GP  VBCP DN2 VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=20 ad=29 as=29 p
 * Floating current source
 * ============================================================================
 * copy of the class-AB pair, so the input side sees the output side's drops
-XMFP  NL  VABP PL  VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMFN  PL  VABN NL  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFP  NL  VABP PL  VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMFN  PL  VABN NL  VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ============================================================================
 * NMOS cascodes
