@@ -128,9 +128,12 @@ meas tran l_ptail avg b_ptail from=10u to=12u
 * Copy accuracy, fast range, and the range ratio
 * ============================================================================
 * The Wilson output (master) is exact by construction and is printed only.
+* The class-AB quiescent current is set by translinear loops, not mirrored,
+* so it counts in the range ratio but not in the copy error.
 setplot tran1
 let copy_error_pct = 0
 let ratio_error_pct = 0
+let mirror_ratio_error_pct = 0
 let master_fast_ua = 1e6*tran1.f_master
 let master_low_ua = 1e6*tran2.l_master
 let master_ratio = tran1.f_master/tran2.l_master
@@ -147,6 +150,9 @@ let e = 100*abs(pibn_ratio/4 - 1)
 if e > ratio_error_pct
   let ratio_error_pct = e
 end
+if e > mirror_ratio_error_pct
+  let mirror_ratio_error_pct = e
+end
 let pnl_fast_ua = 1e6*tran1.f_pnl
 let pnl_low_ua = 1e6*tran2.l_pnl
 let pnl_ratio = tran1.f_pnl/tran2.l_pnl
@@ -158,6 +164,9 @@ end
 let e = 100*abs(pnl_ratio/4 - 1)
 if e > ratio_error_pct
   let ratio_error_pct = e
+end
+if e > mirror_ratio_error_pct
+  let mirror_ratio_error_pct = e
 end
 let pabn_fast_ua = 1e6*tran1.f_pabn
 let pabn_low_ua = 1e6*tran2.l_pabn
@@ -171,6 +180,9 @@ let e = 100*abs(pabn_ratio/4 - 1)
 if e > ratio_error_pct
   let ratio_error_pct = e
 end
+if e > mirror_ratio_error_pct
+  let mirror_ratio_error_pct = e
+end
 let pbcn_fast_ua = 1e6*tran1.f_pbcn
 let pbcn_low_ua = 1e6*tran2.l_pbcn
 let pbcn_ratio = tran1.f_pbcn/tran2.l_pbcn
@@ -182,6 +194,9 @@ end
 let e = 100*abs(pbcn_ratio/4 - 1)
 if e > ratio_error_pct
   let ratio_error_pct = e
+end
+if e > mirror_ratio_error_pct
+  let mirror_ratio_error_pct = e
 end
 let ptr_fast_ua = 1e6*tran1.f_ptr
 let ptr_low_ua = 1e6*tran2.l_ptr
@@ -195,6 +210,9 @@ let e = 100*abs(ptr_ratio/4 - 1)
 if e > ratio_error_pct
   let ratio_error_pct = e
 end
+if e > mirror_ratio_error_pct
+  let mirror_ratio_error_pct = e
+end
 let nibp_fast_ua = 1e6*tran1.f_nibp
 let nibp_low_ua = 1e6*tran2.l_nibp
 let nibp_ratio = tran1.f_nibp/tran2.l_nibp
@@ -206,6 +224,9 @@ end
 let e = 100*abs(nibp_ratio/4 - 1)
 if e > ratio_error_pct
   let ratio_error_pct = e
+end
+if e > mirror_ratio_error_pct
+  let mirror_ratio_error_pct = e
 end
 let nbp_fast_ua = 1e6*tran1.f_nbp
 let nbp_low_ua = 1e6*tran2.l_nbp
@@ -219,6 +240,9 @@ let e = 100*abs(nbp_ratio/4 - 1)
 if e > ratio_error_pct
   let ratio_error_pct = e
 end
+if e > mirror_ratio_error_pct
+  let mirror_ratio_error_pct = e
+end
 let nabp_fast_ua = 1e6*tran1.f_nabp
 let nabp_low_ua = 1e6*tran2.l_nabp
 let nabp_ratio = tran1.f_nabp/tran2.l_nabp
@@ -230,6 +254,9 @@ end
 let e = 100*abs(nabp_ratio/4 - 1)
 if e > ratio_error_pct
   let ratio_error_pct = e
+end
+if e > mirror_ratio_error_pct
+  let mirror_ratio_error_pct = e
 end
 let nbcp_fast_ua = 1e6*tran1.f_nbcp
 let nbcp_low_ua = 1e6*tran2.l_nbcp
@@ -243,6 +270,9 @@ let e = 100*abs(nbcp_ratio/4 - 1)
 if e > ratio_error_pct
   let ratio_error_pct = e
 end
+if e > mirror_ratio_error_pct
+  let mirror_ratio_error_pct = e
+end
 let ms1_fast_ua = 1e6*tran1.f_ms1
 let ms1_low_ua = 1e6*tran2.l_ms1
 let ms1_ratio = tran1.f_ms1/tran2.l_ms1
@@ -254,6 +284,9 @@ end
 let e = 100*abs(ms1_ratio/4 - 1)
 if e > ratio_error_pct
   let ratio_error_pct = e
+end
+if e > mirror_ratio_error_pct
+  let mirror_ratio_error_pct = e
 end
 let ms2_fast_ua = 1e6*tran1.f_ms2
 let ms2_low_ua = 1e6*tran2.l_ms2
@@ -267,14 +300,13 @@ let e = 100*abs(ms2_ratio/4 - 1)
 if e > ratio_error_pct
   let ratio_error_pct = e
 end
+if e > mirror_ratio_error_pct
+  let mirror_ratio_error_pct = e
+end
 let out_fast_ua = 1e6*tran1.f_out
 let out_low_ua = 1e6*tran2.l_out
 let out_ratio = tran1.f_out/tran2.l_out
 print out_fast_ua out_low_ua out_ratio
-let e = 100*abs(out_fast_ua/100 - 1)
-if e > copy_error_pct
-  let copy_error_pct = e
-end
 let e = 100*abs(out_ratio/4 - 1)
 if e > ratio_error_pct
   let ratio_error_pct = e
@@ -291,6 +323,9 @@ let e = 100*abs(unit_ratio/4 - 1)
 if e > ratio_error_pct
   let ratio_error_pct = e
 end
+if e > mirror_ratio_error_pct
+  let mirror_ratio_error_pct = e
+end
 let ntail_fast_ua = 1e6*tran1.f_ntail
 let ntail_low_ua = 1e6*tran2.l_ntail
 let ntail_ratio = tran1.f_ntail/tran2.l_ntail
@@ -302,6 +337,9 @@ end
 let e = 100*abs(ntail_ratio/4 - 1)
 if e > ratio_error_pct
   let ratio_error_pct = e
+end
+if e > mirror_ratio_error_pct
+  let mirror_ratio_error_pct = e
 end
 let ptail_fast_ua = 1e6*tran1.f_ptail
 let ptail_low_ua = 1e6*tran2.l_ptail
@@ -315,8 +353,11 @@ let e = 100*abs(ptail_ratio/4 - 1)
 if e > ratio_error_pct
   let ratio_error_pct = e
 end
+if e > mirror_ratio_error_pct
+  let mirror_ratio_error_pct = e
+end
 let iq_fast_ua = 1e6*tran1.f_iq
 let iq_low_ua = 1e6*tran2.l_iq
-print iq_fast_ua iq_low_ua copy_error_pct ratio_error_pct
+print iq_fast_ua iq_low_ua copy_error_pct ratio_error_pct mirror_ratio_error_pct
 .endc
 .end

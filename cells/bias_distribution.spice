@@ -23,13 +23,9 @@ XMPNL  VBN   IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=96 L=4 nf=12 ad=27.84
 XMPABN VABN  IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 * 5 uA into the NMOS cascode bias
 XMPBCN VBCN  IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-* 1 uA into the trim master: five units in series act as one unit five
-* times as long, at the unit's own width
-XMPTRD TR4   IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-XMPTRC TR3   IIN  TR4   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-XMPTRB TR2   IIN  TR3   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-XMPTRA TR1   IIN  TR2   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-XMPTR  VTRIM IIN  TR1   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+* 1 uA into the trim master, a fifth of a unit by width. A series stack of
+* five units copied 7% low, so a single narrow device is used.
+XMPTR  VTRIM IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=6 L=4 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * ============================================================================
 * NMOS line master and its sinks
@@ -55,15 +51,12 @@ XMPBP  VBP  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=20 L=2 nf=4 ad=5.8 as=5.8 p
 * PMOS cascode bias
 * ============================================================================
 * Replica of the cascode at its density over a resistor, so that the folding
-* nodes sit I*R below VDD. R is 37 k fast and 118 k in low power: 0.19 V and
-* 0.15 V at tt. The PMOS sources need 0.1 V more than their Vdsat, and the
-* cascodes above them the rest of the room under V(GP), which is least in low
-* power with the input near VSS.
-* 81 k, in series in low power only
-XRBCPA VDD  BCPM  VSS  sky130_fd_pr__res_high_po W=0.35 L=81
-* 37 k, always in series
-XRBCPB BCPM BCPS  VSS  sky130_fd_pr__res_high_po W=0.35 L=37
-* shorts the 81 k part in the fast range; its 0.9 to 1.1 k adds 3% to the drop
+* nodes sit I*R below VDD: 40 k fast and 153 k in low power, 0.2 V and 0.19 V
+* at tt. The low-passive corners take 14% off, which still leaves 150 mV.
+XRBCPA VDD  BCPM  VSS  sky130_fd_pr__res_high_po W=0.35 L=113
+* 40 k, always in series
+XRBCPB BCPM BCPS  VSS  sky130_fd_pr__res_high_po W=0.35 L=40
+* shorts the 113 k part in the fast range; its 0.9 to 1.1 k adds 3% to the drop
 XMSBCP BCPM RANGE VDD  VDD  sky130_fd_pr__pfet_01v8 W=8 L=0.35 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * half the cascode width at half its current
 XMRBCP VBCP VBCP BCPS VDD  sky130_fd_pr__pfet_01v8_lvt W=50 L=1 nf=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -74,24 +67,27 @@ XMRBCP VBCP VBCP BCPS VDD  sky130_fd_pr__pfet_01v8_lvt W=50 L=1 nf=10 ad=14.5 as
 * Mirror image of the PMOS cascode bias, for the lower folding nodes.
 * half the cascode width at half its current
 XMRBCN VBCN VBCN BCNS VSS  sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 37 k, always in series
-XRBCNA BCNS BCNM  VSS  sky130_fd_pr__res_high_po W=0.35 L=37
-* 81 k, in series in low power only
-XRBCNB BCNM VSS   VSS  sky130_fd_pr__res_high_po W=0.35 L=81
-* shorts the 81 k part in the fast range
+* 40 k, always in series
+XRBCNA BCNS BCNM  VSS  sky130_fd_pr__res_high_po W=0.35 L=40
+* 113 k, in series in low power only
+XRBCNB BCNM VSS   VSS  sky130_fd_pr__res_high_po W=0.35 L=113
+* shorts the 113 k part in the fast range
 XMSBCN BCNM RANGEB VSS VSS  sky130_fd_pr__nfet_01v8 W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ============================================================================
 * Class-AB replica stacks
 * ============================================================================
-* Output devices over ten at 5 uA, then the class-AB devices at their own
-* size, so that the translinear loops set about 87 uA in the output stage at tt.
-* output PMOS over 10, then the class-AB PMOS
-XMRP1  RP1  RP1  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRP2  VABP VABP RP1  VDD  sky130_fd_pr__pfet_01v8_lvt W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* output NMOS over 10, then the class-AB NMOS
-XMRN2  VABN VABN RN1  VSS  sky130_fd_pr__nfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMRN1  RN1  RN1  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Each stack is an output device's replica under the class-AB device's twin,
+* so that the translinear loops set 100 uA in the output stage at tt. The
+* output replicas are wider than W/20 because their drains sit 0.4 V closer
+* to the source than the output devices' do, and DIBL lifts the output
+* current by about a fifth.
+* output PMOS over 13, class-AB PMOS; W=40 keeps VABP 0.19 V up at ss_cold
+XMRP1  RP1  RP1  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=7.5 L=0.5 ad=2.17 as=2.17 pd=15.6 ps=15.6
+XMRP2  VABP VABP RP1  VDD  sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+* class-AB NMOS, output NMOS over 15
+XMRN2  VABN VABN RN1  VSS  sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMRN1  RN1  RN1  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=6.5 L=0.5 ad=1.88 as=1.88 pd=13.6 ps=13.6
 
 * ============================================================================
 * Trim master

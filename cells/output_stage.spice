@@ -8,16 +8,16 @@
 * Floating class-AB control
 * ============================================================================
 * same sizes as the replica stacks' upper devices in the bias tree
-XMABP GN  VABP GP  VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMABN GP  VABN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMABP GN  VABP GP  VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+XMABN GP  VABN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * ============================================================================
 * Output devices
 * ============================================================================
-* ten times the replicas: about 87 uA quiescent at tt. L=0.5 on the PMOS raises
-* its Vsg, so the PMOS cascode above GP keeps its Vsd at tt and ff.
-XMOP  OUT GP   VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
-XMON  OUT GN   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+* 100 uA quiescent at tt in weak to moderate inversion, so that Vsg plus Vgs
+* stays under 1.32 V and GP - GN holds 0.3 V at ss_cold
+XMOP  OUT GP   VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=20 ad=29 as=29 pd=212 ps=212
+XMON  OUT GN   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 nf=20 ad=29 as=29 pd=212 ps=212
 
 * ============================================================================
 * Miller capacitors

@@ -24,8 +24,8 @@ XMC2  GP  VBCP DN2 VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=20 ad=29 as=29 p
 * Floating current source
 * ============================================================================
 * copy of the class-AB pair, so the input side sees the output side's drops
-XMFP  NL  VABP PL  VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMFN  PL  VABN NL  VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMFP  NL  VABP PL  VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+XMFN  PL  VABN NL  VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * ============================================================================
 * NMOS cascodes
