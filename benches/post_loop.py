@@ -11,7 +11,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from railbuffer import post  # noqa: E402
-from railbuffer.measure import crossover, tian_loop_gain  # noqa: E402
+from railbuffer.measure import crossover, gain_margin, tian_loop_gain  # noqa: E402
 
 RAW = "loop.raw"
 
@@ -34,11 +34,26 @@ def loop_figures(vectors):
         raise ValueError(f"{RAW}: frequency scale is not real")
     gain = tian_loop_gain(*(_vector(vectors, name) for name in ("vx1", "ix1", "vx2", "ix2")))
     ugb, margin = crossover(np.real(frequency), gain)
-    return {"ugb_mhz": ugb * 1e-6, "pm_deg": margin}
+    figures = {"ugb_mhz": ugb * 1e-6, "pm_deg": margin}
+
+    # A loop whose phase stays above -180 degrees in the sweep has no gain
+    # margin to print, and that is not an error.
+    try:
+        f180, gm = gain_margin(np.real(frequency), gain)
+    except ValueError:
+        return figures
+    figures.update({"f180_mhz": f180 * 1e-6, "gm_db": gm})
+    return figures
+
+
+def loop_notes(vectors):
+    figures = loop_figures(vectors)
+    notes = [] if "gm_db" in figures else ["gain margin: the phase stays above -180 deg"]
+    return figures, notes
 
 
 def main():
-    return post.run("post_loop", RAW, lambda vectors: (loop_figures(vectors), []))
+    return post.run("post_loop", RAW, loop_notes)
 
 
 if __name__ == "__main__":

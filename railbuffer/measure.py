@@ -222,6 +222,35 @@ def crossover(f, T):
     return float(ugb), float(180.0 + at_ugb)
 
 
+def gain_margin(f, T):
+    """Phase crossover and gain margin (f180_hz, gm_db) of loop gain T.
+
+    The phase crossover is the first frequency at which the unwrapped phase
+    falls through -180 degrees, and the margin is -20 log10 |T| there.
+    """
+    f = _series("frequency", f)
+    if f.size < 2 or np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise ValueError("frequency must be positive and increase strictly")
+    T = _series("loop gain", T, complex_ok=True)
+    if T.size != f.size:
+        raise ValueError(f"loop gain has {T.size} points, frequency has {f.size}")
+    if np.any(T == 0):
+        raise ValueError("loop gain is zero at some frequency")
+
+    phase = np.degrees(np.unwrap(np.angle(T)))
+    falls = np.nonzero((phase[:-1] > -180.0) & (phase[1:] <= -180.0))[0]
+    if falls.size == 0:
+        raise ValueError("the phase never falls through -180 degrees")
+    index = falls[0]
+
+    fraction = (phase[index] + 180.0) / (phase[index] - phase[index + 1])
+    log_f = np.log(f[index:index + 2])
+    f180 = np.exp(log_f[0] + fraction * (log_f[1] - log_f[0]))
+    gain = np.log10(np.abs(T[index:index + 2]))
+    at_f180 = gain[0] + fraction * (gain[1] - gain[0])
+    return float(f180), float(-20.0 * at_f180)
+
+
 # ----------------------------------------------------------------------------
 # Start-up settling
 # ============================================================================

@@ -18,8 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from railbuffer.measure import (crossing_time, crossover, startup_settling,  # noqa: E402
-                                step_settling, tian_loop_gain)
+from railbuffer.measure import (crossing_time, crossover, gain_margin,  # noqa: E402
+                                startup_settling, step_settling, tian_loop_gain)
 from railbuffer.rawfile import read_raw  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -222,6 +222,10 @@ def test_post_loop_on_tian_deck(tian_run):
     assert result["ugb_mhz"] == pytest.approx(ugb * 1e-6, rel=0.01)
     assert result["pm_deg"] == pytest.approx(margin, abs=1.0)
 
+    f180 = brentq(lambda f: np.angle(follower_gain(f, p) * -1), 1e5, 1e9)
+    assert result["f180_mhz"] == pytest.approx(f180 * 1e-6, rel=0.01)
+    assert result["gm_db"] == pytest.approx(-20 * np.log10(abs(follower_gain(f180, p))), abs=0.2)
+
 
 def test_post_loop_takes_typed_vector_names(tian_run):
     vectors, _ = read_raw(tian_run / "loop.raw")
@@ -270,6 +274,31 @@ def test_phase_unwrapped_past_minus_180():
     assert ugb == pytest.approx(exact, rel=0.005)
     assert margin == pytest.approx(180 - 3 * math.degrees(math.atan(exact / 1e5)), abs=0.3)
     assert margin < 0
+
+
+def test_three_pole_gain_margin():
+    # three equal poles reach -180 degrees at sqrt(3) times the pole
+    frequency = np.logspace(1, 9, 161)
+    for a0, expected in ((4.0, 20 * math.log10(2)), (16.0, -20 * math.log10(2))):
+        f180, margin = gain_margin(frequency, a0 / (1 + 1j * frequency / 1e5) ** 3)
+        assert f180 == pytest.approx(math.sqrt(3) * 1e5, rel=0.005)
+        assert margin == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("case", ["two_pole", "zero_gain", "nan", "frequency_down"])
+def test_gain_margin_fails(case):
+    frequency = np.logspace(1, 9, 161)
+    gain = 4.0 / (1 + 1j * frequency / 1e5) ** 3
+    if case == "two_pole":
+        gain = two_pole(frequency)
+    elif case == "zero_gain":
+        gain[100] = 0
+    elif case == "nan":
+        gain[80] = np.nan
+    elif case == "frequency_down":
+        frequency = frequency[::-1]
+    with pytest.raises(ValueError):
+        gain_margin(frequency, gain)
 
 
 @pytest.mark.parametrize("case", ["below_one", "never_below", "nan", "frequency_down"])
