@@ -33,6 +33,7 @@ rt0   t0s   trim0 10k
 * ============================================================================
 * Buffer and load
 * ============================================================================
+.param cload=10p
 rin   in    inp   1k
 xdut  vdd 0 inp inn out iref range trim5 trim4 trim3 trim2 trim1 trim0 railbuffer
-cl    out   0     10p
+cl    out   0     {cload}
