@@ -91,3 +91,197 @@ assumes the current source feeds the positive terminal, and on the behavioural
 loop of tests/cases/tian_loop.sp that arrangement gave a loop gain wrong by a
 factor of about 5e5. The deck now reads ``vi x out``, the arrangement that the
 test checks against the analytic loop gain.
+
+10. Output-stage burst during the supply ramp
+=============================================
+
+In the startup bench the output-side currents swing in a burst while the
+supply ramps through about 1.2 V to 1.46 V in the low-power range at ss_cold.
+The powerup bench (benches/powerup.sp) runs the same ramp at a 2 ns step, and
+can stop the supply at a chosen level. In that run the current through both
+output devices, the lesser of the two drain currents, reaches 95.5 uA at
+1.43 V, against 11.8 uA once settled. It stays above twice its final value
+from 1.30 V to 1.44 V, ends in a ring of 16.7 MHz, and the output follows the
+input within 1 mV from 1.49 V on (9.22 us). The startup bench's 40 ns step
+ceiling cannot resolve that ring and shows it as an irregular swing of about
+5 uA that lasts until 10 us.
+
+No loop oscillates. The burst is a crowbar current of the output stage, which
+has its bias before the summing stage has any current. The VABN replica stack
+and the class-AB NMOS are lvt devices, VABN passes 1.0 V at 1.15 V, and the
+class-AB NMOS then ties GP to GN. The summing-stage PMOS sources and their
+VBP diode are regular-threshold devices and reach 10% of their current only at
+1.31 V. Until then nothing pulls GP up or GN down, so both output gates sit
+together near mid-supply and the current through both output devices grows
+with VDD. The output is driven to 1.21 V while INP is at 0.62 V. The VABP
+replica stack has no room below 1.53 V (VABP stays under 0.1 V), so the
+class-AB PMOS cannot set the output current either. Once the sources
+conduct, the loop slews OUT back through the Miller capacitors, and the
+through current peaks just before the NMOS cascode takes GN down.
+
+The ring is the follower's own lightly damped mode. The cascoded Miller
+capacitors close an inner loop from OUT through Cm, the folding node and its
+cascode to the output gate. Where Cm is a short against the cascode's source
+resistance, that loop holds two integrators, the output gate's capacitance and
+the load. Its pole pair then sits near
+``sqrt(gm_cascode gm_out / (C_gate CL))``, and the loop bench's phase
+crossover follows the load as that predicts: 17.2, 14.3 and 10.4 MHz with
+10, 15 and 30 pF at ss_cold in low power. The ring at 1.43 V to 1.49 V lies
+between the crossovers at 1.42 V and 1.62 V (14.4 MHz and 17.2 MHz). With the
+supply held at 1.2, 1.3, 1.38, 1.42 or 1.46 V the same burst and ring occur
+and decay, and the output device current then varies by less than 1 nA over
+the last 2 us. At 1.3, 1.42 and 1.46 V the loop has 76 to 79 deg of phase
+margin and 5.1 to 6.1 dB of gain margin in low power.
+
+The powerup figures at every corner are given below. The last column is the
+supply from which the output stays within 1 mV of the input. At ss_hot in the
+fast range the through current never exceeds its settled value by more than
+3%, and no ring is seen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Through current peak (uA)
+     - VDD at the peak (V)
+     - Through current settled (uA)
+     - Ring (MHz)
+     - Output follows from (V)
+   * - tt
+     - fast
+     - 73.8
+     - 1.13
+     - 56.7
+     - 29.7
+     - 1.21
+   * - tt
+     - low power
+     - 86.3
+     - 1.20
+     - 16.6
+     - 12.6
+     - 1.30
+   * - ss_cold
+     - fast
+     - 43.6
+     - 1.33
+     - 32.9
+     - 33.1
+     - 1.49
+   * - ss_cold
+     - low power
+     - 95.5
+     - 1.43
+     - 11.8
+     - 16.7
+     - 1.49
+   * - ss_hot
+     - fast
+     - 55.5
+     - 1.62
+     - 54.1
+     - none
+     - 1.14
+   * - ss_hot
+     - low power
+     - 61.5
+     - 1.11
+     - 15.8
+     - 11.3
+     - 1.21
+   * - ff_cold
+     - fast
+     - 126.4
+     - 1.24
+     - 59.4
+     - 38.0
+     - 1.29
+   * - ff_cold
+     - low power
+     - 123.4
+     - 1.28
+     - 17.5
+     - 14.0
+     - 1.41
+   * - ff_hot
+     - fast
+     - 121.0
+     - 0.99
+     - 60.8
+     - 23.7
+     - 1.07
+   * - ff_hot
+     - low power
+     - 84.2
+     - 0.98
+     - 18.6
+     - 9.7
+     - 1.09
+
+The circuit is not changed for the burst. It occurs only below 1.62 V, the
+output follows the input from 1.49 V at the latest, it stays between the
+rails, and every startup row is met, at 1.13 us or less in the fast range and
+3.23 us or less in low power. Note that OUT runs up to 0.59 V above INP during
+the ramp, so the ADC must take no conversion before the supply is up. The burst would shrink if the summing sources came up with the output
+stage, or if the output gates were held apart until the summing stage
+conducts.
+
+The mode that rings is present at the corners' own supplies. The loop bench
+gives the gain margin at the phase crossover as shown below, and the
+specification sets no limit on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase crossover fast (MHz)
+     - Gain margin fast (dB)
+     - Phase crossover low power (MHz)
+     - Gain margin low power (dB)
+   * - tt
+     - 49.0
+     - 5.8
+     - 17.6
+     - 7.4
+   * - ss_cold
+     - 47.2
+     - 5.4
+     - 17.2
+     - 6.9
+   * - ss_hot
+     - 42.8
+     - 6.2
+     - 15.1
+     - 7.9
+   * - ff_cold
+     - 58.5
+     - 5.7
+     - 21.3
+     - 7.1
+   * - ff_hot
+     - 42.2
+     - 6.4
+     - 15.3
+     - 9.1
+
+These figures were made on commit e902f7e on 2026-12-25, from the repository
+root, with the commands below. The fourth was run at 1.3, 1.42 and 1.46 V, each
+with the common mode at half the supply.
+
+.. code-block:: sh
+
+   signoff sim benches/recorded.toml powerup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1
+   signoff sim benches/recorded.toml powerup --corner ss_cold --at lowpower=1 --at hold=1.2,1.3,1.38,1.42,1.46
+   signoff sim signoff/railbuffer.toml loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1
+   signoff sim signoff/railbuffer.toml loop --corner ss_cold --at lowpower=0,1 --at vdd=1.42 --at vcm=0.71
+   signoff sim signoff/railbuffer.toml loop --corner ss_cold --at lowpower=0,1 --at cload=15p,30p
+   signoff sim signoff/railbuffer.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1
+
+doc/powerup_burst.png shows the ss_cold low-power run of
+``signoff sim benches/recorded.toml powerup --corner ss_cold --at lowpower=1``
+on the same commit and date. It was drawn by
+``build/venv/bin/python doc/plot_powerup.py RAW doc/powerup_burst.png``, with
+RAW the run's build/signoff/recorded.sim.powerup/spec/powerup/ss_cold_lowpower_1.0/powerup.raw.
+
+.. image:: powerup_burst.png
