@@ -103,8 +103,9 @@ output devices, the lesser of the two drain currents, reaches 95.5 uA at
 1.43 V, against 11.8 uA once settled. It stays above twice its final value
 from 1.30 V to 1.44 V, ends in a ring of 16.7 MHz, and the output follows the
 input within 1 mV from 1.49 V on (9.22 us). The startup bench's 40 ns step
-ceiling cannot resolve that ring and shows it as an irregular swing of about
-5 uA that lasts until 10 us.
+ceiling cannot resolve that ring. It shows the output PMOS current as an
+irregular swing between 5.7 uA and 16.4 uA up to 9.5 us, which dies out by
+10 us.
 
 No loop oscillates. The burst is a crowbar current of the output stage, which
 has its bias before the summing stage has any current. The VABN replica stack
