@@ -5,11 +5,12 @@
 PYTHON  ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
-CONFIG  := signoff/railbuffer.toml
+CONFIGS := signoff/railbuffer.toml signoff/input_pairs.toml
 CORNERS := tt:27:1.8 ss:-40:1.62 ss:85:1.62 ff:-40:1.98
 KIT     := $(PDK_ROOT)/sky130A/libs.tech/combined
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv test signoff blocks clean
+.PHONY: all venv layout test signoff blocks clean
 
 all: venv
 
@@ -26,14 +27,26 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # ============================================================================
+# Layout
+# ============================================================================
+
+layout: build/input_pairs.gds
+
+build/input_pairs.gds: layout/input_pairs.tcl
+	mkdir -p build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_pairs.tcl > build/input_pairs.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/input_pairs.log; exit 1; }
+
+# ============================================================================
 # Tests and sign-off
 # ============================================================================
 
 test: venv
 	$(PY) -m pytest tests -q
 
-signoff: venv
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+signoff: venv layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo; echo "signoff/pending:"; sed 's/^/  /' signoff/pending; exit $$status
 
 # ============================================================================

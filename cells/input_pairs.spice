@@ -34,10 +34,4 @@ XMP2  DP2 INP PS  PS  sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=11.6 as=11
 XMPT  PS  IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=4 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPTR IBP IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=4 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* ============================================================================
-* Estimated wire loads
-* ============================================================================
-CW1 NS  VSS 10f
-CW2 PS  VSS 10f
-
 .ends input_pairs
