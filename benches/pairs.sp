@@ -3,8 +3,15 @@ pairs: overlap of the two input pairs
 * pairs.sp  tail currents by balance on the summing stage
 * ----------------------------------------------------------------------------
 * The tails are taken on the schematic summing stage, so the same deck reads
-* them when the input pairs are extracted and renumbered.
+* them when the input pairs are extracted and renumbered. Every leaf cell but
+* input_pairs is included here, so the configuration that lists only the
+* drawn core still finds the rest of the buffer.
 .include cells/railbuffer.spice
+.include cells/wilson_mirror.spice
+.include cells/bias_distribution.spice
+.include cells/summing_stage.spice
+.include cells/output_stage.spice
+.include cells/trim_dac.spice
 .include benches/fixture.spice
 .param lowpower=0 tsign=0 tmag=0
 .param lo=0.15 mid={vdd/2} hi={vdd-0.15}
