@@ -65,8 +65,9 @@ pair's own offset there. The operating margins of the plan are held in rows of t
 listed in `signoff/railbuffer.toml`. The least saturation margin is 53.8 mV (ss_hot, low power,
 input at 0.15 V), and VDD - V(IREF) is at least 0.365 V (ss_cold).
 
-The Verilog-A model, the drawn core and the remaining parts are not built yet. Every open item
-stands in `signoff/pending`, which `make signoff` prints, so sign-off ends SIGNOFF OPEN.
+The drawn core is signed off on its own (section 5), and the whole-buffer rows above still
+simulate its schematic. The Verilog-A model and the remaining parts are not built yet. Every open
+item stands in `signoff/pending`, which `make signoff` prints, so sign-off ends SIGNOFF OPEN.
 
 ## 3 Ports
 
@@ -99,23 +100,55 @@ of range only when that code is +31 or -31 and its offset exceeds 0.4 mV. The tr
 (`benches/trim.py`) runs the procedure on each mismatch sample in the fast range at 0.9 V and 27 C,
 then holds the code for the low-power, near-rail and temperature measurements.
 
-## 5 Use
+## 5 Layout
+
+The core, `input_pairs`, is drawn by `layout/input_pairs.tcl` from the kit's Magic device
+generators and signed off extracted, with capacitance only, in `signoff/input_pairs.toml`. Every
+device is split into two-finger units, each in its own guard ring. The units of each device are
+listed below.
+
+| Device | Model | Unit W / L (um) | Units | Placement |
+|---|---|---|---|---|
+| XMN1, XMN2 | nfet_01v8_lvt | 10 / 0.5 | 4 each | two-row quad, ABBA over BAAB |
+| XMP1, XMP2 | pfet_01v8_lvt | 10 / 0.35 | 4 each | two-row quad, ABBA over BAAB |
+| XMNT, XMNTR | nfet_01v8 | 20 / 4 | 2 and 3 | one row, interdigitated R T R T R |
+| XMPT, XMPTR | pfet_01v8_lvt | 20 / 4 | 2 and 3 | one row, interdigitated R T R T R |
+
+Every row ends in a dummy unit whose gate, drain, source and guard ring share one net (VSS, PS or
+VDD), so LVS drops it as a shorted device. The p pair lies in one n-well tied to its common source
+PS, and the p tail keeps VDD as its body. The strips leave each unit on metal1 to metal2 tracks
+beside the row, and metal3 risers join the tracks and carry the ports. The cell measures 88 um by
+78 um.
+
+![Layout of input_pairs](doc/input_pairs_layout.png)
+
+LVS cannot see a difference between the source straps of two matched devices, so
+`railbuffer/straps.py` measures them in the GDS. A strap is the metal1 that carries a finger's
+source contacts out to its first via, and its length is taken as area over width. The row
+strap_mismatch holds the largest difference of the mean strap length within a pair or a tail
+mirror to 0.05 um, and the drawn straps are equal. The planted fault
+`tests/faults/long_strap.patch` runs one XMN1 strap 2 um past its track, which LVS still matches
+and the row catches.
+
+## 6 Use
 
 The project needs `signoff`, the sign-off command installed on the team's machines, besides
 ngspice and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run`
 is a sign-off. Two commands build and check everything, and each installs what it needs (numpy,
-scipy, pytest and matplotlib from PyPI into `build/venv`):
+scipy, pytest, matplotlib and klayout from PyPI into `build/venv`). Magic draws the core's GDS
+into `build/` first:
 
 ```
-make test       # measurement and trim-procedure tests
-make signoff    # signoff run signoff/railbuffer.toml, then the pending list
+make test       # measurement, trim-procedure and strap-check tests
+make signoff    # make layout, signoff run on each configuration, then the pending list
 ```
 
 `make blocks` runs the trim DAC's own block check over all codes at the four corners. While
 designing, `signoff sim signoff/railbuffer.toml BENCH --corner tt` runs one bench at one corner.
 
-## 6 Documents
+## 7 Documents
 
 - `doc/design_review.rst`: the review findings, their fixes and the tests or runs that cover them.
 - `doc/design_notes.rst`: the design failures met so far, with cause and fix.
 - `doc/runs.rst`: runs made outside CI and their results.
+- `doc/input_pairs_layout.png`: the drawn core, made by `doc/plot_layout.py` from the built GDS.
