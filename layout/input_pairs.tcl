@@ -53,7 +53,7 @@ foreach dev [array names spec] {
     set top        [expr {$width / 2.0 - $shift($polarity)}]
     set gate       [expr {$top + $polyc($polarity)}]
     set step       [expr {2 * ($pitch + 0.655) - 0.17}]
-    set geom($dev) [list $pitch $ring $bottom $gate $step $length $polarity]
+    set geom($dev) [list $pitch $ring $bottom $gate $step $length]
 }
 
 # ============================================================================
@@ -189,6 +189,7 @@ set risers {
     IBN {4 {}} PS {5 5}  DP1 {6 {}}  DP2 {{} 6}  IBP {7 {}}  VDD {8 8}
 }
 set ports {VDD VSS INP INN IBN IBP DN1 DN2 DP1 DP2}
+set tracks [lsort -unique $tracks]
 set outer [expr {3.5 * [lindex $geom(ntail) 4] + 2.0}]
 
 dict for {net sides} $risers {
