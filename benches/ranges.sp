@@ -23,7 +23,8 @@ vfb   out   inn   0
 + @m.xdut.xbias.xmnbcp.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xout.xmop.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xout.xmopa.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xout.xmopb.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xtrim.xunit4_00.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xbias.xmpma.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xbias.xmpmb.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -78,7 +79,7 @@ let b_ms1 = abs(@m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[id])
 meas tran f_ms1 avg b_ms1 from=10u to=12u
 let b_ms2 = abs(@m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id])
 meas tran f_ms2 avg b_ms2 from=10u to=12u
-let b_out = abs(@m.xdut.xout.xmop.msky130_fd_pr__pfet_01v8_lvt[id])
+let b_out = abs(@m.xdut.xout.xmopa.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xout.xmopb.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran f_out avg b_out from=10u to=12u
 let b_unit = abs(@m.xdut.xtrim.xunit4_00.msky130_fd_pr__nfet_01v8[id])
 meas tran f_unit avg b_unit from=10u to=12u
@@ -115,7 +116,7 @@ let b_ms1 = abs(@m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[id])
 meas tran l_ms1 avg b_ms1 from=10u to=12u
 let b_ms2 = abs(@m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id])
 meas tran l_ms2 avg b_ms2 from=10u to=12u
-let b_out = abs(@m.xdut.xout.xmop.msky130_fd_pr__pfet_01v8_lvt[id])
+let b_out = abs(@m.xdut.xout.xmopa.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xout.xmopb.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran l_out avg b_out from=10u to=12u
 let b_unit = abs(@m.xdut.xtrim.xunit4_00.msky130_fd_pr__nfet_01v8[id])
 meas tran l_unit avg b_unit from=10u to=12u

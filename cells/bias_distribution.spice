@@ -3,9 +3,10 @@
 * ----------------------------------------------------------------------------
 * Every line follows IIN, which the Wilson mirror divides by four in low
 * power. The cascode drops are the exception. They must not fall with the
-* current, so RANGE switches their resistors to 3.2 times the fast value.
+* current, so RANGE switches their resistors to 3.8 times the fast value.
 
-.subckt bias_distribution VDD VSS RANGE IIN VBP VBCP VBN VBCN VABP VABN VTRIM IBN IBP
+.subckt bias_distribution VDD VSS RANGE RANGEB IIN VBP VBCP VBN VBCN VABP VABN VABPS VABNS
++ VTRIM IBN IBP
 
 * ============================================================================
 * PMOS master and its copies
@@ -30,16 +31,17 @@ XMPTR  VTRIM IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=6 L=4 ad=1.74 as=1.74
 * ============================================================================
 * NMOS line master and its sinks
 * ============================================================================
-* unit: W=4 L=2 per 5 uA, long for matching of the sinks
-XMNL   VBN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=12 L=2 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* unit: W=8 L=4 per 5 uA. L=4 holds the copies whose drains sit up to
+* 0.7 V above the diode's within 10% of four across the ranges.
+XMNL   VBN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=24 L=4 nf=6 ad=6.96 as=6.96 pd=51.5 ps=51.5
 * 15 uA out of the p tail reference of the input pairs
-XMNIBP IBP  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=12 L=2 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMNIBP IBP  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=24 L=4 nf=6 ad=6.96 as=6.96 pd=51.5 ps=51.5
 * 5 uA out of the VBP diode
-XMNBP  VBP  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNBP  VBP  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 * 5 uA out of the VABP replica stack
-XMNABP VABP VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNABP VABP VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 * 5 uA out of the PMOS cascode bias
-XMNBCP VBCP VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNBCP VBCP VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 
 * ============================================================================
 * Summing-stage source bias
@@ -59,7 +61,7 @@ XRBCPB BCPM BCPS  VSS  sky130_fd_pr__res_high_po W=0.35 L=40
 * shorts the 113 k part in the fast range; its 0.9 to 1.1 k adds 3% to the drop
 XMSBCP BCPM RANGE VDD  VDD  sky130_fd_pr__pfet_01v8 W=8 L=0.35 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * half the cascode width at half its current
-XMRBCP VBCP VBCP BCPS VDD  sky130_fd_pr__pfet_01v8_lvt W=50 L=1 nf=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMRBCP VBCP VBCP BCPS VDD  sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=20 ad=29 as=29 pd=212 ps=212
 
 * ============================================================================
 * NMOS cascode bias
@@ -78,16 +80,44 @@ XMSBCN BCNM RANGEB VSS VSS  sky130_fd_pr__nfet_01v8 W=4 L=0.35 ad=1.16 as=1.16 p
 * Class-AB replica stacks
 * ============================================================================
 * Each stack is an output device's replica under the class-AB device's twin,
-* so that the translinear loops set 100 uA in the output stage at tt. The
-* output replicas are wider than W/20 because their drains sit 0.4 V closer
-* to the source than the output devices' do, and DIBL lifts the output
-* current by about a fifth.
-* output PMOS over 13, class-AB PMOS; W=40 keeps VABP 0.19 V up at ss_cold
-XMRP1  RP1  RP1  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=7.5 L=0.5 ad=2.17 as=2.17 pd=15.6 ps=15.6
-XMRP2  VABP VABP RP1  VDD  sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-* class-AB NMOS, output NMOS over 15
-XMRN2  VABN VABN RN1  VSS  sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMRN1  RN1  RN1  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=6.5 L=0.5 ad=1.88 as=1.88 pd=13.6 ps=13.6
+* so that the translinear loops set 90 uA in the output stage at tt. Every
+* device of the loops is split into a quarter that always conducts and three
+* quarters that RANGE turns off in low power, so each keeps its current
+* density and its Vgs in both ranges. The output devices' drains sit 0.4 V
+* further from their sources than the replicas' do, and the DIBL of the lvt
+* devices then moves with the density, which broke the ratio of four by 25%
+* when the whole devices carried a quarter of the current.
+* output PMOS over 13, the quarter and the switched rest
+XMRP1A RP1  RP1  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=1.9 L=0.5 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMRP1B RP1  RP1S VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=5.7 L=0.5 nf=3 ad=1.65 as=1.65 pd=13.1 ps=13.1
+* class-AB PMOS twin, W=40 keeps VABP 0.19 V up at ss_cold
+XMRP2A VABP VABP  RP1 VDD  sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMRP2B VABP VABPS RP1 VDD  sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
+* class-AB NMOS twin
+XMRN2A VABN VABN  RN1 VSS  sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRN2B VABN VABNS RN1 VSS  sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=3 ad=1.74 as=1.74 pd=13.7 ps=13.7
+* output NMOS over 16, the quarter and the switched rest
+XMRN1A RN1  RN1  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=1.6 L=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMRN1B RN1  RN1S VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=4.8 L=0.5 nf=3 ad=1.39 as=1.39 pd=11.3 ps=11.3
+
+* ============================================================================
+* Range switches of the class-AB loops
+* ============================================================================
+* Each switched gate net follows its diode in the fast range through a
+* transmission gate and is tied to its device's source in low power. The
+* gates draw no current, so minimum switches serve.
+XMSP1P RP1S  RANGE  RP1  VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP1N RP1S  RANGEB RP1  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP1O RP1S  RANGEB VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP2P VABPS RANGE  VABP VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP2N VABPS RANGEB VABP VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP2O VABPS RANGEB VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN2P VABNS RANGE  VABN VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN2N VABNS RANGEB VABN VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN2O VABNS RANGE  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN1P RN1S  RANGE  RN1  VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN1N RN1S  RANGEB RN1  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN1O RN1S  RANGE  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ============================================================================
 * Trim master

@@ -2,22 +2,39 @@
 * output_stage.spice  class-AB output with floating control
 * ----------------------------------------------------------------------------
 
-.subckt output_stage VDD VSS GP GN OUT DN2 DP2 VABP VABN
+.subckt output_stage VDD VSS RANGE RANGEB GP GN OUT DN2 DP2 VABP VABN VABPS VABNS
 
 * ============================================================================
 * Floating class-AB control
 * ============================================================================
-* same sizes as the replica stacks' upper devices in the bias tree
-XMABP GN  VABP GP  VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-XMABN GP  VABN GN  VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* twins of the replica stacks' class-AB devices, split the same way
+XMABPA GN  VABP  GP  VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMABPB GN  VABPS GP  VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
+XMABNA GP  VABN  GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMABNB GP  VABNS GN  VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=3 ad=1.74 as=1.74 pd=13.7 ps=13.7
 
 * ============================================================================
 * Output devices
 * ============================================================================
 * 100 uA quiescent at tt in weak to moderate inversion, so that Vsg plus Vgs
 * stays under 1.32 V and GP - GN holds 0.3 V at ss_cold
-XMOP  OUT GP   VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=20 ad=29 as=29 pd=212 ps=212
-XMON  OUT GN   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 nf=20 ad=29 as=29 pd=212 ps=212
+XMOPA OUT GP   VDD VDD sky130_fd_pr__pfet_01v8_lvt W=25 L=0.5 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMOPB OUT GPS  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=75 L=0.5 nf=15 ad=21.8 as=21.8 pd=159 ps=159
+XMONA OUT GN   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=0.5 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMONB OUT GNS  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=75 L=0.5 nf=15 ad=21.8 as=21.8 pd=159 ps=159
+
+* ============================================================================
+* Range switches
+* ============================================================================
+* Three quarters of each output device follow their gate node in the fast
+* range and are held off in low power. The transmission gates' 2 k against
+* 0.2 pF of gate puts their pole near 400 MHz.
+XMSGPP GPS RANGE  GP  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSGPN GPS RANGEB GP  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSGPO GPS RANGEB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSGNP GNS RANGE  GN  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSGNN GNS RANGEB GN  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSGNO GNS RANGE  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ============================================================================
 * Miller capacitors

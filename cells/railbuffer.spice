@@ -5,10 +5,11 @@
 .subckt railbuffer VDD VSS INP INN OUT IREF RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 xwilson  VDD VSS IREF RANGE IIN wilson_mirror
-xbias    VDD VSS RANGE IIN VBP VBCP VBN VBCN VABP VABN VTRIM IBN IBP bias_distribution
+xbias    VDD VSS RANGE RANGEB IIN VBP VBCP VBN VBCN VABP VABN VABPS VABNS VTRIM IBN IBP
++         bias_distribution
 xpairs   VDD VSS INP INN IBN IBP DN1 DN2 DP1 DP2 input_pairs
-xsum     VDD VSS DN1 DN2 DP1 DP2 GP GN VBP VBCP VBCN VABP VABN summing_stage
-xout     VDD VSS GP GN OUT DN2 DP2 VABP VABN output_stage
+xsum     VDD VSS DN1 DN2 DP1 DP2 GP GN VBP VBCP VBCN VABP VABN VABPS VABNS summing_stage
+xout     VDD VSS RANGE RANGEB GP GN OUT DN2 DP2 VABP VABN VABPS VABNS output_stage
 xtrim    VDD VSS VTRIM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DN1 DN2 trim_dac
 
 .ends railbuffer

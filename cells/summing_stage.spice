@@ -2,7 +2,7 @@
 * summing_stage.spice  folded-cascode summing stage
 * ----------------------------------------------------------------------------
 
-.subckt summing_stage VDD VSS DN1 DN2 DP1 DP2 GP GN VBP VBCP VBCN VABP VABN
+.subckt summing_stage VDD VSS DN1 DN2 DP1 DP2 GP GN VBP VBCP VBCN VABP VABN VABPS VABNS
 
 * ============================================================================
 * PMOS sources
@@ -16,16 +16,19 @@ XMS2  DN2 VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=60 L=2 nf=12 ad=17.4 as=17.4 pd
 * PMOS cascodes
 * ============================================================================
 * L=1 against DIBL, since the left and right drains differ by up to 0.3 V;
-* W/L 100 keeps Vdsat low at 15 uA, with the n pair off, at ss and 85 C
-XMC1  PL  VBCP DN1 VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=20 ad=29 as=29 pd=200.58 ps=200.58
-XMC2  GP  VBCP DN2 VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=20 ad=29 as=29 pd=200.58 ps=200.58
+* W/L 200 keeps Vdsat near 80 mV at 10 uA, which is most of the room left
+* under V(GP) at ff, 85 C and 1.62 V
+XMC1  PL  VBCP DN1 VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=1 nf=40 ad=58 as=58 pd=423 ps=423
+XMC2  GP  VBCP DN2 VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=1 nf=40 ad=58 as=58 pd=423 ps=423
 
 * ============================================================================
 * Floating current source
 * ============================================================================
 * copy of the class-AB pair, so the input side sees the output side's drops
-XMFP  NL  VABP PL  VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-XMFN  PL  VABN NL  VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMFPA NL  VABP  PL  VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMFPB NL  VABPS PL  VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
+XMFNA PL  VABN  NL  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFNB PL  VABNS NL  VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=3 ad=1.74 as=1.74 pd=13.7 ps=13.7
 
 * ============================================================================
 * NMOS cascodes
