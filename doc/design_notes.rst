@@ -286,3 +286,83 @@ on the same commit and date. It was drawn by
 RAW the run's build/signoff/recorded.sim.powerup/spec/powerup/ss_cold_lowpower_1.0/powerup.raw.
 
 .. image:: powerup_burst.png
+
+11. Bias copies far from their diode's voltage
+==============================================
+
+The ranges bench runs the fast range and then low power on one sample and
+reads every branch by name. On the first circuit the copies sat 26 to 85% above
+design and fell by only 2.5 to 3.4 with RANGE. The PMOS master was an lvt
+device at L = 0.5 um whose copies' drains sit up to 1 V from the diode's
+voltage. The PMOS master and its copies went to L = 4 um (W = 32 um for each
+5 uA), and the NMOS line to L = 4 um (W = 8 um for each 5 uA). A trim-master
+copy of 1 uA built as five units in series copied 7% low, so it is one device
+of a fifth of the unit's width. Every mirrored copy is now within 7.7% of
+design and falls by 3.69 to 4.02 with RANGE (ranges bench at the five corners,
+commit e9d066b, 2026-12-25).
+
+12. Class-AB quiescent current against RANGE
+============================================
+
+With the mirrors mended the output stage still fell by only 2.7 to 3.3 with
+RANGE. Its two translinear loops compare lvt devices whose drains sit at
+different voltages, the output devices at half the supply and the replica
+diodes at their own Vgs. A DC run of single devices at tt gave the following
+rise in current from 0.5 V to 0.9 V of Vds, at a gate voltage that puts each in
+weak inversion and then in moderate inversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Weak inversion
+     - Moderate inversion
+   * - pfet_01v8_lvt, L = 0.5 um
+     - 41%
+     - 24%
+   * - pfet_01v8_lvt, L = 2 um
+     - 9%
+     - 5%
+   * - nfet_01v8_lvt, L = 0.5 um
+     - 16%
+     - 13%
+
+Low power moves every loop device from moderate into weak inversion, so the
+DIBL error changes with RANGE and the ratio cannot be sized away. Output
+devices at L = 1 um reached a ratio of only 3.5 and let the output stage fall
+to 41 uA at ss_cold. Class-AB devices at L = 1 um or 2 um left no room under the
+VABP replica stack at ss_cold. Replica diodes whose drains were shifted by a
+source follower reached 3.4 to 3.5. Every device of both loops (output devices,
+class-AB pair, floating source and replica stacks) is now split into a quarter
+that always conducts and three quarters that RANGE turns off through
+transmission gates on their gates. Each device then keeps its density and its
+Vgs in both ranges, the DIBL error is the same in both, and the quiescent
+current falls by 3.92 to 4.12 at the five corners.
+
+13. Class-AB gap at ss_cold
+===========================
+
+With the output stage at 98 uA at tt the gap V(GP) - V(GN) at ss_cold was
+287 to 291 mV, below the 300 mV of headroom_class_ab. The replica diodes were
+widened for 88 uA at tt (66 uA at ss_cold), which leaves 310 mV. The output
+stage therefore runs 12% under the 100 uA of the current budget.
+
+14. Folding-node drop with either passive corner
+================================================
+
+The folding nodes sit I*R below their rail, and R is a res_high_po that moves
+by 14% each way between the passive corners, apart from the transistors. With
+37 k fast and 118 k in low power the drop was 128 mV at ss_cold with low
+passives and 124 mV at ff_hot in low power. The resistors are now 40 k and
+153 k, and the least drop over the five corners is 158.7 mV (ff_cold, low
+power). The crossings run holds the same with the passives set against the
+transistors.
+
+15. Saturation margin at ff, 85 C and 1.62 V
+============================================
+
+At ff_hot the p pair near VSS and the PMOS cascodes above GP are short of the
+50 mV margin (-8 mV fast, -34 mV low power). Four attempts and the analysis
+are kept in doc/attempts/headroom_saturation.rst, and the row stays in the
+pending list. The follower error there is 0.57 mV fast and 0.16 mV in low
+power, against 3 mV.

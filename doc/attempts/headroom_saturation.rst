@@ -1,0 +1,81 @@
+===========================================
+Saturation margin at ff, 85 C and 1.62 V
+===========================================
+
+The row headroom_saturation asks for 50 mV of Vds - Vdsat on every saturated
+device, at idle and with the input 0.15 V from each rail. It is met at tt,
+ss_cold, ss_hot and ff_cold in both ranges (68.6 mV least, ff_cold fast). At
+ff_hot it is not met. The best figures, from commit e9d066b on 2026-12-25 with
+``signoff sim signoff/railbuffer.toml headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1``,
+are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Least margin (mV)
+     - Device, plateau
+     - Next devices (mV)
+   * - fast
+     - -8.0
+     - p pair (xpairs.xmp1), input at 0.15 V
+     - PMOS cascode xsum.xmc1 -6, xsum.xmc2 12, PMOS sources 33, NMOS mirror 36
+   * - low power
+     - -33.9
+     - p pair (xpairs.xmp2), input at 0.15 V
+     - PMOS cascode xsum.xmc2 27, every other device above 80
+
+1. Analysis
+===========
+
+Near VSS the p pair carries the whole input stage. At ff_hot its lvt devices
+need only about 0.1 V of Vsg at 5 uA, so the common source sits near 0.25 V
+and the drains must stay below about 0.11 V for 50 mV of margin. The NMOS
+mirror below those drains carries 20 uA there and needs 0.17 to 0.19 V. The
+two needs overlap by 60 to 80 mV at this corner alone.
+
+Above GP the output-side PMOS cascode must hold the folding drop (at least
+150 mV by the row headroom_folding), its own Vdsat of 80 to 100 mV and the
+50 mV margin under Vsg of the output PMOS. At ff_hot that Vsg is 0.27 to
+0.32 V. At ss_cold the same device and the output NMOS must together stay under
+1.32 V so that GP - GN keeps 300 mV (row headroom_class_ab). The lvt Vsg moves
+by 0.45 to 0.5 V between those two corners at a fixed current density, which
+is more than the 0.45 V that the two rows leave between them.
+
+2. Attempts
+===========
+
+Each attempt was run on a working copy of the commit named, with
+``signoff sim signoff/railbuffer.toml headroom --corner ff_hot --at lowpower=0,1``
+and the same command at ss_cold, and with the ranges bench at the five corners.
+
+1. Smaller output PMOS (commit 46a8c0f, output PMOS W = 40 um instead of
+   100 um, replica scaled for 100 uA). Vsg at ff_hot rose to 0.31 V at idle,
+   and the cascode above GP still kept only 24 mV there. At ss_cold the
+   VABP replica stack then had 55 to 107 mV under it, its sink left
+   saturation, and the output stage fell to 49 to 60 uA, with GP - GN at
+   0.28 V. Rejected because it fails headroom_class_ab, headroom_saturation
+   and the range ratio at ss_cold.
+2. One current density in both ranges (commit cc603bc). Every device of the
+   class-AB loops is split into a quarter and three quarters that RANGE turns
+   off, so Vsg of the output PMOS is the same in both ranges. In low power at
+   ff_hot the cascode above GP went from -4 mV to 56 mV at idle. Near VSS the
+   p pair stayed at -34 mV and the fast-range cascode xsum.xmc1 at -25 mV.
+   Kept, because it also brings the range ratio of the quiescent current to
+   3.92 to 4.12.
+3. PMOS cascodes of W/L 200 with their bias replica scaled to match (commit
+   cc603bc). Their Vdsat fell from 96 to 77 mV at idle, and the fast-range
+   figure at ff_hot went from -25 mV to -8 mV, with the p pair now the least
+   device. Kept. The phase margin at ff_cold fell from 78.1 to 73.9 degrees.
+4. p pair at L = 0.5 um (working copy of commit cc603bc). At ff_hot near VSS
+   the p pair gained about 90 mV (81 mV of margin in the fast range), but at
+   ss_cold its tail kept only 5 mV at idle and the p tail's range ratio fell
+   to 3.60. Rejected because it fails headroom_saturation and range_ratio at
+   ss_cold, and the drawn core keeps L = 0.35 um.
+
+3. Status
+=========
+
+The row stays in signoff/pending with the figures above. A fix needs a change
+of structure rather than of size, for example a p pair whose threshold does
+not fall as far at ff_hot or NMOS mirror devices that need less than 0.1 V.
