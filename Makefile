@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
-CONFIGS := signoff/railbuffer.toml signoff/input_pairs.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt:27:1.8 ss:-40:1.62 ss:85:1.62 ff:-40:1.98
 KIT     := $(PDK_ROOT)/sky130A/libs.tech/combined
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
