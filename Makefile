@@ -8,8 +8,13 @@ PY      := $(VENV)/bin/python
 CONFIG  := signoff/railbuffer.toml
 CORNERS := tt:27:1.8 ss:-40:1.62 ss:85:1.62 ff:-40:1.98
 KIT     := $(PDK_ROOT)/sky130A/libs.tech/combined
+JOBS    ?= 2
 
-.PHONY: all venv test signoff blocks clean
+# crossing corners of benches/crossings.toml and the benches run there
+CROSSING_CORNERS := ss_cold_lowrc ss_hot_lowrc ff_hot_highrc ff_cold_highrc
+CROSSING_BENCHES := wilson ranges pairs follower headroom loop trimrange quiescent startup
+
+.PHONY: all venv test signoff blocks schematic-core crossings clean
 
 all: venv
 
@@ -58,6 +63,32 @@ blocks:
 	    || { tail -20 build/blocks/trim_dac_$$process$$temp.log; exit 1; }; \
 	  grep -E "^Failed checks" build/blocks/trim_dac_$$process$$temp.log; \
 	done
+
+# ============================================================================
+# Recorded runs outside CI
+# ============================================================================
+# Each bench runs at every corner of its configuration, and every bench runs
+# even after one misses a row. The log holds all figures, and the target
+# fails if any bench failed.
+
+schematic-core: venv
+	mkdir -p build/runs
+	@for bench in pairs_named headroom_core; do \
+	  echo "== $$bench"; \
+	  signoff sim -j $(JOBS) benches/schematic_core.toml $$bench; \
+	  echo "exit $$?"; \
+	done 2>&1 | tee build/runs/schematic_core.log; \
+	! grep -q "^exit [^0]" build/runs/schematic_core.log
+
+crossings: venv
+	mkdir -p build/runs
+	@corners=$$(echo $(CROSSING_CORNERS) | tr ' ' ','); \
+	for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench"; \
+	  signoff sim -j $(JOBS) benches/crossings.toml $$bench --corner $$corners; \
+	  echo "exit $$?"; \
+	done 2>&1 | tee build/runs/crossings.log; \
+	! grep -q "^exit [^0]" build/runs/crossings.log
 
 clean:
 	rm -rf build

@@ -11,8 +11,12 @@ vfb   out   inn   0
 * ============================================================================
 * Saved nodes and device margins
 * ============================================================================
+* The input core is read at its nets alone (its ports and the tails' common
+* sources NS and PS), because its devices are renumbered once it is extracted.
+* Extraction keeps the schematic's net names, so v(xdut.xpairs.ns) holds.
 .save v(vdd) v(inp) v(out) v(iref) v(xdut.iin) v(xdut.gp) v(xdut.gn)
 + v(xdut.dn1) v(xdut.dn2) v(xdut.dp1) v(xdut.dp2) v(xdut.vabp) v(xdut.vabn)
++ v(xdut.xpairs.ns) v(xdut.xpairs.ps)
 + @m.xdut.xwilson.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xwilson.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xwilson.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xwilson.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xwilson.xm3a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xwilson.xm3a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -36,14 +40,6 @@ vfb   out   inn   0
 + @m.xdut.xbias.xmrbcn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmrbcn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xbias.xmrn1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmrn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xbias.xmrn2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmrn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xpairs.xmn1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xpairs.xmn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xpairs.xmn2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xpairs.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xpairs.xmntr.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpairs.xmntr.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xpairs.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xpairs.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xpairs.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xpairs.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xpairs.xmpt.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xpairs.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xpairs.xmptr.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xpairs.xmptr.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -57,7 +53,6 @@ vfb   out   inn   0
 + @m.xdut.xout.xmabn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xout.xmabn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xout.xmon.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xout.xmon.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xdut.xwilson.xm3a.msky130_fd_pr__nfet_01v8_lvt[vgs]
-+ @m.xdut.xpairs.xmn2.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xdut.xpairs.xmp2.msky130_fd_pr__pfet_01v8_lvt[vgs]
 .tran 20n 30u 0 50n
 
 .control

@@ -17,13 +17,19 @@ RAW = "headroom.raw"
 # ============================================================================
 # Plateaus of the deck's input
 # ============================================================================
-# Near a rail the pair that is cut off, its tail and the output device on that
-# side leave saturation by design, so they are not held there.
+# Near a rail the output device on that side leaves saturation by design, so
+# it is not held there. The input core is judged by its nets alone, and only
+# where its pair conducts: the n pair at idle and near VDD, the p pair at idle
+# and near VSS.
 PLATEAUS = (
-    ("idle", 9.9e-6, ()),
-    ("near_vss", 19.9e-6, ("xpairs.xmn1", "xpairs.xmn2", "xpairs.xmnt", "xout.xmon")),
-    ("near_vdd", 29.9e-6, ("xpairs.xmp1", "xpairs.xmp2", "xpairs.xmpt", "xout.xmop")),
+    ("idle", 9.9e-6, (), ("n", "p")),
+    ("near_vss", 19.9e-6, ("xout.xmon",), ("p",)),
+    ("near_vdd", 29.9e-6, ("xout.xmop",), ("n",)),
 )
+
+NODES = ("time", "v(vdd)", "v(inp)", "v(iref)", "v(xdut.iin)", "v(xdut.gp)", "v(xdut.gn)",
+         "v(xdut.dn1)", "v(xdut.dn2)", "v(xdut.dp1)", "v(xdut.dp2)",
+         "v(xdut.vabp)", "v(xdut.vabn)", "v(xdut.xpairs.ns)", "v(xdut.xpairs.ps)")
 
 DEVICE = re.compile(r"^v\(@m\.xdut\.(.+)\.msky130_fd_pr__\w+\[(vds|vdsat|vgs)\]\)$")
 
@@ -40,21 +46,36 @@ def devices(vectors):
     return found
 
 
+def core_figures(node, pairs):
+    """Room across the tails and the pairs, from the core's nets."""
+    vdd = node("vdd")
+    ns = node("xdut.xpairs.ns")
+    ps = node("xdut.xpairs.ps")
+    values = {}
+    if "n" in pairs:
+        values["core_tail_n_mv"] = ns
+        values["core_pair_n_mv"] = min(node("xdut.dn1"), node("xdut.dn2")) - ns
+    if "p" in pairs:
+        values["core_tail_p_mv"] = vdd - ps
+        values["core_pair_p_mv"] = ps - max(node("xdut.dp1"), node("xdut.dp2"))
+    return values
+
+
 def headroom_figures(vectors):
-    for name in ("time", "v(vdd)", "v(iref)", "v(xdut.iin)", "v(xdut.gp)", "v(xdut.gn)",
-                 "v(xdut.dn1)", "v(xdut.dn2)", "v(xdut.dp1)", "v(xdut.dp2)",
-                 "v(xdut.vabp)", "v(xdut.vabn)"):
+    for name in NODES:
         if name not in vectors:
             raise ValueError(f"{RAW}: vector {name} missing")
     found = devices(vectors)
-    for name in ("xwilson.xm2a", "xwilson.xm3a", "xpairs.xmn2", "xpairs.xmp2"):
+    for name in ("xwilson.xm2a", "xwilson.xm3a"):
         if name not in found:
             raise ValueError(f"{RAW}: device {name} missing")
+    if any(name.startswith("xpairs.") for name in found):
+        raise ValueError(f"{RAW}: the input core is probed by device name")
     t = vectors["time"]
 
     figures = {}
     tightest = None
-    for plateau, instant, excluded in PLATEAUS:
+    for plateau, instant, excluded, pairs in PLATEAUS:
         def node(name):
             return value_at(t, vectors[f"v({name})"], instant)
 
@@ -76,11 +97,12 @@ def headroom_figures(vectors):
             "fold_mv": min(vdd - max(node("xdut.dn1"), node("xdut.dn2")),
                            min(node("xdut.dp1"), node("xdut.dp2"))),
         }
+        values.update(core_figures(node, pairs))
         for name, value in values.items():
             figures[name] = min(figures.get(name, value), value)
         if plateau == "idle":
-            figures["pair_vgs_n_mv"] = abs(parameter("xpairs.xmn2", "vgs"))
-            figures["pair_vsg_p_mv"] = abs(parameter("xpairs.xmp2", "vgs"))
+            figures["pair_vgs_n_mv"] = node("inp") - node("xdut.xpairs.ns")
+            figures["pair_vsg_p_mv"] = node("xdut.xpairs.ps") - node("inp")
         if tightest is None or margin < tightest[0]:
             tightest = (margin, device, plateau)
     return {name: value * 1e3 for name, value in figures.items()}, tightest
