@@ -345,3 +345,65 @@ def test_startup_fails(case):
         currents["i(@m.xfast[id])"][100] = np.nan
     with pytest.raises(ValueError):
         startup_settling(t, vdd, currents)
+
+
+# ----------------------------------------------------------------------------
+# Input core margins from its nets
+# ============================================================================
+
+CORE_NETS = {"vdd": 1.8, "xdut.xpairs.ns": 0.4, "xdut.xpairs.ps": 1.1,
+             "xdut.dn1": 1.62, "xdut.dn2": 1.6, "xdut.dp1": 0.2, "xdut.dp2": 0.25}
+
+
+def headroom_record():
+    t = np.linspace(0.0, 30e-6, 601)
+    flat = {"v(vdd)": 1.8, "v(inp)": 0.9, "v(iref)": 1.2, "v(xdut.iin)": 1.0,
+            "v(xdut.gp)": 1.3, "v(xdut.gn)": 0.6, "v(xdut.vabp)": 0.5, "v(xdut.vabn)": 1.2}
+    flat.update({f"v({name})": value for name, value in CORE_NETS.items() if name != "vdd"})
+    vectors = {"time": t}
+    vectors.update({name: np.full(t.size, value) for name, value in flat.items()})
+    for device, vds, vdsat in (("xwilson.xm2a", 0.5, 0.1), ("xwilson.xm3a", 0.6, 0.1),
+                               ("xsum.xmb2", 0.3, 0.2)):
+        stem = f"v(@m.xdut.{device}.msky130_fd_pr__nfet_01v8_lvt"
+        vectors[f"{stem}[vds])"] = np.full(t.size, vds)
+        vectors[f"{stem}[vdsat])"] = np.full(t.size, vdsat)
+        vectors[f"{stem}[vgs])"] = np.full(t.size, 0.45)
+    return vectors
+
+
+def test_core_figures_from_nets():
+    core = bench_script("post_headroom").core_figures
+    figures = core(CORE_NETS.__getitem__, ("n", "p"))
+    assert figures == pytest.approx({"core_tail_n_mv": 0.4, "core_pair_n_mv": 1.2,
+                                     "core_tail_p_mv": 0.7, "core_pair_p_mv": 0.85})
+    assert set(core(CORE_NETS.__getitem__, ("p",))) == {"core_tail_p_mv", "core_pair_p_mv"}
+
+
+@pytest.mark.parametrize("low, high", [("xdut.dn1", "xdut.dn2"), ("xdut.dn2", "xdut.dn1")])
+def test_core_pair_takes_the_lower_drain(low, high):
+    nets = dict(CORE_NETS, **{low: 0.9, high: 1.5})
+    figures = bench_script("post_headroom").core_figures(nets.__getitem__, ("n",))
+    assert figures["core_pair_n_mv"] == pytest.approx(0.5)
+
+
+def test_headroom_figures_read_the_core_at_its_nets():
+    figures, tightest = bench_script("post_headroom").headroom_figures(headroom_record())
+    assert figures["sat_margin_mv"] == pytest.approx(100)
+    assert figures["pair_vgs_n_mv"] == pytest.approx(500)
+    assert figures["pair_vsg_p_mv"] == pytest.approx(200)
+    assert figures["core_pair_p_mv"] == pytest.approx(850)
+    assert tightest[1] == "xsum.xmb2"
+
+
+@pytest.mark.parametrize("case", ["no_ns", "core_by_name", "nan"])
+def test_headroom_figures_fail(case):
+    vectors = headroom_record()
+    if case == "no_ns":
+        del vectors["v(xdut.xpairs.ns)"]
+    elif case == "core_by_name":
+        stem = "v(@m.xdut.xpairs.xmn1.msky130_fd_pr__nfet_01v8_lvt"
+        vectors[f"{stem}[vds])"] = vectors[f"{stem}[vdsat])"] = vectors["v(vdd)"]
+    elif case == "nan":
+        vectors["v(xdut.xpairs.ps)"][300] = np.nan
+    with pytest.raises(ValueError):
+        bench_script("post_headroom").headroom_figures(vectors)
