@@ -2,11 +2,13 @@
 Runs outside CI
 ====================
 
-These runs back findings of the design review that CI does not repeat. Each was
-made on commit 9a0c1cc on 2026-12-25 with the command shown, from the
-repository root, on the schematic of every block. The circuits and the other
-benches of that commit are those of commit ad871cc, whose CI run gave the
-README's table; pairs_named was added by it.
+These runs back findings of the design review that CI does not repeat. Every
+run was made from the repository root, on the schematic of every block, with
+the command shown. Sections 1 to 4 were made on commit 9a0c1cc on 2026-12-25.
+The circuits and the other benches of that commit are those of commit ad871cc,
+whose CI run gave the README's table, and pairs_named was added by it.
+Sections 5 and 6 were made on commit dc38a42 on 2026-12-25, whose circuits are
+those of commit 46a8c0f.
 
 1. Loop gain around 0.9 V at ss_cold
 ====================================
@@ -109,3 +111,357 @@ master current (0.25 uA for low power), at tt 27 C, ss -40 C, ss 85 C and
 ff -40 C, with the folding nodes held 0.15, 0.22 and 0.3 V below VDD. No check
 failed. At tt the step is 65.3 nA in the fast range and the largest DNL is
 0.0012 LSB without mismatch; code 0 puts 1.8 pA into the folding nodes.
+
+5. Input core by device name
+============================
+
+The headroom bench of CI reads the input core at its nets alone, because the
+extracted core's devices are renumbered. Its margins by device name are held
+on the schematic core by ``make schematic-core``, which runs the benches of
+benches/schematic_core.toml at the five locked corners. The headroom_core bench
+holds the core's devices at the idle and near-rail plateaus of the headroom
+bench, leaving out the pair that is cut off near a rail and its tail. The
+pairs_named bench, moved there from the CI configuration, reads the tails both
+by balance on the summing stage and by name. The two readings agree to the
+digits printed at every corner.
+
+The results are shown below. The row core_saturation, held to the 50 mV of
+headroom_saturation, is missed at ff_hot in both ranges. With the input at
+0.15 V the p pair's INN device (xmp1) keeps 3 mV over Vdsat in the fast range
+and is in triode in low power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Core margin fast (mV)
+     - Core margin low power (mV)
+     - Tightest device
+     - Overlap by balance (%)
+     - Overlap by name (%)
+   * - tt
+     - 193.5
+     - 174.1
+     - xmp1, near VSS
+     - 96.19
+     - 96.19
+   * - ss_cold
+     - 108.1
+     - 230.8
+     - xmpt, idle
+     - 95.55
+     - 95.55
+   * - ss_hot
+     - 150.7
+     - 133.4
+     - xmp1, near VSS
+     - 96.86
+     - 96.86
+   * - ff_cold
+     - 262.7
+     - 241.3
+     - xmp1, near VSS
+     - 94.97
+     - 94.97
+   * - ff_hot
+     - 3.05
+     - -8.24
+     - xmp1, near VSS
+     - 96.94
+     - 96.94
+
+The same weakness shows in CI without device names. At ff_hot the headroom
+bench gives V(PS) - max(V(DP1), V(DP2)) of 91 mV in the fast range and 59 mV in
+low power (figure core_pair_p_mv), against 255 mV and 223 mV at tt.
+
+6. Range crossings
+==================
+
+``make crossings`` runs the shortest bench of each block once, without
+mismatch, at the four crossing corners of benches/crossings.toml, and judges
+every row that those benches feed. The corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Passives
+   * - ss_cold_lowrc
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ss_hot_lowrc
+     - ss
+     - 1.62 V
+     - 85 C
+     - low
+   * - ff_hot_highrc
+     - ff
+     - 1.62 V
+     - 85 C
+     - high
+   * - ff_cold_highrc
+     - ff
+     - 1.98 V
+     - -40 C
+     - high
+
+The benches run were wilson, ranges, pairs, follower, headroom, loop,
+trimrange, quiescent and startup, in both ranges wherever a row sets lowpower.
+Every row's figure is shown in the table below, failures included. Rows set at
+tt alone (iq_fast, iq_low) are judged here at the crossings too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_lowrc
+     - ss_hot_lowrc
+     - ff_hot_highrc
+     - ff_cold_highrc
+     - Result
+   * - wilson_rout
+     - reported
+     - 120.6
+     - 173.9
+     - 176.3
+     - 136.4
+     - reported
+   * - wilson_formula_ratio
+     - reported
+     - 0.914
+     - 0.949
+     - 0.945
+     - 0.915
+     - reported
+   * - overlap
+     - at least 90 %
+     - 95.5
+     - 96.9
+     - 96.9
+     - 95.0
+     - met
+   * - follower_error_fast
+     - at most 3 mV
+     - 0.171
+     - 0.369
+     - 1.27
+     - 0.069
+     - met
+   * - follower_error_low
+     - at most 3 mV
+     - 0.055
+     - 0.123
+     - 0.616
+     - 0.019
+     - met
+   * - headroom_saturation, fast
+     - at least 50 mV
+     - -52.7
+     - 9.79
+     - -36.4
+     - 112.8
+     - missed at 3
+   * - headroom_saturation, low power
+     - at least 50 mV
+     - 48.0
+     - 31.1
+     - -37.7
+     - 107.2
+     - missed at 3
+   * - headroom_class_ab, fast
+     - at least 300 mV
+     - 308.7
+     - 550.3
+     - 765.6
+     - 851.8
+     - met
+   * - headroom_class_ab, low power
+     - at least 300 mV
+     - 424.1
+     - 733.6
+     - 952.4
+     - 992.1
+     - met
+   * - headroom_stacks, fast
+     - at least 100 mV
+     - 54.9
+     - 433.7
+     - 593.6
+     - 720.1
+     - missed at 1
+   * - headroom_stacks, low power
+     - at least 100 mV
+     - 176.9
+     - 647.1
+     - 746.4
+     - 900.7
+     - met
+   * - headroom_wilson, fast
+     - at least 100 mV
+     - 156.6
+     - 378.3
+     - 575.4
+     - 712.8
+     - met
+   * - headroom_wilson, low power
+     - at least 100 mV
+     - 247.6
+     - 498.6
+     - 703.3
+     - 811.4
+     - met
+   * - headroom_reference_pin, fast
+     - at least 200 mV
+     - 364.4
+     - 501.8
+     - 591.8
+     - 814.4
+     - met
+   * - headroom_reference_pin, low power
+     - at least 200 mV
+     - 365.1
+     - 502.5
+     - 592.5
+     - 815.0
+     - met
+   * - headroom_folding, fast
+     - at least 150 mV
+     - 139.6
+     - 147.9
+     - 203.2
+     - 205.1
+     - missed at 2
+   * - headroom_folding, low power
+     - at least 150 mV
+     - 108.8
+     - 115.2
+     - 154.9
+     - 163.8
+     - missed at 2
+   * - pm_fast
+     - at least 55 deg
+     - 70.1
+     - 74.2
+     - 78.7
+     - 80.5
+     - met
+   * - pm_low
+     - at least 55 deg
+     - 75.3
+     - 77.9
+     - 79.3
+     - 82.4
+     - met
+   * - ugb_fast
+     - at least 5 MHz
+     - 16.1
+     - 12.4
+     - 9.58
+     - 12.7
+     - met
+   * - ugb_low
+     - at least 1 MHz
+     - 4.67
+     - 3.49
+     - 2.73
+     - 3.81
+     - met
+   * - trim_range
+     - at least 8 mV
+     - 7.74
+     - 9.90
+     - 9.88
+     - 7.67
+     - missed at 2
+   * - trim_range_low
+     - at least 8 mV
+     - 7.28
+     - 9.56
+     - 9.38
+     - 7.10
+     - missed at 2
+   * - iq_fast
+     - at most 400 uA
+     - 162.1
+     - 187.6
+     - 195.0
+     - 197.0
+     - met
+   * - iq_low
+     - at most 100 uA
+     - 52.4
+     - 57.5
+     - 60.8
+     - 61.1
+     - met
+   * - startup_fast
+     - at most 20 us
+     - 0
+     - 0
+     - 0
+     - 1.09
+     - met
+   * - startup_low
+     - at most 20 us
+     - 3.23
+     - 2.02
+     - 1.15
+     - 3.23
+     - met
+
+A start-up figure of 0 means that every branch was within 10% of its final
+value when the supply reached 1.62 V, which at the 1.62 V corners is the end of
+the ramp.
+
+Five rows were missed. The locked corners' figures quoted below come from
+``signoff sim signoff/railbuffer.toml BENCH`` on the same commit. The misses
+of headroom_saturation at ss_cold_lowrc in the fast range (-52.7 mV,
+xbias.xmnabp near VDD), of headroom_stacks (ss_cold_lowrc, fast) and of
+trim_range and trim_range_low (ss_cold_lowrc and ff_cold_highrc) match the same
+rows at ss_cold and ff_cold within 0.1 mV, so they belong to the process and
+temperature, not to the passives. Two rows miss at the crossings where the
+locked corners of the same process and temperature meet them, or miss by more:
+
+- headroom_saturation at ss_hot_lowrc (9.8 mV fast, 31.1 mV low power, tightest
+  device xsum.xmb2 near VSS) and at ss_cold_lowrc in low power (48.0 mV), where
+  the locked corners with high passives give 62.7, 73.3 and 86.5 mV. At
+  ff_hot_highrc it is -36.4 and -37.7 mV (xsum.xmc1 near VSS), against 20.0 and
+  2.9 mV at ff_hot.
+- headroom_folding at ss_cold_lowrc (139.6 mV fast, 108.8 mV low power) and
+  at ss_hot_lowrc (147.9 mV fast, 115.2 mV low power), where ss_cold and
+  ss_hot give 187.2, 147.2, 199.7 and 157.0 mV.
+
+The ranges bench has no row. Its largest copy error in the fast range and its
+largest departure from the range ratio of four are shown below, against the
+10% that the bias plan sets for both. The output stage's quiescent current
+(33.5 uA at ss_cold_lowrc against 100 uA designed) sets the copy error at
+every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_lowrc
+     - ss_hot_lowrc
+     - ff_hot_highrc
+     - ff_cold_highrc
+   * - copy_error_pct
+     - 66.5
+     - 45.5
+     - 40.8
+     - 40.4
+   * - ratio_error_pct
+     - 32.9
+     - 13.3
+     - 18.1
+     - 15.9
+
+The headroom bench's core figures at the crossings stay clear except at
+ff_hot_highrc, where V(PS) - max(V(DP1), V(DP2)) is 57.6 mV in the fast range
+and 36.5 mV in low power.

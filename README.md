@@ -114,6 +114,13 @@ make signoff    # signoff run signoff/railbuffer.toml, then the pending list
 `make blocks` runs the trim DAC's own block check over all codes at the four corners. While
 designing, `signoff sim signoff/railbuffer.toml BENCH --corner tt` runs one bench at one corner.
 
+Two more targets run configurations kept outside `signoff/`, so CI does not run them, and their
+results are recorded in `doc/runs.rst`. `make crossings` runs the shortest bench of each block at
+the range crossings of `benches/crossings.toml` (slow transistors with low passives, fast ones with
+high passives). `make schematic-core` runs `benches/schematic_core.toml`, whose benches read the
+input core's devices by name and so serve only while the core is a schematic. Both use two cores
+unless `JOBS` says otherwise.
+
 ## 6 Documents
 
 - `doc/design_review.rst`: the review findings, their fixes and the tests or runs that cover them.
