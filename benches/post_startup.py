@@ -9,7 +9,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from railbuffer import post  # noqa: E402
-from railbuffer.measure import startup_settling  # noqa: E402
+from railbuffer.measure import startup_settling, value_at  # noqa: E402
 
 RAW = "startup.raw"
 
@@ -23,7 +23,7 @@ def is_drain_current(name):
 
 
 def startup_figures(vectors):
-    for name in ("time", "v(vdd)"):
+    for name in ("time", "v(vdd)", "i(vdd)"):
         if name not in vectors:
             raise ValueError(f"{RAW}: vector {name} missing")
     currents = {name: values for name, values in vectors.items() if is_drain_current(name)}
@@ -31,7 +31,11 @@ def startup_figures(vectors):
         raise ValueError(f"{RAW}: no MOSFET drain currents (is .option savecurrents set?)")
     settle, slowest, count = startup_settling(vectors["time"], vectors["v(vdd)"], currents,
                                              level=SUPPLY_LEVEL)
-    return {"settle_us": settle * 1e6, "branches": count}, slowest
+    # The final supply current is printed beside the settling time, so that a
+    # mismatch run whose samples all settle before 1.62 V still shows a spread.
+    t = vectors["time"]
+    final = abs(value_at(t, vectors["i(vdd)"], t[-1]))
+    return {"settle_us": settle * 1e6, "branches": count, "final_iq_ua": final * 1e6}, slowest
 
 
 def startup_notes(vectors):

@@ -327,8 +327,8 @@ def test_post_startup_end_to_end(tmp_path):
     write_raw(tmp_path / "startup.raw", "Transient Analysis", vectors)
     done = run_post("post_startup", tmp_path)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == pytest.approx({"settle_us": 10 * math.log(5), "branches": 2},
-                                                 rel=0.01)
+    assert figures(done.stdout) == pytest.approx({"settle_us": 10 * math.log(5), "branches": 2,
+                                                  "final_iq_ua": 1000}, rel=0.01)
     assert "slowest: i(@m.xslow[id])" in done.stdout.splitlines()
 
 
@@ -345,6 +345,16 @@ def test_startup_fails(case):
         currents["i(@m.xfast[id])"][100] = np.nan
     with pytest.raises(ValueError):
         startup_settling(t, vdd, currents)
+
+
+def test_post_startup_fails_without_supply_current(tmp_path):
+    t, vdd, currents = startup_record()
+    vectors = {"time": t[::10], "v(vdd)": vdd[::10]}
+    vectors.update({name: values[::10] for name, values in currents.items()})
+    write_raw(tmp_path / "startup.raw", "Transient Analysis", vectors)
+    done = run_post("post_startup", tmp_path)
+    assert done.returncode != 0
+    assert "i(vdd) missing" in done.stderr
 
 
 # ----------------------------------------------------------------------------
