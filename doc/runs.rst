@@ -462,6 +462,8 @@ every crossing.
      - 18.1
      - 15.9
 
-The headroom bench's core figures at the crossings stay clear except at
-ff_hot_highrc, where V(PS) - max(V(DP1), V(DP2)) is 57.6 mV in the fast range
-and 36.5 mV in low power.
+The headroom bench's core figures, the voltages across the tails and the
+pairs taken from NS, PS and the folding nodes, are at least 228 mV at the
+crossings except at ff_hot_highrc. There V(PS) - max(V(DP1), V(DP2)) is
+57.6 mV in the fast range and 36.5 mV in low power, the p pair's weakness of
+section 5.
