@@ -417,3 +417,39 @@ def test_headroom_figures_fail(case):
         vectors["v(xdut.xpairs.ps)"][300] = np.nan
     with pytest.raises(ValueError):
         bench_script("post_headroom").headroom_figures(vectors)
+
+
+def core_device_record(margins):
+    t = np.linspace(0.0, 30e-6, 601)
+    vectors = {"time": t}
+    for device in ("xmn1", "xmn2", "xmnt", "xmntr", "xmp1", "xmp2", "xmpt", "xmptr"):
+        stem = f"v(@m.xdut.xpairs.{device}.msky130_fd_pr__nfet_01v8"
+        vectors[f"{stem}[vds])"] = np.full(t.size, 0.1 + margins.get(device, 0.3))
+        vectors[f"{stem}[vdsat])"] = np.full(t.size, 0.1)
+    return vectors
+
+
+@pytest.mark.parametrize("tight, loose", [("xmp1", "xmp2"), ("xmp2", "xmp1")])
+def test_core_devices_worst_in_both_orders(tight, loose):
+    figures, tightest = bench_script("post_headroom_core").core_figures(
+        core_device_record({tight: 0.02, loose: 0.04}))
+    assert figures["core_sat_margin_mv"] == pytest.approx(20)
+    assert figures[f"{loose}_margin_mv"] == pytest.approx(40)
+    assert tightest[1] == f"xpairs.{tight}"
+
+
+def test_core_devices_cut_off_near_a_rail_are_left_out():
+    vectors = core_device_record({})
+    stem = "v(@m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8"
+    vectors[f"{stem}[vds])"] = np.where(vectors["time"] > 15e-6, 0.0, 0.4)
+    vectors[f"{stem}[vds])"][vectors["time"] > 25e-6] = 0.4
+    figures, _ = bench_script("post_headroom_core").core_figures(vectors)
+    assert figures["core_sat_margin_mv"] == pytest.approx(300)
+
+
+def test_core_devices_fail_when_one_is_missing():
+    vectors = core_device_record({})
+    del vectors["v(@m.xdut.xpairs.xmpt.msky130_fd_pr__nfet_01v8[vds])"]
+    del vectors["v(@m.xdut.xpairs.xmpt.msky130_fd_pr__nfet_01v8[vdsat])"]
+    with pytest.raises(ValueError):
+        bench_script("post_headroom_core").core_figures(vectors)
