@@ -23,8 +23,10 @@ vfb   out   inn   0
 + @m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xsum.xmb1.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xsum.xmb2.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xsum.xmb1a.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xsum.xmb1b.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xsum.xmb2a.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xsum.xmb2b.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id]
 .tran 20n 64u 0 50n
@@ -34,7 +36,7 @@ run
 
 * tails by current balance
 let ntail = (@m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id]) - (@m.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[id])
-let ptail = (@m.xdut.xsum.xmb1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb2.msky130_fd_pr__nfet_01v8_lvt[id]) - (@m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id])
+let ptail = (@m.xdut.xsum.xmb1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb2a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb2b.msky130_fd_pr__nfet_01v8_lvt[id]) - (@m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id])
 
 * plateaus
 meas tran p_alone avg ptail from=6u to=8u

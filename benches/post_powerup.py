@@ -14,8 +14,8 @@ from railbuffer import post  # noqa: E402
 
 RAW = "powerup.raw"
 
-OUTPUT_PMOS = "i(@m.xdut.xout.xmop.msky130_fd_pr__pfet_01v8_lvt[id])"
-OUTPUT_NMOS = "i(@m.xdut.xout.xmon.msky130_fd_pr__nfet_01v8_lvt[id])"
+OUTPUT_PMOS = "output_pmos"
+OUTPUT_NMOS = "output_nmos"
 
 # follower error that marks the loop as out of control
 LOST = 1e-3

@@ -36,14 +36,19 @@ cl    out   0     10p
 * ============================================================================
 .save v(vdd) v(inp) v(out) v(xdut.gp) v(xdut.gn) v(xdut.vabp) v(xdut.vabn)
 + v(xdut.vbp) v(xdut.dn2) v(xdut.dp2)
-+ @m.xdut.xout.xmop.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xout.xmon.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xout.xmopa.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xout.xmopb.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xout.xmona.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xout.xmonb.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id]
 
 .tran 2n {rise+settle} 0 2n
 
 .control
 run
-write powerup.raw
+* each output device is two instances, a quarter and the switched rest
+let output_pmos = @m.xdut.xout.xmopa.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xout.xmopb.msky130_fd_pr__pfet_01v8_lvt[id]
+let output_nmos = @m.xdut.xout.xmona.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xout.xmonb.msky130_fd_pr__nfet_01v8_lvt[id]
+write powerup.raw v(vdd) v(inp) v(out) v(xdut.gp) v(xdut.gn) v(xdut.vabp) v(xdut.vabn) v(xdut.vbp) v(xdut.dn2) v(xdut.dp2) output_pmos output_nmos @m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id]
 .endc
 .end

@@ -30,8 +30,10 @@ vfb   out   inn   0
 + @m.xdut.xbias.xmpmb.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xsum.xmb1.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xsum.xmb2.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xsum.xmb1a.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xsum.xmb1b.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xsum.xmb2a.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xsum.xmb2b.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id]
 .tran 10n 12u
@@ -85,7 +87,7 @@ let b_unit = abs(@m.xdut.xtrim.xunit4_00.msky130_fd_pr__nfet_01v8[id])
 meas tran f_unit avg b_unit from=10u to=12u
 let b_ntail = abs(@m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran f_ntail avg b_ntail from=10u to=12u
-let b_ptail = abs(@m.xdut.xsum.xmb1.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xsum.xmb2.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id])
+let b_ptail = abs(@m.xdut.xsum.xmb1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb1b.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xsum.xmb2a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb2b.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id])
 meas tran f_ptail avg b_ptail from=10u to=12u
 
 * low power
@@ -122,7 +124,7 @@ let b_unit = abs(@m.xdut.xtrim.xunit4_00.msky130_fd_pr__nfet_01v8[id])
 meas tran l_unit avg b_unit from=10u to=12u
 let b_ntail = abs(@m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran l_ntail avg b_ntail from=10u to=12u
-let b_ptail = abs(@m.xdut.xsum.xmb1.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xsum.xmb2.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id])
+let b_ptail = abs(@m.xdut.xsum.xmb1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb1b.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xsum.xmb2a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb2b.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id])
 meas tran l_ptail avg b_ptail from=10u to=12u
 
 * ============================================================================

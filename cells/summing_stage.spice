@@ -2,7 +2,8 @@
 * summing_stage.spice  folded-cascode summing stage
 * ----------------------------------------------------------------------------
 
-.subckt summing_stage VDD VSS DN1 DN2 DP1 DP2 GP GN VBP VBCP VBCN VABP VABN VABPS VABNS
+.subckt summing_stage VDD VSS RANGE RANGEB DN1 DN2 DP1 DP2 GP GN VBP VBCP VBCN VABP VABN
++ VABPS VABNS
 
 * ============================================================================
 * PMOS sources
@@ -42,9 +43,21 @@ XMNC2 GN  VBCN DP2 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9
 * ============================================================================
 * W/L 10: 20 uA with the p pair alone still leaves 0.2 V of Vds, and NL
 * stays near V(GN), so that PL sits near V(GP) and both cascodes see the same
-* drain voltage; lvt for the floating source's headroom
-XMB1  DP1 NL   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMB2  DP2 NL   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=2 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* drain voltage; lvt for the floating source's headroom. Three quarters are
+* turned off in low power like the class-AB devices, because V(GN) no longer
+* falls with RANGE, and a whole mirror at a quarter of its current left the
+* floating source 47 mV across it.
+XMB1A DP1 NL   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMB1B DP1 NLS  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=2 nf=3 ad=4.35 as=4.35 pd=31.7 ps=31.7
+XMB2A DP2 NL   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMB2B DP2 NLS  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=2 nf=3 ad=4.35 as=4.35 pd=31.7 ps=31.7
+
+* ============================================================================
+* Range switch of the mirror
+* ============================================================================
+XMSNLP NLS RANGE  NL  VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSNLN NLS RANGEB NL  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSNLO NLS RANGE  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ============================================================================
 * Estimated wire loads

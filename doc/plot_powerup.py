@@ -16,8 +16,8 @@ if str(ROOT) not in sys.path:
 
 from railbuffer.rawfile import read_raw  # noqa: E402
 
-OUTPUT_PMOS = "i(@m.xdut.xout.xmop.msky130_fd_pr__pfet_01v8_lvt[id])"
-OUTPUT_NMOS = "i(@m.xdut.xout.xmon.msky130_fd_pr__nfet_01v8_lvt[id])"
+OUTPUT_PMOS = "output_pmos"
+OUTPUT_NMOS = "output_nmos"
 SPAN = (6.5e-6, 10.5e-6)
 
 

@@ -356,8 +356,8 @@ def test_post_startup_end_to_end(tmp_path):
     write_raw(tmp_path / "startup.raw", "Transient Analysis", vectors)
     done = run_post("post_startup", tmp_path)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == pytest.approx({"settle_us": 10 * math.log(5), "branches": 2},
-                                                 rel=0.01)
+    assert figures(done.stdout) == pytest.approx({"settle_us": 10 * math.log(5), "branches": 2,
+                                                  "final_iq_ua": 1000}, rel=0.01)
     assert "slowest: i(@m.xslow[id])" in done.stdout.splitlines()
 
 
@@ -374,3 +374,120 @@ def test_startup_fails(case):
         currents["i(@m.xfast[id])"][100] = np.nan
     with pytest.raises(ValueError):
         startup_settling(t, vdd, currents)
+
+
+def test_post_startup_fails_without_supply_current(tmp_path):
+    t, vdd, currents = startup_record()
+    vectors = {"time": t[::10], "v(vdd)": vdd[::10]}
+    vectors.update({name: values[::10] for name, values in currents.items()})
+    write_raw(tmp_path / "startup.raw", "Transient Analysis", vectors)
+    done = run_post("post_startup", tmp_path)
+    assert done.returncode != 0
+    assert "i(vdd) missing" in done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Input core margins from its nets
+# ============================================================================
+
+CORE_NETS = {"vdd": 1.8, "xdut.xpairs.ns": 0.4, "xdut.xpairs.ps": 1.1,
+             "xdut.dn1": 1.62, "xdut.dn2": 1.6, "xdut.dp1": 0.2, "xdut.dp2": 0.25}
+
+
+def headroom_record():
+    t = np.linspace(0.0, 30e-6, 601)
+    flat = {"v(vdd)": 1.8, "v(inp)": 0.9, "v(iref)": 1.2, "v(xdut.iin)": 1.0,
+            "v(xdut.gp)": 1.3, "v(xdut.gn)": 0.6, "v(xdut.vabp)": 0.5, "v(xdut.vabn)": 1.2}
+    flat.update({f"v({name})": value for name, value in CORE_NETS.items() if name != "vdd"})
+    vectors = {"time": t}
+    vectors.update({name: np.full(t.size, value) for name, value in flat.items()})
+    for device, vds, vdsat in (("xwilson.xm2a", 0.5, 0.1), ("xwilson.xm3a", 0.6, 0.1),
+                               ("xsum.xmb2", 0.3, 0.2)):
+        stem = f"v(@m.xdut.{device}.msky130_fd_pr__nfet_01v8_lvt"
+        vectors[f"{stem}[vds])"] = np.full(t.size, vds)
+        vectors[f"{stem}[vdsat])"] = np.full(t.size, vdsat)
+        vectors[f"{stem}[vgs])"] = np.full(t.size, 0.45)
+    return vectors
+
+
+def test_core_figures_from_nets():
+    core = bench_script("post_headroom").core_figures
+    figures = core(CORE_NETS.__getitem__, ("n", "p"))
+    assert figures == pytest.approx({"core_tail_n_mv": 0.4, "core_pair_n_mv": 1.2,
+                                     "core_tail_p_mv": 0.7, "core_pair_p_mv": 0.85})
+    assert set(core(CORE_NETS.__getitem__, ("p",))) == {"core_tail_p_mv", "core_pair_p_mv"}
+
+
+@pytest.mark.parametrize("low, high", [("xdut.dn1", "xdut.dn2"), ("xdut.dn2", "xdut.dn1")])
+def test_core_pair_takes_the_lower_drain(low, high):
+    nets = dict(CORE_NETS, **{low: 0.9, high: 1.5})
+    figures = bench_script("post_headroom").core_figures(nets.__getitem__, ("n",))
+    assert figures["core_pair_n_mv"] == pytest.approx(0.5)
+
+
+def test_headroom_figures_read_the_core_at_its_nets():
+    figures, tightest = bench_script("post_headroom").headroom_figures(headroom_record())
+    assert figures["sat_margin_mv"] == pytest.approx(100)
+    assert figures["pair_vgs_n_mv"] == pytest.approx(500)
+    assert figures["pair_vsg_p_mv"] == pytest.approx(200)
+    assert figures["core_pair_p_mv"] == pytest.approx(850)
+    assert tightest[1] == "xsum.xmb2"
+
+
+@pytest.mark.parametrize("case", ["no_ns", "core_by_name", "nan"])
+def test_headroom_figures_fail(case):
+    vectors = headroom_record()
+    if case == "no_ns":
+        del vectors["v(xdut.xpairs.ns)"]
+    elif case == "core_by_name":
+        stem = "v(@m.xdut.xpairs.xmn1.msky130_fd_pr__nfet_01v8_lvt"
+        vectors[f"{stem}[vds])"] = vectors[f"{stem}[vdsat])"] = vectors["v(vdd)"]
+    elif case == "nan":
+        vectors["v(xdut.xpairs.ps)"][300] = np.nan
+    with pytest.raises(ValueError):
+        bench_script("post_headroom").headroom_figures(vectors)
+
+
+def core_device_record(margins):
+    t = np.linspace(0.0, 30e-6, 601)
+    vectors = {"time": t}
+    for device in ("xmn1", "xmn2", "xmnt", "xmntr", "xmp1", "xmp2", "xmpt", "xmptr"):
+        stem = f"v(@m.xdut.xpairs.{device}.msky130_fd_pr__nfet_01v8"
+        vectors[f"{stem}[vds])"] = np.full(t.size, 0.1 + margins.get(device, 0.3))
+        vectors[f"{stem}[vdsat])"] = np.full(t.size, 0.1)
+    return vectors
+
+
+@pytest.mark.parametrize("tight, loose", [("xmp1", "xmp2"), ("xmp2", "xmp1")])
+def test_core_devices_worst_in_both_orders(tight, loose):
+    figures, tightest = bench_script("post_headroom_core").core_figures(
+        core_device_record({tight: 0.02, loose: 0.04}))
+    assert figures["core_sat_margin_mv"] == pytest.approx(20)
+    assert figures[f"{loose}_margin_mv"] == pytest.approx(40)
+    assert tightest[1] == f"xpairs.{tight}"
+
+
+def test_core_devices_cut_off_near_a_rail_are_left_out():
+    vectors = core_device_record({})
+    stem = "v(@m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8"
+    vectors[f"{stem}[vds])"] = np.where(vectors["time"] > 15e-6, 0.0, 0.4)
+    vectors[f"{stem}[vds])"][vectors["time"] > 25e-6] = 0.4
+    figures, _ = bench_script("post_headroom_core").core_figures(vectors)
+    assert figures["core_sat_margin_mv"] == pytest.approx(300)
+
+
+def test_core_devices_fail_when_one_is_missing():
+    vectors = core_device_record({})
+    del vectors["v(@m.xdut.xpairs.xmpt.msky130_fd_pr__nfet_01v8[vds])"]
+    del vectors["v(@m.xdut.xpairs.xmpt.msky130_fd_pr__nfet_01v8[vdsat])"]
+    with pytest.raises(ValueError):
+        bench_script("post_headroom_core").core_figures(vectors)
+
+
+def test_headroom_needs_every_saved_device():
+    script = bench_script("post_headroom")
+    saved = script.saved_devices(ROOT / "benches" / "headroom.sp")
+    assert {"xout.xmopa", "xout.xmopb", "xbias.xmrp1a", "xsum.xmc2"} <= saved
+    assert not any(name.startswith("xpairs.") for name in saved)
+    with pytest.raises(ValueError, match="saved devices missing"):
+        script.headroom_notes(headroom_record())
