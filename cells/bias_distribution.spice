@@ -60,15 +60,16 @@ XRBCPA VDD  BCPM  VSS  sky130_fd_pr__res_high_po W=0.35 L=113
 XRBCPB BCPM BCPS  VSS  sky130_fd_pr__res_high_po W=0.35 L=40
 * shorts the 113 k part in the fast range; its 0.9 to 1.1 k adds 3% to the drop
 XMSBCP BCPM RANGE VDD  VDD  sky130_fd_pr__pfet_01v8 W=8 L=0.35 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* half the cascode width at half its current
-XMRBCP VBCP VBCP BCPS VDD  sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=20 ad=29 as=29 pd=212 ps=212
+* the cascodes' density with the n pair off (15 uA), where the folding
+* nodes sit nearest their rail
+XMRBCP VBCP VBCP BCPS VDD  sky130_fd_pr__pfet_01v8_lvt W=65 L=1 nf=13 ad=18.9 as=18.9 pd=138 ps=138
 
 * ============================================================================
 * NMOS cascode bias
 * ============================================================================
 * Mirror image of the PMOS cascode bias, for the lower folding nodes.
-* half the cascode width at half its current
-XMRBCN VBCN VBCN BCNS VSS  sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* the cascodes' density with the p pair alone on (15 uA)
+XMRBCN VBCN VBCN BCNS VSS  sky130_fd_pr__nfet_01v8_lvt W=3.4 L=0.5 ad=0.99 as=0.99 pd=7.38 ps=7.38
 * 40 k, always in series
 XRBCNA BCNS BCNM  VSS  sky130_fd_pr__res_high_po W=0.35 L=40
 * 113 k, in series in low power only

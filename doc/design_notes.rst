@@ -354,9 +354,19 @@ The folding nodes sit I*R below their rail, and R is a res_high_po that moves
 by 14% each way between the passive corners, apart from the transistors. With
 37 k fast and 118 k in low power the drop was 128 mV at ss_cold with low
 passives and 124 mV at ff_hot in low power. The resistors are now 40 k and
-153 k, and the least drop over the five corners is 158.7 mV (ff_cold, low
-power). The crossings run holds the same with the passives set against the
-transistors.
+153 k. With the input near a rail one pair is off and the cascodes carry
+15 uA instead of 10 uA, so their Vgs rises and the drop shrinks by about
+13 mV. The cascode bias replicas now run at the cascodes' density for 15 uA,
+so that the drop is I*R at that plateau and a little more at idle. The least
+drop is then 159 mV, at ss, -40 C, 1.62 V with low passives in low power
+(``make crossings``, doc/runs.rst, section 8).
+
+A drop made of I*R follows the resistor and not the transistors. It is 1.5
+times larger at ff, 85 C with high passives than at ss, -40 C with low
+passives, where the p pair near VSS and the PMOS cascodes near VSS need it
+small. That crossing misses the follower-error row in low power (section 8 of
+doc/runs.rst), and a drop that tracks the transistors' Vgs, for example from a
+current made as a Vgs over a res_high_po, is the fix for a later revision.
 
 15. Saturation margin at ff, 85 C and 1.62 V
 ============================================

@@ -2,6 +2,9 @@
 Design review
 =============
 
+1. Review of the plan
+=====================
+
 The architecture plan was reviewed before any design work by reviewers who had
 only the specification and the plan, and later by a second reading of the same
 two documents. Every finding below was worked by hand from the kit's model
@@ -133,3 +136,105 @@ as they appear in signoff/railbuffer.toml, benches/ and tests/.
        other code is judged against 0.4 mV alone.
      - tests/test_trim.py uneven-carry record (0.27 mV at codes 15 and 16,
        trimmed).
+
+2. Review of the first circuit
+==============================
+
+The first transistor circuit, which met every locked row at four corners on
+the schematic, was read against the specification's ranges. Its five findings
+are given below with their fixes. The figures come from
+``signoff run signoff/railbuffer.toml`` on commit b31a133 on 2026-12-25, with
+the input core extracted, unless the table names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 30 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - ff, 85 C, 1.62 V, low passives, input at 0.15 V: the PMOS cascodes
+       xsum.xmc1 and xsum.xmc2 in triode (headroom_saturation -61.8 mV), and
+       the follower error up from 0.09 mV to 1.15 mV.
+     - The corner is locked as ff_hot. Every class-AB device keeps one current
+       density in both ranges, so V(GP) no longer rises in low power, and the
+       PMOS cascodes went to W/L 200. The margin is still -6.0 mV there, with
+       the p pair and the left cascode short near VSS, after four recorded
+       attempts. The follower error at ff_hot is 1.16 mV fast and 1.44 mV in
+       low power, against 3 mV.
+     - Every locked row at ff_hot; headroom_saturation, which stays in
+       signoff/pending; doc/attempts/headroom_saturation.rst.
+   * - R2
+     - high
+     - Every corner: the copies 26 to 42% above design in the fast range, and
+       the branches falling by 2.4 to 3.4 with RANGE instead of four.
+     - PMOS master and copies and the NMOS line at L = 4 um, the trim-master
+       copy as one narrow device, and the class-AB loops at one current
+       density in both ranges (doc/design_notes.rst, notes 11 and 12). The
+       worst copy is 7.7% from design and the worst ratio 9.1% from four,
+       both at ff_cold. Low-power quiescent current is 64.4 uA at tt.
+     - Rows current_accuracy and range_ratio (bench ranges, five corners);
+       rows iq_low and iq_low_mismatch.
+   * - R3
+     - medium
+     - ss, -40 C, 1.62 V, low passives: the folding drop is I times a
+       res_high_po value and fell to 128 mV against the design's 150 mV.
+     - The drop resistors went from 37 k and 118 k to 40 k and 153 k. The
+       least drop is 159.2 mV over the five corners.
+     - Row headroom_folding at the five corners; the crossings run with the
+       passives set against the transistors (doc/runs.rst, section 8).
+   * - R4
+     - medium
+     - ss_cold, low power, supply ramp: the output-side currents burst above
+       60 uA between 1.2 V and 1.46 V.
+     - No loop oscillates. The output stage draws crowbar current while its
+       bias is up and the summing stage's is not, and the ring that ends it is
+       the follower's own mode, whose gain margin is 5 to 9 dB. No change, since
+       the output follows the input from 1.49 V on.
+     - The powerup bench (benches/recorded.toml), doc/design_notes.rst note
+       10; rows startup_low and startup_low_mismatch.
+   * - R5
+     - medium
+     - The extracted core: the headroom bench and benches/pairs_named.sp probed
+       devices inside input_pairs, which extraction renumbers.
+     - The headroom bench reads the core at its nets (NS, PS and the folding
+       nodes) and fails if a core device is named. The by-name benches moved
+       to benches/schematic_core.toml, a recorded schematic run.
+     - The headroom rows with the extracted core; tests/test_measure.py;
+       ``make schematic-core`` (doc/runs.rst, section 5).
+
+3. Review of the corner and layout plan
+=======================================
+
+The plan for the corners and the drawn core was read before the work began.
+Its two findings are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 30 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - medium
+     - The current budget counted the three 15 uA references once and left out
+       the VBP line and the trim master, giving 197 uA fast and 57 uA in low
+       power.
+     - The budget is 233 uA and 66 uA. The circuit draws 223.4 uA and 64.4 uA
+       at tt, and at most 231.8 uA and 70.4 uA over 20 mismatch samples.
+     - Rows iq_fast, iq_low, iq_fast_mismatch and iq_low_mismatch; rows
+       current_accuracy and range_ratio.
+   * - P2
+     - medium
+     - The ss, 85 C case with low passives was missing, although the folding
+       drop and the least saturation margin of the first circuit sat near it.
+     - The crossings configuration runs the shortest bench of each block there
+       and at the three other crossings.
+     - ``make crossings`` (doc/runs.rst, section 8).

@@ -467,3 +467,15 @@ pairs taken from NS, PS and the folding nodes, are at least 228 mV at the
 crossings except at ff_hot_highrc. There V(PS) - max(V(DP1), V(DP2)) is
 57.6 mV in the fast range and 36.5 mV in low power, the p pair's weakness of
 section 5.
+
+7. LVS of the lengthened strap
+==============================
+
+The planted fault tests/faults/long_strap.patch was applied to a clean copy
+of commit bf2fe39 on 2026-12-25, and the layout was rebuilt and checked from
+that copy's root with
+``patch -p1 < tests/faults/long_strap.patch && make layout && signoff run signoff/input_pairs.toml --only drc,lvs,pex``.
+DRC found no violation and LVS matched all 8 devices and 10 ports, as on the
+clean layout, so LVS alone does not see the fault. The extracted wiring rose
+from 416.17 fF to 416.45 fF. The strap check on the same GDS gave
+n_pair_um = 0.4675 against the limit of 0.05 um, with the other pairs at 0.
