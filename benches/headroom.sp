@@ -36,6 +36,12 @@ vfb   out   inn   0
 + @m.xdut.xbias.xmrbcn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmrbcn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xbias.xmrn1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmrn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xbias.xmrn2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmrn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xtmaster.xmrpt.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xtmaster.xmrpt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xtmaster.xmrpa.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xtmaster.xmrpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xtmaster.xmrpb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xtmaster.xmrpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xtmaster.xmncm.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtmaster.xmncm.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xtmaster.xmnd.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtmaster.xmnd.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xtmaster.xmnm.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtmaster.xmnm.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xpairs.xmn1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xpairs.xmn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xpairs.xmn2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xpairs.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8[vdsat]

@@ -17,6 +17,7 @@ vfb   out   inn   0
 + @m.xdut.xbias.xmpabn.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xbias.xmpbcn.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xbias.xmptr.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xtmaster.xmrpt.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xbias.xmnibp.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xbias.xmnbp.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xbias.xmnabp.msky130_fd_pr__nfet_01v8[id]
@@ -66,6 +67,8 @@ let b_pbcn = abs(@m.xdut.xbias.xmpbcn.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran f_pbcn avg b_pbcn from=10u to=12u
 let b_ptr = abs(@m.xdut.xbias.xmptr.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran f_ptr avg b_ptr from=10u to=12u
+let b_rpt = abs(@m.xdut.xtmaster.xmrpt.msky130_fd_pr__pfet_01v8_lvt[id])
+meas tran f_rpt avg b_rpt from=10u to=12u
 let b_nibp = abs(@m.xdut.xbias.xmnibp.msky130_fd_pr__nfet_01v8[id])
 meas tran f_nibp avg b_nibp from=10u to=12u
 let b_nbp = abs(@m.xdut.xbias.xmnbp.msky130_fd_pr__nfet_01v8[id])
@@ -103,6 +106,8 @@ let b_pbcn = abs(@m.xdut.xbias.xmpbcn.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran l_pbcn avg b_pbcn from=10u to=12u
 let b_ptr = abs(@m.xdut.xbias.xmptr.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran l_ptr avg b_ptr from=10u to=12u
+let b_rpt = abs(@m.xdut.xtmaster.xmrpt.msky130_fd_pr__pfet_01v8_lvt[id])
+meas tran l_rpt avg b_rpt from=10u to=12u
 let b_nibp = abs(@m.xdut.xbias.xmnibp.msky130_fd_pr__nfet_01v8[id])
 meas tran l_nibp avg b_nibp from=10u to=12u
 let b_nbp = abs(@m.xdut.xbias.xmnbp.msky130_fd_pr__nfet_01v8[id])
@@ -129,7 +134,8 @@ meas tran l_ptail avg b_ptail from=10u to=12u
 * ============================================================================
 * The Wilson output (master) is exact by construction and is printed only.
 * The class-AB quiescent current is set by translinear loops, not mirrored,
-* so it counts in the range ratio but not in the copy error.
+* so it counts in the range ratio but not in the copy error. The trim unit
+* follows the pairs' gm rather than the bias current, so it is printed only.
 setplot tran1
 let copy_error_pct = 0
 let ratio_error_pct = 0
@@ -207,6 +213,21 @@ if e > copy_error_pct
   let copy_error_pct = e
 end
 let e = 100*abs(ptr_ratio/4 - 1)
+if e > ratio_error_pct
+  let ratio_error_pct = e
+end
+if e > mirror_ratio_error_pct
+  let mirror_ratio_error_pct = e
+end
+let rpt_fast_ua = 1e6*tran1.f_rpt
+let rpt_low_ua = 1e6*tran2.l_rpt
+let rpt_ratio = tran1.f_rpt/tran2.l_rpt
+print rpt_fast_ua rpt_low_ua rpt_ratio
+let e = 100*abs(rpt_fast_ua/5 - 1)
+if e > copy_error_pct
+  let copy_error_pct = e
+end
+let e = 100*abs(rpt_ratio/4 - 1)
 if e > ratio_error_pct
   let ratio_error_pct = e
 end
@@ -315,17 +336,6 @@ let unit_fast_ua = 1e6*tran1.f_unit
 let unit_low_ua = 1e6*tran2.l_unit
 let unit_ratio = tran1.f_unit/tran2.l_unit
 print unit_fast_ua unit_low_ua unit_ratio
-let e = 100*abs(unit_fast_ua/0.0625 - 1)
-if e > copy_error_pct
-  let copy_error_pct = e
-end
-let e = 100*abs(unit_ratio/4 - 1)
-if e > ratio_error_pct
-  let ratio_error_pct = e
-end
-if e > mirror_ratio_error_pct
-  let mirror_ratio_error_pct = e
-end
 let ntail_fast_ua = 1e6*tran1.f_ntail
 let ntail_low_ua = 1e6*tran2.l_ntail
 let ntail_ratio = tran1.f_ntail/tran2.l_ntail

@@ -13,7 +13,7 @@ if str(ROOT) not in sys.path:
 
 from railbuffer.trim import CODES, TrimRecordError, trim_from_table  # noqa: E402
 
-DESIGN_LSB = 0.44e-3
+DESIGN_LSB = 0.34e-3
 LIMIT = 0.4e-3
 MID = 0.9
 RAIL_GAP = 0.15

@@ -5,7 +5,7 @@
 * power. The cascode drops are the exception. They must not fall with the
 * current, so RANGE switches their resistors to 3.2 times the fast value.
 
-.subckt bias_distribution VDD VSS RANGE IIN VBP VBCP VBN VBCN VABP VABN VTRIM IBN IBP
+.subckt bias_distribution VDD VSS RANGE IIN VBP VBCP VBN VBCN VABP VABN VTRIM IBN IBP TDROP
 
 * ============================================================================
 * PMOS master and its copies
@@ -23,9 +23,9 @@ XMPNL  VBN   IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=96 L=4 nf=12 ad=27.84
 XMPABN VABN  IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 * 5 uA into the NMOS cascode bias
 XMPBCN VBCN  IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-* 1 uA into the trim master, a fifth of a unit by width. A series stack of
-* five units copied 7% low, so a single narrow device is used.
-XMPTR  VTRIM IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=6 L=4 ad=1.74 as=1.74 pd=12.6 ps=12.6
+* 1 uA into the trim master's drop resistor, a fifth of a unit by width. A
+* series stack of five units copied 7% low, so a single narrow device is used.
+XMPTR  TDROP IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=6 L=4 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * ============================================================================
 * NMOS line master and its sinks
@@ -92,8 +92,9 @@ XMRN1  RN1  RN1  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=6.5 L=0.5 ad=1.88 as=1.
 * ============================================================================
 * Trim master
 * ============================================================================
-* 16 separate units of the trim DAC's sink, since a merged nf=16 device gets
-* another threshold shift at ss and ff and no longer matches them
+* Load of the replica pair's difference current in trim_master. 16 separate
+* units of the trim DAC's sink, since a merged nf=16 device gets another
+* threshold shift at ss and ff and no longer matches them.
 XMTR1  VTRIM VTRIM VSS VSS  sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTR2  VTRIM VTRIM VSS VSS  sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTR3  VTRIM VTRIM VSS VSS  sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -5,10 +5,13 @@
 .subckt railbuffer VDD VSS INP INN OUT IREF RANGE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 xwilson  VDD VSS IREF RANGE IIN wilson_mirror
-xbias    VDD VSS RANGE IIN VBP VBCP VBN VBCN VABP VABN VTRIM IBN IBP bias_distribution
+xbias    VDD VSS RANGE IIN VBP VBCP VBN VBCN VABP VABN VTRIM IBN IBP TDROP bias_distribution
 xpairs   VDD VSS INP INN IBN IBP DN1 DN2 DP1 DP2 input_pairs
 xsum     VDD VSS DN1 DN2 DP1 DP2 GP GN VBP VBCP VBCN VABP VABN summing_stage
 xout     VDD VSS GP GN OUT DN2 DP2 VABP VABN output_stage
 xtrim    VDD VSS VTRIM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DN1 DN2 trim_dac
+* Kept last, so that adding it left the mismatch draws of the other blocks
+* unchanged for each seed.
+xtmaster VDD VSS RANGE IIN TDROP VTRIM trim_master
 
 .ends railbuffer
