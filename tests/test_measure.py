@@ -374,3 +374,51 @@ def test_startup_fails(case):
         currents["i(@m.xfast[id])"][100] = np.nan
     with pytest.raises(ValueError):
         startup_settling(t, vdd, currents)
+
+
+# ----------------------------------------------------------------------------
+# Held trim code split
+# ============================================================================
+
+def split_offsets(zero, step):
+    """Offsets of a linear trim, zero and step keyed by (temperature, lowpower)."""
+    offsets = {}
+    for (temperature, lowpower), offset in zero.items():
+        for sign, magnitude in ((0, 0), (0, 31), (1, 31)):
+            code = -magnitude if sign else magnitude
+            offsets[(temperature, lowpower, sign, magnitude)] = offset + code * step[(temperature, lowpower)]
+    return offsets
+
+
+SPLIT_ZERO = {(27, 0): 2.0e-3, (27, 1): 2.3e-3, (-40, 0): 2.1e-3, (-40, 1): 2.4e-3,
+              (85, 0): 1.9e-3, (85, 1): 2.2e-3}
+SPLIT_STEP = {(27, 0): 0.30e-3, (27, 1): 0.27e-3, (-40, 0): 0.24e-3, (-40, 1): 0.22e-3,
+              (85, 0): 0.36e-3, (85, 1): 0.33e-3}
+
+
+def test_split_known_answer():
+    split = bench_script("trim_split").split
+    found = split(split_offsets(SPLIT_ZERO, SPLIT_STEP), -7)
+    assert found == pytest.approx({"shift_mv": 0.3e-3, "step_term_mv": 0.21e-3,
+                                   "step_ratio": 0.9, "step_cold_pct": -0.2,
+                                   "step_hot_pct": 0.2}, rel=1e-9)
+
+
+def test_split_follows_sign_of_code():
+    split = bench_script("trim_split").split
+    offsets = split_offsets(SPLIT_ZERO, SPLIT_STEP)
+    assert split(offsets, 7)["step_term_mv"] == pytest.approx(-split(offsets, -7)["step_term_mv"])
+
+
+@pytest.mark.parametrize("case", ["missing", "nan", "reversed"])
+def test_split_fails(case):
+    split = bench_script("trim_split").split
+    offsets = split_offsets(SPLIT_ZERO, SPLIT_STEP)
+    if case == "missing":
+        del offsets[(85, 0, 1, 31)]
+    elif case == "nan":
+        offsets[(27, 1, 0, 0)] = float("nan")
+    else:
+        offsets = split_offsets(SPLIT_ZERO, {key: -value for key, value in SPLIT_STEP.items()})
+    with pytest.raises(ValueError):
+        split(offsets, 3)
