@@ -13,9 +13,9 @@
 * ============================================================================
 * Fixed drop
 * ============================================================================
-* 26 mV at tt in both ranges, small against 2 n kT/q so that the pair stays
-* near its small-signal gm. Four equal segments keep the 1:4 ratio at every
-* resistor corner.
+* 26 to 27 mV at tt in both ranges, small against 2 n kT/q so that the pair
+* stays near its small-signal gm. Four equal segments keep the 1:4 ratio at
+* every resistor corner.
 XRDROP1 TDROP GMA    VSS  sky130_fd_pr__res_high_po W=0.35 L=26
 XRDROP2 GMA   GMB    VSS  sky130_fd_pr__res_high_po W=0.35 L=26
 XRDROP3 GMB   GMC    VSS  sky130_fd_pr__res_high_po W=0.35 L=26

@@ -286,3 +286,118 @@ on the same commit and date. It was drawn by
 RAW the run's build/signoff/recorded.sim.powerup/spec/powerup/ss_cold_lowpower_1.0/powerup.raw.
 
 .. image:: powerup_burst.png
+
+11. Trim step across range and temperature
+==========================================
+
+With the trim master a copy of the bias tree, the code found in the fast range
+left up to 1.35 mV in low power, against the 0.4 mV held in the fast range.
+The trim_split bench (benches/recorded.toml) measures each mismatch sample at
+codes 0, +31 and -31 in both ranges and at -40, 27 and 85 C, and splits the
+low-power error into two parts. The first is the shift of the untrimmed offset
+from the fast range to low power. The second is the held code times the change
+of the trim step between ranges.
+
+Both parts counted. The DAC unit current fell by 3.72 with RANGE at tt (ranges
+bench) while the pairs' gm fell by 3.39 (hand-run operating point), because
+the p pair runs in moderate inversion, at a gm/Id of 17.7 /V fast and 21 /V in
+low power. The low-power step was therefore 8 to 11% smaller, and the held code
+added up to 0.45 mV. The shift of the untrimmed offset is larger, -0.50 to
++1.01 mV with a sigma of 0.38 mV. It grows with the offset itself, since a line
+fit gives the low-power offset as 1.11 times the fast one and the shift has a
+correlation of 0.81 with the fast offset. It comes from mismatch whose
+input-referred size depends on the range, and no trim step removes it. A
+linear estimate from the same figures leaves 1.0 mV on the worst sample with a
+step that tracks exactly, and 0.44 mV with the best fixed low-power to fast
+step ratio (1.12).
+
+The trim current now comes from the trim_master cell. A replica of the input p
+pair (pfet_01v8_lvt, W = 40 um, L = 0.7 um, half the pair's W/L at half its
+current) has its own 5 uA tail copy. Its gates are held apart by the 1 uA
+TDROP copy through four res_high_po segments of about 27 kohm, and an lvt
+switch shorts three of them in the fast range. The drop is 26.4 mV fast and
+27.3 mV in low power at tt, the difference being the TDROP copy's own range
+ratio of 3.84. The difference current of the replica flows into the sixteen
+VTRIM diodes, and the lesser current is mirrored back off VTRIM. That mirror is
+made of W = 1 um, L = 16 um fingers like the diodes, so that the replica's two
+drains sit within 20 mV of each other at every corner. A first mirror of
+W = 4 um, L = 8 um left them 66 mV apart, and the replica's output conductance
+then added 0.34 uA that does not follow gm. The cell is instanced last in
+railbuffer, so every other device keeps its mismatch draw for each seed and the
+same 20 parts are compared below.
+
+The replica follows the p pair alone, whose gm falls by 18% from -40 C to 85 C
+while the pairs' sum falls by 22%, and the drop follows the res_high_po corner.
+The typical step was raised to 0.34 mV, so that the least trim range, at
+ff_cold, is 9.06 mV. The trim bench's design step is 0.34 mV accordingly.
+
+The figures before and after are given below, on the schematic, with trim
+figures over the 20 fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Copy of the bias tree
+     - Replica pair
+   * - Offset after trim, fast range, worst
+     - 0.149 mV
+     - 0.172 mV
+   * - Offset after trim, low power, held code, worst
+     - 1.350 mV
+     - 0.647 mV
+   * - Offset after trim, 0.15 V and VDD - 0.15 V, worst
+     - 5.55 mV and 3.32 mV
+     - 6.15 mV and 3.22 mV
+   * - Drift of the trimmed offset to -40 C and 85 C, worst
+     - 0.531 mV
+     - 0.404 mV
+   * - Untrimmed offset, low power less fast
+     - -0.50 to +1.01 mV
+     - -0.50 to +1.01 mV
+   * - Held code times the change of step, worst
+     - 0.448 mV
+     - 0.212 mV
+   * - Trim step, low power over fast
+     - 0.889 to 0.924
+     - 0.972 to 1.053
+   * - Trim step at -40 C and 85 C against 27 C, fast range
+     - -12.2 to -11.0% and +11.4 to +12.2%
+     - -7.9 to -5.2% and +8.1 to +10.4%
+   * - Trim step at 27 C, fast range
+     - 0.284 to 0.307 mV
+     - 0.279 to 0.390 mV
+   * - Trim range, lesser side, least of five corners, fast and low power
+     - 8.14 mV and 7.33 mV (ss_cold)
+     - 9.16 mV and 9.06 mV (ff_cold)
+   * - Quiescent current at tt, fast and low power
+     - 235.2 uA and 76.3 uA
+     - 240.5 uA and 77.7 uA
+   * - Start-up, slowest branch, five corners
+     - 3.13 us (ss_cold, low power)
+     - 1.80 us (ss_cold, low power)
+   * - Phase margin at tt, fast and low power
+     - 80.0 deg and 82.3 deg
+     - 80.0 deg and 82.3 deg
+
+The least saturation margin of the trim master's devices, read from the
+headroom runs' raw files, is 121 mV (tail XMRPT, ss_cold, fast range). The
+replica pair keeps at least 142 mV (ff_hot, low power). The low-power offset
+after trim still exceeds 0.4 mV on 5 of the 20 samples. The three worst (0.647,
+0.600 and 0.573 mV) are the samples whose untrimmed offset shifts most between
+ranges (+1.01, -0.46 and +0.55 mV).
+
+The figures on the right were made on commit 6a8eff0 on 2026-12-25, from the
+repository root, with the commands below. Those on the left were made on
+commit b18bf92 on the same date with the same commands, trim_split excepted,
+which ran on the circuit of b18bf92 with the bench of 6a8eff0 and without
+trim_master in its cell list.
+
+.. code-block:: sh
+
+   signoff sim signoff/railbuffer.toml trim --corner tt
+   signoff sim benches/recorded.toml trim_split --corner tt
+   signoff sim signoff/railbuffer.toml trimrange --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1
+   signoff sim signoff/railbuffer.toml headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1
+   signoff sim signoff/railbuffer.toml quiescent loop --corner tt --at lowpower=0,1
+   signoff sim signoff/railbuffer.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1

@@ -95,29 +95,31 @@ as they appear in signoff/railbuffer.toml, benches/ and tests/.
      - medium
      - the held code in low power and at -40 C or 85 C: in moderate inversion
        the low-power step shrinks, and a fixed unit current drifts against gm.
-     - Pairs in weak inversion, so the step holds across ranges. The
-       gm-tracking trim unit is not built; the plain copy of the bias tree
-       meets the drift row in this cut.
+     - Pairs in weak inversion, so the step holds across ranges. The trim unit
+       current comes from a replica of the p pair unbalanced by a fixed
+       res_high_po drop (trim_master). The untrimmed offset itself moves
+       between ranges, so trim_offset_low stays above 0.4 mV on some samples
+       (design note 11).
      - Rows trim_offset_low and trim_drift over 20 samples (bench trim); row
-       trim_range_low; trimrange runs at -40 C and 85 C in doc/runs.rst.
+       trim_range_low; bench trim_split in benches/recorded.toml.
    * - S1
      - medium
      - startup_low: the bench counted only branches of at least 1% of IREF, so
        no trim DAC unit (16 nA in low power) was seen, and the VTRIM line is the
        slowest node.
      - Branches are counted down to 10 nA, which takes in every DAC unit in
-       both ranges; the VTRIM master carries 1 uA (0.25 uA in low power) into
-       3.3 pF.
+       both ranges; the replica pair of trim_master charges the 3.3 pF of the
+       VTRIM line with its difference current (1.1 uA, 0.33 uA in low power).
      - Rows startup_fast and startup_low (bench startup, figure branches
        printed beside settle_us); tests/test_measure.py floor case.
    * - S2
      - medium
      - a gm-tracking trim unit made from a replica pair and a fixed resistor
        drop falls by 16 in low power, not by four.
-     - Not built in this cut: the trim unit is a plain copy of the bias tree,
-       which falls by four with every other current. The rule (the drop must
-       not scale with RANGE) stands in the pending list with that part.
-     - Row trim_range_low, project's own (bench trimrange at lowpower = 1).
+     - The drop is the 1 uA TDROP copy through a resistor that RANGE switches
+       to four times its fast value, built of four equal segments.
+     - Row trim_range_low, project's own (bench trimrange at lowpower = 1);
+       bench trim_split, step ratio of low power to fast.
    * - S3
      - high
      - an ideal reference source hides a reference pin above VDD: with regular

@@ -27,6 +27,7 @@ them into the top cell.
 | summing_stage | folded cascode with PMOS sources, PMOS and NMOS cascodes, NMOS mirror and floating current source |
 | output_stage | floating class-AB control, lvt output devices, cascoded Miller capacitors of 1.5 pF each |
 | trim_dac | 31 unit sinks on VTRIM in 16-8-4-2-1 groups, sign steering into DN1 or DN2, off bits dumped to VDD |
+| trim_master | replica of the input p pair unbalanced by a RANGE-switched res_high_po drop, whose difference current sets the trim unit on VTRIM |
 
 ## 2 Results
 
@@ -85,7 +86,7 @@ The ports of the top cell `railbuffer` are listed in order below.
 | TRIM5 | static in | trim sign, 1 subtracts |
 | TRIM4..TRIM0 | static in | trim magnitude, TRIM0 the LSB |
 
-The offset is V(OUT) - V(INP) in unity gain. With TRIM5 = 0 a code adds about +code x 0.44 mV to
+The offset is V(OUT) - V(INP) in unity gain. With TRIM5 = 0 a code adds about +code x 0.34 mV to
 it at tt, with TRIM5 = 1 it subtracts, and code 0 injects no current.
 
 ## 4 Trim procedure
