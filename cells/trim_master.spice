@@ -4,9 +4,10 @@
 * A copy of the input p pair at the pair's current density is unbalanced by
 * a fixed drop across res_high_po, and its difference current feeds the
 * sixteen VTRIM diodes in bias_distribution. The trim current then follows
-* the pairs' gm, so a trim step keeps its size in millivolts across range and
-* temperature. The drop is the TDROP copy (1 uA fast) through a resistor that
-* RANGE switches to four times its fast value, so it does not follow RANGE.
+* the p pair's gm, which holds a trim step in millivolts across range and
+* takes out most of its change with temperature. The drop is the TDROP copy
+* (1 uA fast) through a resistor that RANGE switches to four times its fast
+* value, so it does not follow RANGE.
 
 .subckt trim_master VDD VSS RANGE IIN TDROP VTRIM
 
@@ -21,7 +22,8 @@ XRDROP2 GMA   GMB    VSS  sky130_fd_pr__res_high_po W=0.35 L=26
 XRDROP3 GMB   GMC    VSS  sky130_fd_pr__res_high_po W=0.35 L=26
 XRDROP4 GMC   GLO    VSS  sky130_fd_pr__res_high_po W=0.35 L=26
 * shorts segments two to four in the fast range; lvt for overdrive at ss_cold,
-* and wide so that its on-resistance stays under 1% of a segment
+* and wide so that its on-resistance is at most about 1% of a segment
+* (0.5% at tt, 1.1% at ss_cold)
 XMSDROP GMA   RANGEB GLO  VSS  sky130_fd_pr__nfet_01v8_lvt W=20 L=0.35 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * one nfet_01v8 Vgs under the replica gates, which follows the diode voltages
 * on the replica drains at every corner
