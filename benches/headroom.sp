@@ -44,6 +44,12 @@ vfb   out   inn   0
 + @m.xdut.xbias.xmrn1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmrn1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xbias.xmrn2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmrn2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xbias.xmrn2b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmrn2b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xtmaster.xmrpt.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xtmaster.xmrpt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xtmaster.xmrpa.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xtmaster.xmrpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xtmaster.xmrpb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xtmaster.xmrpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xtmaster.xmncm.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtmaster.xmncm.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xtmaster.xmnd.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtmaster.xmnd.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xtmaster.xmnm.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xtmaster.xmnm.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]

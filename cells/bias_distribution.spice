@@ -6,7 +6,7 @@
 * current, so RANGE switches their resistors to 3.8 times the fast value.
 
 .subckt bias_distribution VDD VSS RANGE RANGEB IIN VBP VBCP VBN VBCN VABP VABN VABPS VABNS
-+ VTRIM IBN IBP
++ VTRIM IBN IBP TDROP
 
 * ============================================================================
 * PMOS master and its copies
@@ -24,9 +24,9 @@ XMPNL  VBN   IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=96 L=4 nf=12 ad=27.84
 XMPABN VABN  IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 * 5 uA into the NMOS cascode bias
 XMPBCN VBCN  IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-* 1 uA into the trim master, a fifth of a unit by width. A series stack of
-* five units copied 7% low, so a single narrow device is used.
-XMPTR  VTRIM IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=6 L=4 ad=1.74 as=1.74 pd=12.6 ps=12.6
+* 1 uA into the trim master's drop resistor, a fifth of a unit by width. A
+* series stack of five units copied 7% low, so a single narrow device is used.
+XMPTR  TDROP IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=6 L=4 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * ============================================================================
 * NMOS line master and its sinks
@@ -123,8 +123,9 @@ XMSN1O RN1S  RANGE  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29
 * ============================================================================
 * Trim master
 * ============================================================================
-* 16 separate units of the trim DAC's sink, since a merged nf=16 device gets
-* another threshold shift at ss and ff and no longer matches them
+* Load of the replica pair's difference current in trim_master. 16 separate
+* units of the trim DAC's sink, since a merged nf=16 device gets another
+* threshold shift at ss and ff and no longer matches them.
 XMTR1  VTRIM VTRIM VSS VSS  sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTR2  VTRIM VTRIM VSS VSS  sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTR3  VTRIM VTRIM VSS VSS  sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
