@@ -47,12 +47,12 @@ XMNC2 GN  VBCN DP2 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9
 * turned off in low power like the class-AB devices, because V(GN) no longer
 * falls with RANGE, and a whole mirror at a quarter of its current left the
 * floating source 47 mV across it. The quarter left on is drawn at L=4 with
-* 2.8 times a quarter's area, because its mismatch alone sets the mirror's
-* share of the offset in low power; W=7 keeps its Vgs near the whole
-* mirror's in the fast range.
-XMB1A DP1 NL   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=4 nf=2 ad=2.03 as=2.03 pd=15.2 ps=15.2
+* 3.2 times a quarter's area, because its mismatch alone sets the mirror's
+* share of the offset in low power. W=8 trades the floating source's room
+* at ss_cold against the p side's room at ff_hot, both near a rail.
+XMB1A DP1 NL   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 XMB1B DP1 NLS  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=2 nf=3 ad=4.35 as=4.35 pd=31.7 ps=31.7
-XMB2A DP2 NL   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=4 nf=2 ad=2.03 as=2.03 pd=15.2 ps=15.2
+XMB2A DP2 NL   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 XMB2B DP2 NLS  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=2 nf=3 ad=4.35 as=4.35 pd=31.7 ps=31.7
 
 * ============================================================================
