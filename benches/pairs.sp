@@ -12,6 +12,7 @@ pairs: overlap of the two input pairs
 .include cells/summing_stage.spice
 .include cells/output_stage.spice
 .include cells/trim_dac.spice
+.include cells/trim_master.spice
 .include benches/fixture.spice
 .param lowpower=0 tsign=0 tmag=0
 .param lo=0.15 mid={vdd/2} hi={vdd-0.15}

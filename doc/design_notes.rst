@@ -339,6 +339,14 @@ transmission gates on their gates. Each device then keeps its density and its
 Vgs in both ranges, the DIBL error is the same in both, and the quiescent
 current falls by 3.92 to 4.12 at the five corners.
 
+V(GN) then stays put in low power, while the summing stage's NMOS mirror, at a
+quarter of its current, lowered V(NL) and left the floating current source
+47 mV across it. The mirror is split the same way. Its quarter that stays on
+in low power carries the mirror's whole mismatch there, and at a quarter of
+the area it moved the untrimmed offset between ranges by -2.10 to +3.27 mV
+over the 20 samples (trim_split bench). That quarter is drawn at L = 4 um with
+3.2 times a quarter's area, which brings the shift to about -1.6 to +2.2 mV.
+
 13. Class-AB gap at ss_cold
 ===========================
 
