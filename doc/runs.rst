@@ -479,3 +479,113 @@ DRC found no violation and LVS matched all 8 devices and 10 ports, as on the
 clean layout, so LVS alone does not see the fault. The extracted wiring rose
 from 416.17 fF to 416.45 fF. The strap check on the same GDS gave
 n_pair_um = 0.4675 against the limit of 0.05 um, with the other pairs at 0.
+
+8. Range crossings on the final circuit
+=======================================
+
+``make crossings JOBS=2`` was run again on commit 72e24f8 on 2026-12-25, with
+the input core extracted from its layout, as in the whole-buffer
+configuration that benches/crossings.toml includes. The figures at the four
+crossings are given below, with the worst of both ranges where a row has two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_lowrc
+     - ss_hot_lowrc
+     - ff_hot_highrc
+     - ff_cold_highrc
+   * - pm_fast / pm_low (deg)
+     - at least 55
+     - 61.1 / 73.7
+     - 69.6 / 76.6
+     - 71.0 / 76.8
+     - 76.6 / 81.0
+   * - ugb_fast / ugb_low (MHz)
+     - at least 5 / 1
+     - 16.8 / 4.56
+     - 12.1 / 3.45
+     - 9.11 / 2.68
+     - 12.4 / 3.76
+   * - follower error fast / low (mV)
+     - at most 3
+     - 0.103 / 0.098
+     - 0.266 / 0.315
+     - 2.47 / **4.82**
+     - 0.082 / 0.104
+   * - overlap (%)
+     - at least 90
+     - met, 94.98 least (ff_cold_highrc)
+     -
+     -
+     -
+   * - iq_fast / iq_low (uA)
+     - at most 400 / 100
+     - 203.1 least
+     -
+     - 236.6 / 67.3 most
+     -
+   * - startup fast / low (us)
+     - at most 20
+     - 1.80 most (low power)
+     -
+     -
+     - 1.28 (fast)
+   * - trim_range / trim_range_low (mV)
+     - at least 8
+     - 8.21 / 8.11
+     - met
+     - met
+     - met, 13.5 most
+   * - headroom_saturation fast / low (mV)
+     - at least 50
+     - 62.1 / 51.7
+     - **26.9 / 10.6**
+     - **-77.8 / -44.7**
+     - 131.9 / 119.5
+   * - headroom_folding fast / low (mV)
+     - at least 150
+     - 168.3 / 159.1
+     - 182.9 / 173.0
+     - 213.0 / 214.6
+     - 238.4 / 228.9
+   * - headroom_class_ab (mV)
+     - at least 300
+     - 311.2 / 308.9
+     - 591.9 / 589.4
+     - 810.1 / 817.2
+     - 878.5 / 882.8
+   * - current_accuracy / range_ratio (%)
+     - at most 10
+     - met
+     - met
+     - met
+     - 6.58 / 6.53 worst
+   * - gain margin fast / low (dB)
+     - reported
+     - 4.05 / 8.97
+     - 6.36 / 9.81
+     - 12.9 / 16.5
+     - 9.3 / 12.2
+
+Every locked row but the low-power follower error holds at the crossings, and
+the folding drop keeps 159 mV with the passives set against the transistors.
+Three cases miss:
+
+- follower_error_low at ff_hot_highrc, 4.82 mV against 3 mV (2.47 mV in the
+  fast range). At ff, 85 C the p pair carries the input near VSS with about
+  0.1 V of Vsg, and the high passives raise the folding drop on both sides to
+  213 mV, so the p pair and the PMOS cascode xsum.xmc1 near VSS run in triode
+  and the loop gain falls there.
+- headroom_saturation at ff_hot_highrc, -77.8 mV fast and -44.7 mV in low
+  power (xsum.xmc1 near VSS), the ff_hot weakness of
+  doc/attempts/headroom_saturation.rst made worse by the larger drop.
+- headroom_saturation at ss_hot_lowrc, 26.9 mV fast and 10.6 mV in low power
+  (the NMOS mirror's quarter xsum.xmb2a near VSS), where the low passives
+  leave the NMOS folding node 10% nearer VSS than at ss_hot.
+
+All three stand in signoff/pending. The first two need a folding drop that
+follows the transistors rather than the resistor (doc/design_notes.rst,
+note 14).

@@ -24,51 +24,76 @@ them into the top cell.
 | wilson_mirror | improved four-transistor lvt NMOS Wilson mirror, M2 and M3 switched from four units to one by RANGE |
 | bias_distribution | lvt PMOS master, NMOS line, source and cascode bias with RANGE-switched resistors, class-AB replica stacks, trim master, core references |
 | input_pairs | nfet_01v8_lvt and pfet_01v8_lvt pairs in weak inversion, L = 4 um tail mirrors, p pair in its own n-well |
-| summing_stage | folded cascode with PMOS sources, PMOS and NMOS cascodes, NMOS mirror and floating current source |
-| output_stage | floating class-AB control, lvt output devices, cascoded Miller capacitors of 1.5 pF each |
+| summing_stage | folded cascode with PMOS sources, PMOS and NMOS cascodes, NMOS mirror and floating current source, the mirror and source split into a quarter and a RANGE-switched rest |
+| output_stage | floating class-AB control and lvt output devices, each a quarter and a RANGE-switched rest so that every device keeps its density in both ranges, cascoded Miller capacitors of 1.5 pF each |
 | trim_dac | 31 unit sinks on VTRIM in 16-8-4-2-1 groups, sign steering into DN1 or DN2, off bits dumped to VDD |
 | trim_master | replica of the input p pair unbalanced by a RANGE-switched res_high_po drop, whose difference current sets the trim unit on VTRIM |
 
 ## 2 Results
 
-The figures below come from the transistor schematics of all six blocks, with estimated wire loads
-and no layout. Each row gives the worst value over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with the corner where it occurs.
-They were made by `make signoff` (`signoff run signoff/railbuffer.toml`) as called by `.ci/run`
-on a clean clone of commit ad871cc, on 2026-12-25. Trim rows are over 20 fixed-seed mismatch
-samples at tt.
+The figures below are the worst over the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 85 C), with the corner where
+each occurs. They were made by `signoff run signoff/railbuffer.toml` on commit 72e24f8 on
+2026-12-25. In that run the input core, `input_pairs`, is its layout extracted with capacitance
+(marked extracted core), and the other blocks are their schematics. Trim rows are over 20
+fixed-seed mismatch samples at tt. The overlap and strap rows of the drawn core alone come from
+`signoff run signoff/input_pairs.toml` on commit 211b17b on the same date, which passes DRC, LVS
+and pex with no error.
 
 | Row | Limit | Fast range | Low-power range | Source |
 |---|---|---|---|---|
-| Phase margin, unity gain, 10 pF | at least 55 deg | 79.2 deg (ss_cold) | 80.9 deg (ss_cold) | schematic |
-| Unity-gain bandwidth at 0.9 V | at least 5 MHz fast, 1 MHz low power | 11.1 MHz (ss_hot) | 3.67 MHz (ss_hot) | schematic |
-| Static follower error, 0.15 V to VDD - 0.15 V | at most 3 mV | 0.092 mV (ss_hot) | 0.086 mV (tt) | schematic |
-| 0.3 V to 1.3 V step, settling to 1 mV, typical | at most 1 us fast, 4 us low power | 0.225 us (tt) | 0.641 us (tt) | schematic |
-| 0.3 V to 1.3 V step, settling to 1 mV, all corners | at most 1 us fast, 4 us low power | 0.301 us (ss_cold) | 0.955 us (ss_cold) | schematic |
-| Start-up, every branch within 10% after VDD crosses 1.62 V | at most 20 us | 1.37 us (ff_cold) | 1.86 us (ff_cold) | schematic |
-| Quiescent current at tt, reference included | at most 400 uA fast, 100 uA low power | 238 uA | 87.3 uA | schematic |
-| Overlap of the input pairs at VDD/2 | at least 90% | 95.4% (ff_cold) | | schematic |
-| Trim range, lesser side, 0.9 V | at least 8 mV | 11.1 mV (ss_cold) | 11.5 mV (ss_cold) | schematic |
-| Offset after trim, 0.9 V, every sample | at most 0.4 mV | 0.233 mV | | schematic |
-| Offset before trim, sigma | reported | 2.68 mV | | schematic |
-| Offset after trim, low power, held code | reported | | 0.555 mV worst | schematic |
-| Offset after trim, 0.15 V and VDD - 0.15 V | reported | 5.86 mV and 2.90 mV worst | | schematic |
-| Drift of the trimmed offset to -40 C and 85 C (stretch) | at most 1.0 mV | 0.368 mV worst | | schematic |
+| Phase margin, unity gain, 10 pF | at least 55 deg | 69.0 deg (ff_hot) | 76.2 deg (ff_hot) | extracted core |
+| Unity-gain bandwidth at 0.9 V | at least 5 MHz fast, 1 MHz low power | 9.45 MHz (ss_hot) | 2.70 MHz (ss_hot) | extracted core |
+| Static follower error, 0.15 V to VDD - 0.15 V | at most 3 mV | 1.29 mV (ff_hot) | 1.98 mV (ff_hot) | extracted core |
+| 0.3 V to 1.3 V step, settling to 1 mV, typical | at most 1 us fast, 4 us low power | 0.253 us (tt) | 0.857 us (tt) | extracted core |
+| 0.3 V to 1.3 V step, settling to 1 mV, all corners | at most 1 us fast, 4 us low power | 0.314 us (ss_cold) | 1.13 us (ss_cold) | extracted core |
+| Start-up, every branch within 10% after VDD crosses 1.62 V | at most 20 us | 1.29 us (ff_cold) | 1.80 us (ss_cold) | extracted core |
+| Start-up, 20 mismatch samples at tt | at most 20 us | 0.498 us | 1.33 us | extracted core |
+| Quiescent current at tt, reference included | at most 400 uA fast, 100 uA low power | 228.5 uA | 65.8 uA | extracted core |
+| Quiescent current, 20 mismatch samples at tt | at most 400 uA fast, 100 uA low power | 237.2 uA | 71.8 uA | extracted core |
+| Overlap of the input pairs at VDD/2 | at least 90% | 95.0% (ff_cold) | | extracted core |
+| Source strap difference of matched devices | at most 0.05 um (own row) | 0 um | | layout |
+| Trim range, lesser side, 0.9 V | at least 8 mV | 9.21 mV (ff_cold) | 9.14 mV (ff_cold) | extracted core |
+| Offset after trim, 0.9 V, every sample | at most 0.4 mV | 0.168 mV | | extracted core |
+| Offset before trim, sigma | reported | 2.24 mV | | extracted core |
+| Offset after trim, low power, held code | reported | | 2.20 mV worst | extracted core |
+| Offset after trim, 0.15 V and VDD - 0.15 V | reported | 7.18 mV and 3.59 mV worst | | extracted core |
+| Drift of the trimmed offset to -40 C and 85 C (stretch) | at most 1.0 mV | 0.331 mV worst | | extracted core |
 | Model against transistor bandwidth | at most 15% | not built | not built | model |
 | THD at 1 kHz, 1.2 Vpp (stretch) | at most -70 dBc | not built | | model |
-| Wilson output resistance (stretch) | reported | 121 to 174 Mohm | | schematic |
+| Wilson output resistance (stretch) | reported | 121 to 176 Mohm | | schematic |
 | gm3*ro2*ro3 over the simulated Wilson output resistance (stretch) | reported | 0.91 to 0.95 | | schematic |
 
-The hand formula comes out 5 to 9% below the simulated Wilson output resistance with this sizing,
-because the body effect of M2 and the 10 Mohm reference source, which the formula leaves out,
-partly cancel. Near the rails only one input pair conducts, so the code found at 0.9 V leaves that
-pair's own offset there. The operating margins of the plan are held in rows of the project's own,
-listed in `signoff/railbuffer.toml`. The least saturation margin is 53.8 mV (ss_hot, low power,
-input at 0.15 V), and VDD - V(IREF) is at least 0.365 V (ss_cold).
+The operating margins of the design are held in rows of the project's own, listed in
+`signoff/railbuffer.toml` and met at every corner but one, as the next table shows. Mirrored
+copies stay within 6.6% of their design currents, and every Wilson-fed branch falls by four
+within 6.5% with RANGE, the class-AB quiescent current included.
 
-The drawn core is signed off on its own (section 5), and the whole-buffer rows above still
-simulate its schematic. The Verilog-A model and the remaining parts are not built yet. Every open
-item stands in `signoff/pending`, which `make signoff` prints, so sign-off ends SIGNOFF OPEN.
+| Own row | Limit | Worst | Where |
+|---|---|---|---|
+| Least Vds - Vdsat of the saturated devices | at least 50 mV | -25.1 mV fast, 0.3 mV low power | ff_hot, input at 0.15 V |
+| Same, at the other four corners | at least 50 mV | 62.8 mV | ff_cold, low power |
+| V(GP) - V(GN) | at least 300 mV | 309.7 mV | ss_cold, low power |
+| Folding nodes from their rail | at least 150 mV | 172.7 mV | ff_cold, low power |
+| Room under each class-AB replica stack | at least 100 mV | 222.7 mV | ss_cold, low power |
+| Wilson output above Vgs(M3) + Vdsat(M2) | at least 100 mV | 156.6 mV | ss_cold, fast |
+| VDD - V(IREF) | at least 200 mV | 364.4 mV | ss_cold |
+| Mirrored copy against its design current, fast range | at most 10% | 6.59% | ff_cold |
+| Fast to low-power ratio of a Wilson-fed branch, from four | at most 10% | 6.54% | ff_cold |
+
+At ff_hot the PMOS cascodes and the p pair near VSS are short of the 50 mV margin. The attempts
+and the analysis are in `doc/attempts/headroom_saturation.rst`, and the row stays in
+`signoff/pending`. The trim unit follows the pairs' gm rather than the bias current, so it falls by
+3.3 to 3.4 with RANGE and is printed apart from the ratio row. Near the rails only one input pair
+conducts, so the code found at 0.9 V leaves that pair's own offset there. The hand formula comes
+out 5 to 9% below the simulated Wilson output resistance with this sizing, because the body effect
+of M2 and the 10 Mohm reference source, which the formula leaves out, partly cancel.
+
+The same benches were run outside CI at the crossings of slow transistors with low passives and
+fast transistors with high passives (`make crossings`, `doc/runs.rst` section 8). The low-power
+follower error exceeds 3 mV at ff, 85 C, 1.62 V with high passives, which stands in
+`signoff/pending`. The Verilog-A model and the datasheet are not built yet, so `make signoff` ends
+SIGNOFF OPEN for the whole buffer.
 
 ## 3 Ports
 
@@ -159,4 +184,5 @@ unless `JOBS` says otherwise.
 - `doc/design_review.rst`: the review findings, their fixes and the tests or runs that cover them.
 - `doc/design_notes.rst`: the design failures met so far, with cause and fix.
 - `doc/runs.rst`: runs made outside CI and their results.
+- `doc/attempts/`: rows still missed, with their analysis and the attempts made on them.
 - `doc/input_pairs_layout.png`: the drawn core, made by `doc/plot_layout.py` from the built GDS.
