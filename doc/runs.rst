@@ -517,28 +517,28 @@ crossings are given below, with the worst of both ranges where a row has two.
      - 0.082 / 0.104
    * - overlap (%)
      - at least 90
-     - met, 94.98 least (ff_cold_highrc)
-     -
-     -
-     -
+     - 95.50
+     - 96.81
+     - 96.91
+     - 94.98
    * - iq_fast / iq_low (uA)
      - at most 400 / 100
-     - 203.1 least
-     -
-     - 236.6 / 67.3 most
-     -
+     - 203.1 / 59.2
+     - 222.8 / 64.5
+     - 236.6 / 67.3
+     - 234.2 / 66.9
    * - startup fast / low (us)
      - at most 20
-     - 1.80 most (low power)
-     -
-     -
-     - 1.28 (fast)
+     - 0.005 / 1.80
+     - 0 / 0.548
+     - 0 / 0
+     - 1.28 / 1.72
    * - trim_range / trim_range_low (mV)
      - at least 8
      - 8.21 / 8.11
-     - met
-     - met
-     - met, 13.5 most
+     - 9.65 / 9.85
+     - 13.23 / 13.54
+     - 11.79 / 11.72
    * - headroom_saturation fast / low (mV)
      - at least 50
      - 62.1 / 51.7
@@ -559,10 +559,10 @@ crossings are given below, with the worst of both ranges where a row has two.
      - 878.5 / 882.8
    * - current_accuracy / range_ratio (%)
      - at most 10
-     - met
-     - met
-     - met
-     - 6.58 / 6.53 worst
+     - 5.28 / 3.84
+     - 3.87 / 4.47
+     - 4.94 / 5.63
+     - 6.58 / 6.53
    * - gain margin fast / low (dB)
      - reported
      - 4.05 / 8.97
