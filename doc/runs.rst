@@ -3,12 +3,14 @@ Runs outside CI
 ====================
 
 These runs back findings of the design review that CI does not repeat. Every
-run was made from the repository root, on the schematic of every block, with
-the command shown. Sections 1 to 4 were made on commit 9a0c1cc on 2026-12-25.
-The circuits and the other benches of that commit are those of commit ad871cc,
-whose CI run gave the README's table, and pairs_named was added by it.
-Sections 5 and 6 were made on commit dc38a42 on 2026-12-25, whose circuits are
-those of commit 46a8c0f.
+run was made from the repository root with the command shown. Sections 1 to 6
+were made on the schematic of every block. Sections 1 to 4 were made on commit
+9a0c1cc on 2026-12-25, whose circuits and other benches are those of commit
+ad871cc, and pairs_named was added by it. Sections 5 and 6 were made on commit
+dc38a42 on 2026-12-25, whose circuits are those of commit 46a8c0f. Section 7
+checks the drawn core alone, and section 8 was made with the drawn core
+extracted and the other blocks on their schematics, on the commits named
+there.
 
 1. Loop gain around 0.9 V at ss_cold
 ====================================
