@@ -28,3 +28,8 @@ def test_pairs_deck_includes_every_other_leaf():
 def test_library_lists_every_cell_file():
     files = {path.stem for path in (ROOT / "cells").glob("*.spice")} - {"railbuffer"}
     assert files == set(library_cells())
+
+
+def test_schematic_core_lists_the_same_cells():
+    config = tomllib.loads((ROOT / "benches" / "schematic_core.toml").read_text())
+    assert config["library"]["cells"] == library_cells()
