@@ -176,6 +176,13 @@ The same weakness shows in CI without device names. At ff_hot the headroom
 bench gives V(PS) - max(V(DP1), V(DP2)) of 91 mV in the fast range and 59 mV in
 low power (figure core_pair_p_mv), against 255 mV and 223 mV at tt.
 
+``make schematic-core JOBS=4`` was run again on the final circuit, commit
+edf61da, on 2026-12-25, with the cells listed in the configuration. The core
+margins, fast and low power, are then 161.2 and 118.1 mV at tt, 106.9 and
+229.5 mV at ss_cold, 114.0 and 71.2 mV at ss_hot, 235.5 and 192.6 mV at
+ff_cold, and -25.5 and -46.5 mV at ff_hot, again the p pair's xmp1 near VSS.
+The overlap read by name is 94.97 to 96.94%, equal to the balance reading.
+
 6. Range crossings
 ==================
 
