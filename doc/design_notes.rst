@@ -345,7 +345,8 @@ quarter of its current, lowered V(NL) and left the floating current source
 in low power carries the mirror's whole mismatch there, and at a quarter of
 the area it moved the untrimmed offset between ranges by -2.10 to +3.27 mV
 over the 20 samples (trim_split bench). That quarter is drawn at L = 4 um with
-3.2 times a quarter's area, which brings the shift to about -1.6 to +2.2 mV.
+3.2 times a quarter's area, which brings the shift to -1.58 to +2.08 mV
+(trim_split bench, commit 72e24f8, 2026-12-25).
 
 13. Class-AB gap at ss_cold
 ===========================
@@ -499,3 +500,16 @@ trim_master in its cell list.
    signoff sim signoff/railbuffer.toml headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1
    signoff sim signoff/railbuffer.toml quiescent loop --corner tt --at lowpower=0,1
    signoff sim signoff/railbuffer.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1
+
+On the final circuit, where every class-AB device and the NMOS mirror keep
+their density in both ranges (notes 12 and 13), ``signoff run
+signoff/railbuffer.toml`` on commit 72e24f8 on 2026-12-25 gives 0.168 mV after
+trim in the fast range, 2.20 mV worst in low power with the held code,
+7.18 mV and 3.59 mV worst near VSS and VDD, and 0.331 mV of drift. The
+trim_split bench on the same commit puts the untrimmed shift between ranges at
+-1.58 to +2.08 mV and the held code times the change of step within 0.14 mV.
+The shift comes from the quarter of the NMOS mirror that carries the mirror's
+whole mismatch in low power, so the low-power figure is set by that mismatch
+and not by the trim unit. The gm-tracking unit is built and kept, because it
+holds the step across range and temperature. The low-power offset after trim
+is a reported row and is not within 0.4 mV on every sample.
