@@ -3,11 +3,13 @@ Saturation margin at ff, 85 C and 1.62 V
 ===========================================
 
 The row headroom_saturation asks for 50 mV of Vds - Vdsat on every saturated
-device, at idle and with the input 0.15 V from each rail. It is met at tt,
-ss_cold, ss_hot and ff_cold in both ranges (68.6 mV least, ff_cold fast). At
-ff_hot it is not met. The best figures, from commit e9d066b on 2026-12-25 with
-``signoff sim signoff/railbuffer.toml headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1``,
-are given below.
+device outside the input core, at idle and with the input 0.15 V from each
+rail. It is met at tt, ss_cold, ss_hot and ff_cold in both ranges (62.8 mV
+least, ff_cold, low power). At ff_hot it is not met. The best figures, from
+``signoff run signoff/railbuffer.toml`` on commit 72e24f8 on 2026-12-25 with
+the input core extracted, are given below. The input core is held by name
+only in the recorded schematic run (doc/runs.rst, section 5), where the p
+pair's xmp1 near VSS keeps -25.5 mV fast and -46.5 mV in low power at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -15,15 +17,16 @@ are given below.
    * - Range
      - Least margin (mV)
      - Device, plateau
-     - Next devices (mV)
    * - fast
-     - -8.0
-     - p pair (xpairs.xmp1), input at 0.15 V
-     - PMOS cascode xsum.xmc1 -6, xsum.xmc2 12, PMOS sources 33, NMOS mirror 36
+     - -25.1
+     - PMOS cascode xsum.xmc1, input at 0.15 V
    * - low power
-     - -33.9
-     - p pair (xpairs.xmp2), input at 0.15 V
-     - PMOS cascode xsum.xmc2 27, every other device above 80
+     - 0.3
+     - PMOS cascode xsum.xmc1, input at 0.15 V
+
+At the crossing of ff, 85 C and 1.62 V with high passives the same device
+keeps -77.8 mV fast and -44.7 mV in low power, and the low-power follower
+error there is 4.82 mV against the 3 mV row (doc/runs.rst, section 8).
 
 1. Analysis
 ===========
@@ -73,9 +76,23 @@ and the same command at ss_cold, and with the ranges bench at the five corners.
    to 3.60. Rejected because it fails headroom_saturation and range_ratio at
    ss_cold, and the drawn core keeps L = 0.35 um.
 
+5. Cascode bias replicas at the near-rail density (commit 72e24f8). The
+   replicas that set the folding drop run at the cascodes' density for
+   15 uA, so that the drop holds 150 mV at ss, -40 C with low passives
+   (design note 14). At ff_hot this costs the cascodes about 13 mV near VSS
+   (xsum.xmc1 from -8 mV to -25 mV in the fast range). Kept, because the
+   folding row must hold with either passive corner.
+6. The NMOS mirror's low-power quarter at W = 5, 7, 8, 9 and 10 um (L = 2 um
+   at 5, L = 4 um above). A wider quarter gives the p side more room near VSS
+   at ff_hot (follower error in low power 1.25 mV at W = 10 um against 2.46 mV
+   at W = 7 um), but leaves the floating source short near VDD at ss_cold in
+   low power (-22 mV at W = 10 um, 2 mV at W = 9 um). W = 8 um keeps 62.8 mV
+   at the four other corners. Kept.
+
 3. Status
 =========
 
-The row stays in signoff/pending with the figures above. A fix needs a change
-of structure rather than of size, for example a p pair whose threshold does
-not fall as far at ff_hot or NMOS mirror devices that need less than 0.1 V.
+The row stays in signoff/pending with the figures above, and so do the
+crossing misses. A fix needs a change of structure rather than of size: a
+folding drop that follows the transistors' Vgs rather than a res_high_po
+value, and a p pair whose threshold does not fall as far at ff_hot.
