@@ -145,7 +145,7 @@ as they appear in signoff/railbuffer.toml, benches/ and tests/.
 The first transistor circuit, which met every locked row at four corners on
 the schematic, was read against the specification's ranges. Its five findings
 are given below with their fixes. The figures come from
-``signoff run signoff/railbuffer.toml`` on commit b31a133 on 2026-12-25, with
+``signoff run signoff/railbuffer.toml`` on commit 72e24f8 on 2026-12-25, with
 the input core extracted, unless the table names another run.
 
 .. list-table::
@@ -164,10 +164,10 @@ the input core extracted, unless the table names another run.
        the follower error up from 0.09 mV to 1.15 mV.
      - The corner is locked as ff_hot. Every class-AB device keeps one current
        density in both ranges, so V(GP) no longer rises in low power, and the
-       PMOS cascodes went to W/L 200. The margin is still -6.0 mV there, with
-       the p pair and the left cascode short near VSS, after four recorded
-       attempts. The follower error at ff_hot is 1.16 mV fast and 1.44 mV in
-       low power, against 3 mV.
+       PMOS cascodes went to W/L 200. The margin is still -25.1 mV fast and
+       0.3 mV in low power there, with the left cascode short near VSS, after
+       six recorded attempts. The follower error at ff_hot is 1.29 mV fast and
+       1.98 mV in low power, against 3 mV.
      - Every locked row at ff_hot; headroom_saturation, which stays in
        signoff/pending; doc/attempts/headroom_saturation.rst.
    * - R2
@@ -177,16 +177,20 @@ the input core extracted, unless the table names another run.
      - PMOS master and copies and the NMOS line at L = 4 um, the trim-master
        copy as one narrow device, and the class-AB loops at one current
        density in both ranges (doc/design_notes.rst, notes 11 and 12). The
-       worst copy is 7.7% from design and the worst ratio 9.1% from four,
-       both at ff_cold. Low-power quiescent current is 64.4 uA at tt.
+       worst copy is 6.6% from design and the worst ratio 6.5% from four,
+       both at ff_cold. Low-power quiescent current is 65.8 uA at tt. The
+       gm-tracking trim unit falls by 3.3 to 3.4 by design, which stands in
+       signoff/pending.
      - Rows current_accuracy and range_ratio (bench ranges, five corners);
        rows iq_low and iq_low_mismatch.
    * - R3
      - medium
      - ss, -40 C, 1.62 V, low passives: the folding drop is I times a
        res_high_po value and fell to 128 mV against the design's 150 mV.
-     - The drop resistors went from 37 k and 118 k to 40 k and 153 k. The
-       least drop is 159.2 mV over the five corners.
+     - The drop resistors went from 37 k and 118 k to 40 k and 153 k, and the
+       cascode bias replicas run at the cascodes' near-rail density. The
+       least drop is 172.7 mV over the five corners and 159.1 mV at the
+       crossings.
      - Row headroom_folding at the five corners; the crossings run with the
        passives set against the transistors (doc/runs.rst, section 8).
    * - R4
@@ -195,8 +199,9 @@ the input core extracted, unless the table names another run.
        60 uA between 1.2 V and 1.46 V.
      - No loop oscillates. The output stage draws crowbar current while its
        bias is up and the summing stage's is not, and the ring that ends it is
-       the follower's own mode, whose gain margin is 5 to 9 dB. No change, since
-       the output follows the input from 1.49 V on.
+       the follower's own mode, whose gain margin is 4.9 to 11.6 dB over the
+       five corners. No change, since the output follows the input from
+       1.49 V on.
      - The powerup bench (benches/recorded.toml), doc/design_notes.rst note
        10; rows startup_low and startup_low_mismatch.
    * - R5
@@ -229,8 +234,8 @@ Its two findings are given below.
      - The current budget counted the three 15 uA references once and left out
        the VBP line and the trim master, giving 197 uA fast and 57 uA in low
        power.
-     - The budget is 233 uA and 66 uA. The circuit draws 223.4 uA and 64.4 uA
-       at tt, and at most 231.8 uA and 70.4 uA over 20 mismatch samples.
+     - The budget is 233 uA and 66 uA. The circuit draws 228.5 uA and 65.8 uA
+       at tt, and at most 237.2 uA and 71.8 uA over 20 mismatch samples.
      - Rows iq_fast, iq_low, iq_fast_mismatch and iq_low_mismatch; rows
        current_accuracy and range_ratio.
    * - P2
