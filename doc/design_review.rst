@@ -199,7 +199,7 @@ the input core extracted, unless the table names another run.
        60 uA between 1.2 V and 1.46 V.
      - No loop oscillates. The output stage draws crowbar current while its
        bias is up and the summing stage's is not, and the ring that ends it is
-       the follower's own mode, whose gain margin is 4.9 to 11.6 dB over the
+       the follower's own mode, whose gain margin is 5.1 to 12.0 dB over the
        five corners. No change, since the output follows the input from
        1.49 V on.
      - The powerup bench (benches/recorded.toml), doc/design_notes.rst note
