@@ -43,6 +43,7 @@ and pex with no error.
 | Row | Limit | Fast range | Low-power range | Source |
 |---|---|---|---|---|
 | Phase margin, unity gain, 10 pF | at least 55 deg | 69.0 deg (ff_hot) | 76.2 deg (ff_hot) | extracted core |
+| Gain margin, unity gain, 10 pF | reported | 5.1 dB (ss_cold) | 10.0 dB (ff_cold) | extracted core |
 | Unity-gain bandwidth at 0.9 V | at least 5 MHz fast, 1 MHz low power | 9.45 MHz (ss_hot) | 2.70 MHz (ss_hot) | extracted core |
 | Static follower error, 0.15 V to VDD - 0.15 V | at most 3 mV | 1.29 mV (ff_hot) | 1.98 mV (ff_hot) | extracted core |
 | 0.3 V to 1.3 V step, settling to 1 mV, typical | at most 1 us fast, 4 us low power | 0.253 us (tt) | 0.857 us (tt) | extracted core |
