@@ -192,14 +192,20 @@ def tian_loop_gain(vx1, ix1, vx2, ix2):
     return probe / (1.0 - probe)
 
 
-def crossover(f, T):
-    """Unity-gain frequency and phase margin (ugb_hz, pm_deg) of loop gain T."""
+def _loop_series(f, T):
+    """Frequency and loop gain checked for a crossover search."""
     f = _series("frequency", f)
     if f.size < 2 or np.any(f <= 0) or np.any(np.diff(f) <= 0):
         raise ValueError("frequency must be positive and increase strictly")
     T = _series("loop gain", T, complex_ok=True)
     if T.size != f.size:
         raise ValueError(f"loop gain has {T.size} points, frequency has {f.size}")
+    return f, T
+
+
+def crossover(f, T):
+    """Unity-gain frequency and phase margin (ugb_hz, pm_deg) of loop gain T."""
+    f, T = _loop_series(f, T)
 
     magnitude = np.abs(T)
     if magnitude[0] < 1.0:
@@ -228,12 +234,7 @@ def gain_margin(f, T):
     The phase crossover is the first frequency at which the unwrapped phase
     falls through -180 degrees, and the margin is -20 log10 |T| there.
     """
-    f = _series("frequency", f)
-    if f.size < 2 or np.any(f <= 0) or np.any(np.diff(f) <= 0):
-        raise ValueError("frequency must be positive and increase strictly")
-    T = _series("loop gain", T, complex_ok=True)
-    if T.size != f.size:
-        raise ValueError(f"loop gain has {T.size} points, frequency has {f.size}")
+    f, T = _loop_series(f, T)
     if np.any(T == 0):
         raise ValueError("loop gain is zero at some frequency")
 
