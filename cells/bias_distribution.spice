@@ -81,7 +81,7 @@ XMSBCN BCNM RANGEB VSS VSS  sky130_fd_pr__nfet_01v8 W=4 L=0.35 ad=1.16 as=1.16 p
 * Class-AB replica stacks
 * ============================================================================
 * Each stack is an output device's replica under the class-AB device's twin,
-* so that the translinear loops set 90 uA in the output stage at tt. Every
+* so that the translinear loops set 88 uA in the output stage at tt. Every
 * device of the loops is split into a quarter that always conducts and three
 * quarters that RANGE turns off in low power, so each keeps its current
 * density and its Vgs in both ranges. The output devices' drains sit 0.4 V

@@ -16,8 +16,9 @@ XMABNB GP  VABNS GN  VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=3 ad=1.74 as=1
 * ============================================================================
 * Output devices
 * ============================================================================
-* 100 uA quiescent at tt in weak to moderate inversion, so that Vsg plus Vgs
-* stays under 1.32 V and GP - GN holds 0.3 V at ss_cold
+* 88 uA quiescent at tt, against 100 uA budgeted, in weak to moderate
+* inversion, so that Vsg plus Vgs stays under 1.32 V and GP - GN holds
+* 0.3 V at ss_cold
 XMOPA OUT GP   VDD VDD sky130_fd_pr__pfet_01v8_lvt W=25 L=0.5 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
 XMOPB OUT GPS  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=75 L=0.5 nf=15 ad=21.8 as=21.8 pd=159 ps=159
 XMONA OUT GN   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=25 L=0.5 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
@@ -27,8 +28,8 @@ XMONB OUT GNS  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=75 L=0.5 nf=15 ad=21.8 as=2
 * Range switches
 * ============================================================================
 * Three quarters of each output device follow their gate node in the fast
-* range and are held off in low power. The transmission gates' 2 k against
-* 0.2 pF of gate puts their pole near 400 MHz.
+* range and are held off in low power. The transmission gates' 1 to 2 k
+* against 0.2 pF of gate puts their pole above 400 MHz.
 XMSGPP GPS RANGE  GP  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSGPN GPS RANGEB GP  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSGPO GPS RANGEB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
