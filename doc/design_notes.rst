@@ -287,6 +287,14 @@ RAW the run's build/signoff/recorded.sim.powerup/spec/powerup/ss_cold_lowpower_1
 
 .. image:: powerup_burst.png
 
+On the final circuit, with every class-AB device split by RANGE (note 12),
+``signoff sim benches/recorded.toml powerup --corner ss_cold --at lowpower=1``
+on commit 24642de on 2026-12-25 gives a through-current peak of 52.7 uA at
+1.42 V against 16.7 uA settled, above twice its final value from 1.37 V to
+1.46 V, a ring of 8.4 MHz, and OUT up to 0.20 V above INP. The output follows
+the input from 10.1 us, where the supply reaches 1.62 V. The plot above is of
+the earlier commit.
+
 11. Bias copies far from their diode's voltage
 ==============================================
 
