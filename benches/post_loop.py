@@ -36,24 +36,18 @@ def loop_figures(vectors):
     ugb, margin = crossover(np.real(frequency), gain)
     figures = {"ugb_mhz": ugb * 1e-6, "pm_deg": margin}
 
-    # A loop whose phase stays above -180 degrees in the sweep has no gain
-    # margin to print, and that is not an error.
+    # The gain margin has no row, so a loop without a phase crossover in the
+    # sweep still gives its rows; the reason is printed as a note.
     try:
         f180, gm = gain_margin(np.real(frequency), gain)
-    except ValueError:
-        return figures
+    except ValueError as error:
+        return figures, [f"gain margin not found: {error}"]
     figures.update({"f180_mhz": f180 * 1e-6, "gm_db": gm})
-    return figures
-
-
-def loop_notes(vectors):
-    figures = loop_figures(vectors)
-    notes = [] if "gm_db" in figures else ["gain margin: the phase stays above -180 deg"]
-    return figures, notes
+    return figures, []
 
 
 def main():
-    return post.run("post_loop", RAW, loop_notes)
+    return post.run("post_loop", RAW, loop_figures)
 
 
 if __name__ == "__main__":

@@ -91,7 +91,7 @@ XMSBCN BCNM RANGEB VSS VSS  sky130_fd_pr__nfet_01v8 W=4 L=0.35 ad=1.16 as=1.16 p
 * output PMOS over 13, the quarter and the switched rest
 XMRP1A RP1  RP1  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=1.9 L=0.5 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMRP1B RP1  RP1S VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=5.7 L=0.5 nf=3 ad=1.65 as=1.65 pd=13.1 ps=13.1
-* class-AB PMOS twin, W=40 keeps VABP 0.19 V up at ss_cold
+* class-AB PMOS twin, W=40 keeps VABP 0.22 V up at ss_cold
 XMRP2A VABP VABP  RP1 VDD  sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMRP2B VABP VABPS RP1 VDD  sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
 * class-AB NMOS twin
