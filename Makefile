@@ -15,7 +15,12 @@ JOBS    ?= 2
 CROSSING_CORNERS := ss_cold_lowrc ss_hot_lowrc ff_hot_highrc ff_cold_highrc
 CROSSING_BENCHES := wilson ranges pairs follower headroom loop trimrange quiescent startup
 
-.PHONY: all venv layout test signoff blocks schematic-core crossings clean
+# corners and benches of the recorded datasheet figures in benches/recorded.toml
+RECORDED_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+RECORDED_BENCHES := psrr noise slew
+
+.PHONY: all venv layout test signoff blocks schematic-core crossings \
+        recorded-figures thd-transistors clean
 
 all: venv
 
@@ -103,6 +108,28 @@ crossings: venv layout
 	  echo "exit $$?"; \
 	done 2>&1 | tee build/runs/crossings.log; \
 	! grep -q "^exit [^0]" build/runs/crossings.log
+
+# Datasheet figures beyond the sign-off rows, in both ranges at every locked
+# corner. THD on transistors has a target of its own.
+
+recorded-figures: venv layout
+	mkdir -p build/runs
+	@for bench in $(RECORDED_BENCHES); do \
+	  echo "== $$bench"; \
+	  signoff sim -j $(JOBS) benches/recorded.toml $$bench --corner $(RECORDED_CORNERS) \
+	    --at lowpower=0,1 --samples 0; \
+	  echo "exit $$?"; \
+	done 2>&1 | tee build/runs/recorded_figures.log; \
+	! grep -q "^exit [^0]" build/runs/recorded_figures.log
+
+thd-transistors: venv layout
+	mkdir -p build/runs
+	@{ echo "== thd"; \
+	  signoff sim -j $(JOBS) benches/recorded.toml thd --corner $(RECORDED_CORNERS) \
+	    --at lowpower=0,1 --samples 0; \
+	  echo "exit $$?"; \
+	} 2>&1 | tee build/runs/thd_transistors.log; \
+	! grep -q "^exit [^0]" build/runs/thd_transistors.log
 
 clean:
 	rm -rf build
