@@ -5,7 +5,7 @@ thd: harmonic distortion of the follower at 1 kHz
 * The first period settles and the next five are kept, resampled onto the
 * 0.5 us grid of the analysis, so the record holds exactly five periods for an
 * unwindowed FFT (post_thd.py holds the same frequency and count). The default
-* reltol would leave Newton errors of about 90 uV, near -76 dBc, so the
+* reltol bounds Newton errors only to about 90 uV, near -76 dBc, so the
 * tolerances are tightened and the step is capped at the grid.
 .include cells/railbuffer.spice
 .include benches/fixture.spice

@@ -8,8 +8,8 @@ were made on the schematic of every block. Sections 1 to 4 were made on commit
 9a0c1cc on 2026-12-25, whose circuits and other benches are those of commit
 ad871cc, and pairs_named was added by it. Sections 5 and 6 were made on commit
 dc38a42 on 2026-12-25, whose circuits are those of commit 46a8c0f. Section 7
-checks the drawn core alone, and section 8 was made with the drawn core
-extracted and the other blocks on their schematics, on the commits named
+checks the drawn core alone, and sections 8 and 9 were made with the drawn
+core extracted and the other blocks on their schematics, on the commits named
 there.
 
 1. Loop gain around 0.9 V at ss_cold
@@ -598,3 +598,330 @@ Three cases miss:
 All three stand in signoff/pending. The first two need a folding drop that
 follows the transistors rather than the resistor (doc/design_notes.rst,
 note 14).
+
+9. Datasheet figures beyond the sign-off rows
+=============================================
+
+These figures hold no row of the specification and are kept for the
+datasheet. Each comes from a plain deck in benches/, listed in
+benches/recorded.toml, which runs the whole buffer in unity gain into 10 pF
+through the fixture of the sign-off benches (1 kohm source, 10 ns edges, trim
+code 0). ``make recorded-figures JOBS=3`` runs the psrr, noise and slew benches
+and ``make thd-transistors JOBS=3`` runs the thd bench, both at the five locked
+corners in both ranges and without mismatch samples, and each writes its log
+into build/runs/. Both were run on commit 00f075a on 2026-12-25, whose circuits
+are those of commit e7e9655. The input core is extracted from its layout with
+capacitance and the other blocks are their schematics, so every figure below
+is marked schematic, extracted core. The first target took 5 min 2 s and the
+second 58 s of wall time on three cores, and no bench failed.
+
+9.1 Supply rejection
+--------------------
+
+The psrr bench holds the input at 0.9 V, puts a unit AC source on VDD and
+gives ``PSRR = 20*log10(|v(vdd)| / |v(out)|)``. In low power RANGE sits at VDD,
+and its source carries the same AC. The IREF source hangs from VDD, as in every
+bench. The figures are shown below (schematic, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 kHz fast (dB)
+     - 100 kHz fast (dB)
+     - 1 MHz fast (dB)
+     - 1 kHz low power (dB)
+     - 100 kHz low power (dB)
+     - 1 MHz low power (dB)
+   * - tt
+     - 85.6
+     - 47.1
+     - 28.0
+     - 76.5
+     - 36.6
+     - 16.7
+   * - ss_cold
+     - 85.9
+     - 47.1
+     - 28.0
+     - 76.6
+     - 36.7
+     - 16.9
+   * - ss_hot
+     - 83.1
+     - 45.0
+     - 26.0
+     - 74.2
+     - 34.3
+     - 14.2
+   * - ff_cold
+     - 88.0
+     - 49.5
+     - 30.2
+     - 79.0
+     - 39.2
+     - 19.5
+   * - ff_hot
+     - 72.6
+     - 47.0
+     - 27.7
+     - 74.2
+     - 36.4
+     - 16.4
+
+At ff_hot in the fast range the rejection is flat at 72.7 dB from 10 Hz to
+1 kHz, 13 dB below the other corners, and it joins them from 100 kHz up. The
+cause was not analysed. ff_hot is also the corner of the largest static
+follower error.
+
+9.2 Noise
+---------
+
+The noise bench runs .noise from 10 Hz to 10 MHz with the output at OUT and
+the input source as reference, on the Sparse solver, because KLU gives wrong
+.noise results. The input-referred density includes the fixture's 1 kohm
+source resistor, and the integrated figure is the noise at OUT from 10 Hz to
+10 MHz, which in unity gain is the noise that the next stage sees. The
+densities and the integrated noise are shown below (schematic, extracted
+core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 kHz fast (nV/rtHz)
+     - 100 kHz fast (nV/rtHz)
+     - 10 Hz to 10 MHz fast (uV rms)
+     - 1 kHz low power (nV/rtHz)
+     - 100 kHz low power (nV/rtHz)
+     - 10 Hz to 10 MHz low power (uV rms)
+   * - tt
+     - 102
+     - 24.9
+     - 89.6
+     - 117
+     - 41.2
+     - 206
+   * - ss_cold
+     - 92.2
+     - 20.8
+     - 79.0
+     - 104
+     - 34.3
+     - 193
+   * - ss_hot
+     - 111
+     - 29.3
+     - 111
+     - 130
+     - 49.5
+     - 254
+   * - ff_cold
+     - 93.2
+     - 20.5
+     - 69.7
+     - 106
+     - 33.5
+     - 159
+   * - ff_hot
+     - 111
+     - 29.2
+     - 102
+     - 130
+     - 48.7
+     - 237
+
+Flicker noise of the MOSFETs sets the 1 kHz figure. The poly resistors do make
+noise in these runs. The bench keeps every device's contribution and sums the
+16 R elements of the eight res_high_po instances (rbody and rhead of each) as
+powers, referred to the input. Their share and that of the 1 kohm source
+resistor are shown below (schematic, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - res_high_po, 1 kHz fast (nV/rtHz)
+     - res_high_po, 1 kHz low power (nV/rtHz)
+     - res_high_po, 100 kHz fast (nV/rtHz)
+     - res_high_po, 100 kHz low power (nV/rtHz)
+     - Source resistor (nV/rtHz)
+   * - tt
+     - 0.0017
+     - 0.011
+     - 0.16
+     - 1.02
+     - 4.07
+   * - ss_cold
+     - 0.0016
+     - 0.0093
+     - 0.14
+     - 0.92
+     - 3.59
+   * - ss_hot
+     - 0.0029
+     - 0.016
+     - 0.23
+     - 1.54
+     - 4.45
+   * - ff_cold
+     - 0.0014
+     - 0.0066
+     - 0.098
+     - 0.62
+     - 3.59
+   * - ff_hot
+     - 0.022
+     - 0.046
+     - 0.16
+     - 1.05
+     - 4.45
+
+The largest resistor term is 1.54 nV/rtHz against 49.5 nV/rtHz in total (ss_hot,
+low power, 100 kHz), so the resistors add less than 0.1% to the noise power.
+The cascode-bias resistors of bias_distribution (XRBCPA, XRBCPB, XRBCNA and
+XRBCNB) are the loudest at every corner. The trim master's drop resistors reach
+OUT below 2e-15 V/rtHz, because code 0 steers no trim current into the folding
+nodes.
+
+9.3 Slew rate and output swing
+------------------------------
+
+The slew bench steps the input from 0.3 V to 1.5 V and back with 10 ns edges
+and takes each slope between 20% and 80% of the output step, whose ends are
+the output's own plateaus. The slew rates are shown below (schematic,
+extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising fast (V/us)
+     - Falling fast (V/us)
+     - Rising low power (V/us)
+     - Falling low power (V/us)
+   * - tt
+     - 6.64
+     - 6.52
+     - 1.74
+     - 1.75
+   * - ss_cold
+     - 4.95
+     - 5.51
+     - 1.39
+     - 1.46
+   * - ss_hot
+     - 5.80
+     - 5.78
+     - 1.52
+     - 1.54
+   * - ff_cold
+     - 7.55
+     - 7.42
+     - 2.01
+     - 2.00
+   * - ff_hot
+     - 7.44
+     - 7.51
+     - 1.94
+     - 1.88
+
+The rising edge at ss_cold in the fast range, 4.95 V/us, falls just short of
+the 5 V/us that the bias plan budgets for 10 uA a pair. This is no row of the
+specification. Every low-power figure is over the 1.25 V/us of the same plan.
+
+The same bench sweeps the input from 0 V to VDD in DC with the 10 pF load
+alone, and gives the output's distance from VSS with the input at 0 V and from
+VDD with the input at VDD. The distances are shown below (schematic, extracted
+core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - From VSS fast (mV)
+     - From VDD fast (mV)
+     - From VSS low power (mV)
+     - From VDD low power (mV)
+   * - tt
+     - 1.82
+     - 0.47
+     - 2.55
+     - 0.42
+   * - ss_cold
+     - 0.57
+     - 0.21
+     - 0.61
+     - 0.16
+   * - ss_hot
+     - 2.57
+     - 0.50
+     - 3.89
+     - 0.43
+   * - ff_cold
+     - 1.21
+     - 0.48
+     - 1.47
+     - 0.44
+   * - ff_hot
+     - 9.05
+     - 0.99
+     - 12.60
+     - 1.03
+
+The low side is the weaker one, most of all at ff_hot, where the p pair and the
+PMOS cascode near VSS have the least margin (section 5).
+
+9.4 Harmonic distortion on transistors
+--------------------------------------
+
+The thd bench drives a 1 kHz sine of 1.2 Vpp about 0.9 V through the fixture's
+1 kohm source. The first period settles and the next five are kept, with
+reltol 1e-6, vntol 1e-9, abstol 1e-14 and the time step capped at 0.5 us, and
+are resampled onto that grid. The record then holds exactly five periods, and
+railbuffer/spectrum.py takes an unwindowed FFT and sums harmonics 2 to 10. The
+ideal source, resampled the same way, reads -155 dBc or lower at every corner,
+which bounds the error of the analysis. The THD is shown below (schematic,
+extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast (dBc)
+     - Low power (dBc)
+   * - tt
+     - -84.3
+     - -84.5
+   * - ss_cold
+     - -87.2
+     - -79.8
+   * - ss_hot
+     - -83.0
+     - -85.1
+   * - ff_cold
+     - -86.2
+     - -83.7
+   * - ff_hot
+     - -71.9
+     - -79.9
+
+Every figure is under the -70 dBc of the stretch row, which the specification
+sets on the model. The worst is at ff_hot in the fast range, where the record
+reaches 0.3 V and the low side has the least margin. Two copies of
+benches/thd.sp were run at tt on the same commit through the same post script,
+one with reltol 1e-7, vntol 1e-10, abstol 1e-15 and a 0.25 us grid and one
+with the default reltol of 1e-4. Both gave the figures above to within 0.01 dB
+in both ranges.
+
+9.5 Not run
+-----------
+
+The following were not run:
+
+- any of these benches at the crossing corners of section 8 or under mismatch;
+- supply rejection from VSS, and at any common mode but 0.9 V;
+- slew rate and swing with a resistive load;
+- THD of the Verilog-A model, which the stretch row asks for, because the model
+  is not built;
+- noise in transient, since ngspice devices are silent there.

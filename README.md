@@ -96,6 +96,11 @@ follower error exceeds 3 mV at ff, 85 C, 1.62 V with high passives, which stands
 `signoff/pending`. The Verilog-A model and the datasheet are not built yet, so `make signoff` ends
 SIGNOFF OPEN for the whole buffer.
 
+Supply rejection, noise, slew rate, output swing and THD on transistors hold no row. They were run
+at the five corners in both ranges and are recorded in `doc/runs.rst` section 9. THD at 1 kHz and
+1.2 Vpp is -71.9 dBc at worst there (ff_hot, fast range), which is not the model figure that the
+stretch row asks for.
+
 ## 3 Ports
 
 The ports of the top cell `railbuffer` are listed in order below.
@@ -173,12 +178,15 @@ make signoff    # make layout, signoff run on each configuration, then the pendi
 `make blocks` runs the trim DAC's own block check over all codes at the four corners. While
 designing, `signoff sim signoff/railbuffer.toml BENCH --corner tt` runs one bench at one corner.
 
-Two more targets run configurations kept outside `signoff/`, so CI does not run them, and their
+Four more targets run configurations kept outside `signoff/`, so CI does not run them, and their
 results are recorded in `doc/runs.rst`. `make crossings` runs the shortest bench of each block at
 the range crossings of `benches/crossings.toml` (slow transistors with low passives, fast ones with
 high passives). `make schematic-core` runs `benches/schematic_core.toml`, whose benches read the
-input core's devices by name and so serve only while the core is a schematic. Both use two cores
-unless `JOBS` says otherwise.
+input core's devices by name and so serve only while the core is a schematic.
+`make recorded-figures` runs the datasheet figures that hold no row (supply rejection, noise, slew
+rate and output swing) from `benches/recorded.toml` at the five corners in both ranges, and
+`make thd-transistors` runs THD on transistors there. All four use two cores unless `JOBS` says
+otherwise, and log into `build/runs/`.
 
 ## 7 Documents
 
