@@ -15,7 +15,13 @@ JOBS    ?= 2
 CROSSING_CORNERS := ss_cold_lowrc ss_hot_lowrc ff_hot_highrc ff_cold_highrc
 CROSSING_BENCHES := wilson ranges pairs follower headroom loop trimrange quiescent startup
 
-.PHONY: all venv layout test signoff blocks schematic-core crossings clean
+# corners of the datasheet plots; WORST had the least phase margin and the
+# largest follower error of the five in the last runs
+PLOT_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+WORST        := ff_hot
+PLOT_RUNS    := build/signoff/recorded.sim
+
+.PHONY: all venv layout test signoff blocks schematic-core crossings plots clean
 
 all: venv
 
@@ -103,6 +109,48 @@ crossings: venv layout
 	  echo "exit $$?"; \
 	done 2>&1 | tee build/runs/crossings.log; \
 	! grep -q "^exit [^0]" build/runs/crossings.log
+
+# ============================================================================
+# Datasheet plots
+# ============================================================================
+# The loop and startup benches take both ranges from their rows, so their
+# run folders end in _lowpower_0 and _1, and the benches without rows take
+# them from --at, which names the folders _lowpower_0.0 and _1.0.
+
+plots: venv layout
+	mkdir -p build/runs
+	@runs=$(PLOT_RUNS); \
+	{ echo "== wilson_sweep"; \
+	  signoff sim -j $(JOBS) benches/recorded.toml wilson_sweep --corner $(PLOT_CORNERS) --at lowpower=0,1; \
+	  echo "exit $$?"; \
+	  echo "== loop"; \
+	  signoff sim -j $(JOBS) benches/recorded.toml loop --corner $(PLOT_CORNERS); \
+	  echo "exit $$?"; \
+	  echo "== follower_sweep"; \
+	  signoff sim -j $(JOBS) benches/recorded.toml follower_sweep --corner tt,$(WORST) --at lowpower=0,1; \
+	  echo "exit $$?"; \
+	  echo "== startup"; \
+	  signoff sim -j $(JOBS) benches/recorded.toml startup --corner tt --samples 0; \
+	  echo "exit $$?"; \
+	  echo "== wilson_rout.png"; \
+	  $(PY) doc/plot_wilson_rout.py $$runs.wilson_sweep/spec/wilson_sweep/tt_lowpower_0.0/wilson_sweep.raw \
+	    doc/wilson_rout.png; \
+	  echo "exit $$?"; \
+	  echo "== loop_gain.png"; \
+	  $(PY) doc/plot_loop_gain.py $(foreach corner,tt $(WORST),$(foreach range,0 1, \
+	    $$runs.loop/spec/loop/$(corner)_lowpower_$(range)/loop.raw)) doc/loop_gain.png; \
+	  echo "exit $$?"; \
+	  echo "== follower_error.png"; \
+	  $(PY) doc/plot_follower_error.py $(foreach corner,tt $(WORST),$(foreach range,0 1, \
+	    $$runs.follower_sweep/spec/follower_sweep/$(corner)_lowpower_$(range).0/follower_sweep.raw)) \
+	    doc/follower_error.png; \
+	  echo "exit $$?"; \
+	  echo "== branch_currents.png"; \
+	  $(PY) doc/plot_branch_currents.py $(foreach range,0 1,$$runs.startup/spec/startup/tt_lowpower_$(range)/startup.raw) \
+	    doc/branch_currents.png; \
+	  echo "exit $$?"; \
+	} 2>&1 | tee build/runs/plots.log; \
+	! grep -q "^exit [^0]" build/runs/plots.log
 
 clean:
 	rm -rf build
