@@ -62,9 +62,11 @@ let edge   = @m.xw10.xm3a.msky130_fd_pr__nfet_01v8_lvt[vgs] + @m.xw10.xm2a.msky1
 let start  = 0.01 * floor(100 * (edge - 0.1))
 let stop   = v(vdd) - 0.05
 let centre = 0.01 * floor(50 * (edge + stop) + 0.5)
+let margin = edge + 0.1
 set start  = $&start
 set stop   = $&stop
 set centre = $&centre
+set margin = $&margin
 echo "edge_v = $&edge"
 echo "centre_v = $&centre"
 
@@ -82,6 +84,7 @@ save @m.xw10.xm2a.msky130_fd_pr__nfet_01v8_lvt[gds]  @m.xw10.xm2b.msky130_fd_pr_
 save @m.xw10.xm3a.msky130_fd_pr__nfet_01v8_lvt[gds]  @m.xw10.xm3b.msky130_fd_pr__nfet_01v8_lvt[gds]
 save @m.xw10.xm3a.msky130_fd_pr__nfet_01v8_lvt[gm]   @m.xw10.xm3b.msky130_fd_pr__nfet_01v8_lvt[gm]
 save @m.xw10.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds]  @m.xw10.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xw10.xm2a.msky130_fd_pr__nfet_01v8_lvt[isub] @m.xw10.xm2b.msky130_fd_pr__nfet_01v8_lvt[isub]
 save @m.xw100.xm2a.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xw100.xm2b.msky130_fd_pr__nfet_01v8_lvt[gds]
 save @m.xw100.xm3a.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xw100.xm3b.msky130_fd_pr__nfet_01v8_lvt[gds]
 save @m.xw100.xm3a.msky130_fd_pr__nfet_01v8_lvt[gm]  @m.xw100.xm3b.msky130_fd_pr__nfet_01v8_lvt[gm]
@@ -136,6 +139,19 @@ meas dc formula_ratio  find ratio10  at=$centre
 meas dc rout_100m_mohm find rout100  at=$centre
 meas dc hand_100m_mohm find hand100  at=$centre
 meas dc ratio_100m     find ratio100 at=$centre
+
+* 0.1 V above the edge, the least margin of row headroom_wilson
+meas dc rout_margin_mohm find rout10   at=$margin
+meas dc margin_ratio     find ratio10  at=$margin
+
+* M2's drain-to-body current leaves IOUT without passing M3, so the loop
+* cannot hold it, and gds leaves it out. Its share of the output
+* conductance is taken at the top of the sweep.
+let isub2 = @m.xw10.xm2a.msky130_fd_pr__nfet_01v8_lvt[isub] + 3 * @m.xw10.xm2b.msky130_fd_pr__nfet_01v8_lvt[isub]
+let share = 1e6 * deriv(isub2) * rout10
+let top   = length(share) - 1
+let substrate_share_top = share[top]
+print substrate_share_top
 
 * extremes while M2 is saturated
 let worst_ratio_1m   = vecmax(ratio1 * (sat1 ge 0))
