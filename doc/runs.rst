@@ -8,8 +8,8 @@ were made on the schematic of every block. Sections 1 to 4 were made on commit
 9a0c1cc on 2026-12-25, whose circuits and other benches are those of commit
 ad871cc, and pairs_named was added by it. Sections 5 and 6 were made on commit
 dc38a42 on 2026-12-25, whose circuits are those of commit 46a8c0f. Section 7
-checks the drawn core alone, and section 8 was made with the drawn core
-extracted and the other blocks on their schematics, on the commits named
+checks the drawn core alone, and sections 8 and 9 were made with the drawn
+core extracted and the other blocks on their schematics, on the commits named
 there.
 
 1. Loop gain around 0.9 V at ss_cold
@@ -598,3 +598,121 @@ Three cases miss:
 All three stand in signoff/pending. The first two need a folding drop that
 follows the transistors rather than the resistor (doc/design_notes.rst,
 note 14).
+
+9. Datasheet plots
+==================
+
+``make plots JOBS=3`` was run on commit c36a457 on 2026-12-25, whose circuits
+are those of commit e7e9655, with the input core extracted from its layout and
+the other blocks on their schematics. It took 2 min 2 s on three cores, and
+every step passed. The plots and the runs behind them are listed below. Each
+run is one ``signoff sim`` command of the target, and its raw files stay in
+build/signoff/recorded.sim.BENCH/spec/BENCH/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Script
+     - Run
+     - Shown
+   * - doc/wilson_rout.png
+     - doc/plot_wilson_rout.py
+     - ``signoff sim -j 3 benches/recorded.toml wilson_sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1``
+     - tt, fast range
+   * - doc/loop_gain.png
+     - doc/plot_loop_gain.py
+     - ``signoff sim -j 3 benches/recorded.toml loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
+     - tt and ff_hot, both ranges
+   * - doc/follower_error.png
+     - doc/plot_follower_error.py
+     - ``signoff sim -j 3 benches/recorded.toml follower_sweep --corner tt,ff_hot --at lowpower=0,1``
+     - tt and ff_hot, both ranges
+   * - doc/branch_currents.png
+     - doc/plot_branch_currents.py
+     - ``signoff sim -j 3 benches/recorded.toml startup --corner tt --samples 0``
+     - tt, both ranges
+
+The loop and startup benches take both ranges from their rows, so they run
+without ``--at`` and the target fails if one of their rows is missed. The
+wilson_sweep and follower_sweep benches hold no row. follower_sweep is the
+follower deck with its sweep written to a raw file, and the Wilson sweep and
+its findings are described in doc/wilson_section.rst.
+
+The loop figures of the same run are shown below. ff_hot has the least phase
+margin in both ranges, as in the sign-off run of the README, so the plot shows
+it beside tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - UGB fast (MHz)
+     - PM fast (deg)
+     - UGB low power (MHz)
+     - PM low power (deg)
+   * - tt
+     - 12.14
+     - 73.7
+     - 3.56
+     - 79.1
+   * - ss_cold
+     - 12.67
+     - 71.4
+     - 3.56
+     - 78.4
+   * - ss_hot
+     - 9.45
+     - 75.9
+     - 2.70
+     - 80.6
+   * - ff_cold
+     - 15.94
+     - 71.1
+     - 4.83
+     - 77.3
+   * - ff_hot
+     - 11.89
+     - 69.0
+     - 3.47
+     - 76.2
+
+The target runs the follower sweep at tt and ff_hot alone, because the sweep
+takes about a minute a run. Its worst corner was checked once at all five
+corners with
+``signoff sim -j 3 --out build/signoff/follower_check benches/recorded.toml follower_sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1``
+on commit 07e3afa on 2026-12-25, whose circuits and follower_sweep deck are
+those of commit c36a457. The largest error is shown below, and ff_hot is the
+worst corner in both ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error fast (mV)
+     - Error low power (mV)
+   * - tt
+     - 0.139
+     - 0.162
+   * - ss_cold
+     - 0.075
+     - 0.071
+   * - ss_hot
+     - 0.213
+     - 0.248
+   * - ff_cold
+     - 0.086
+     - 0.104
+   * - ff_hot
+     - 1.289
+     - 1.979
+
+The startup run gives settle_us of 0.469 us in the fast range and 1.001 us in
+low power at tt, over 174 and 153 branches. doc/branch_currents.png shows six
+branches against their final values: the Wilson output (the four units of M2),
+the NMOS line master of the bias tree, the n and p tails, one PMOS cascode of
+the summing stage, and the output PMOS. The tails are taken by balance on the
+summing stage, as in the pairs bench, because the extracted core's devices are
+renumbered. Every branch follows the reference current, which ramps with the
+supply to 10 us. The plot is clipped at 1.6 times the final value, which cuts
+off the output stage's burst near 6 us, shown in doc/powerup_burst.png.

@@ -88,7 +88,8 @@ and the analysis are in `doc/attempts/headroom_saturation.rst`, and the row stay
 3.3 to 3.4 with RANGE and is printed apart from the ratio row. Near the rails only one input pair
 conducts, so the code found at 0.9 V leaves that pair's own offset there. The hand formula comes
 out 5 to 9% below the simulated Wilson output resistance with this sizing, because the body effect
-of M2 and the 10 Mohm reference source, which the formula leaves out, partly cancel.
+of M1 raises the impedance at the mirror's input node more than the 10 Mohm reference source lowers
+it. With a 1 Mohm source the formula overstates by up to a factor of 2.1 (`doc/wilson_section.rst`).
 
 The same benches were run outside CI at the crossings of slow transistors with low passives and
 fast transistors with high passives (`make crossings`, `doc/runs.rst` section 8). The low-power
@@ -173,12 +174,13 @@ make signoff    # make layout, signoff run on each configuration, then the pendi
 `make blocks` runs the trim DAC's own block check over all codes at the four corners. While
 designing, `signoff sim signoff/railbuffer.toml BENCH --corner tt` runs one bench at one corner.
 
-Two more targets run configurations kept outside `signoff/`, so CI does not run them, and their
+Three more targets run configurations kept outside `signoff/`, so CI does not run them, and their
 results are recorded in `doc/runs.rst`. `make crossings` runs the shortest bench of each block at
 the range crossings of `benches/crossings.toml` (slow transistors with low passives, fast ones with
 high passives). `make schematic-core` runs `benches/schematic_core.toml`, whose benches read the
-input core's devices by name and so serve only while the core is a schematic. Both use two cores
-unless `JOBS` says otherwise.
+input core's devices by name and so serve only while the core is a schematic. `make plots` runs
+the benches behind the datasheet plots and draws them into `doc/`. All three use two cores unless
+`JOBS` says otherwise.
 
 ## 7 Documents
 
@@ -187,3 +189,7 @@ unless `JOBS` says otherwise.
 - `doc/runs.rst`: runs made outside CI and their results.
 - `doc/attempts/`: rows still missed, with their analysis and the attempts made on them.
 - `doc/input_pairs_layout.png`: the drawn core, made by `doc/plot_layout.py` from the built GDS.
+- `doc/wilson_section.rst`: draft datasheet section on the Wilson mirror's output resistance.
+- `doc/wilson_rout.png`, `doc/loop_gain.png`, `doc/follower_error.png` and
+  `doc/branch_currents.png`: datasheet plots, each made by the `doc/plot_*.py` script of the same
+  subject from the runs of `make plots` (`doc/runs.rst`, section 9).
