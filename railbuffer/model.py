@@ -166,19 +166,28 @@ def turn_on(v, plateau, edge, width, rising=True):
 def fit_turn_on(v, gm, rising=True):
     """(plateau, edge, width) of a pair's gm against common mode.
 
-    The pair must be off at one end of the sweep and on at the other.
+    Only the side of the peak that holds the turn-on edge is fitted, because
+    the gm of a pair also sags toward the far rail as its drains run out of
+    room. The pair must fall to 90% of its peak or less by the end of the
+    sweep that lies beyond its edge.
     """
     v, gm = _pair(v, gm, least=8)
-    top = np.max(gm)
+    peak = int(np.argmax(gm))
+    top = gm[peak]
     if top <= 0:
         raise ValueError("gm is never positive")
-    on, off = (gm[-1], gm[0]) if rising else (gm[0], gm[-1])
-    if on < 0.5 * top or off > 0.2 * top:
-        raise ValueError("the pair does not turn on inside the sweep")
+    v, gm = (v[:peak + 1], gm[:peak + 1]) if rising else (v[peak:], gm[peak:])
+    if v.size < 5:
+        raise ValueError("the turn-on edge holds too few points")
+    off = gm[0] if rising else gm[-1]
+    if off > 0.9 * top:
+        raise ValueError("the pair does not turn off inside the sweep")
     edge = v[np.argmin(np.abs(gm - 0.5 * top))]
+    span = v[-1] - v[0]
     try:
         found, _ = curve_fit(lambda x, p, e, w: turn_on(x, p, e, w, rising), v, gm,
-                             p0=[top, edge, 0.05], bounds=([0, v[0], 1e-3], [10 * top, v[-1], 1.0]))
+                             p0=[top, edge, 0.05],
+                             bounds=([0, v[0] - span, 1e-3], [10 * top, v[-1] + span, 1.0]))
     except (RuntimeError, ValueError) as error:
         raise ValueError(f"turn-on fit failed: {error}") from error
     return tuple(float(value) for value in found)
