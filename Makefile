@@ -154,7 +154,7 @@ thd-transistors: venv layout
 # run folders end in _lowpower_0 and _1, and the benches without rows take
 # them from --at, which names the folders _lowpower_0.0 and _1.0.
 
-plots: venv layout
+plots: venv layout model
 	mkdir -p build/runs
 	@runs=$(PLOT_RUNS); \
 	{ echo "== wilson_sweep"; \
@@ -181,6 +181,13 @@ plots: venv layout
 	  $(PY) doc/plot_follower_error.py $(foreach corner,tt $(WORST),$(foreach range,0 1, \
 	    $$runs.follower_sweep/spec/follower_sweep/$(corner)_lowpower_$(range).0/follower_sweep.raw)) \
 	    doc/follower_error.png; \
+	  echo "exit $$?"; \
+	  echo "== model"; \
+	  signoff sim -j $(JOBS) benches/recorded.toml model --corner tt; \
+	  echo "exit $$?"; \
+	  echo "== model_gm.png model_step.png"; \
+	  $(PY) doc/plot_model.py $(foreach range,0 1,$$runs.model/spec/model/tt_lowpower_$(range).0) \
+	    doc/model_gm.png doc/model_step.png; \
 	  echo "exit $$?"; \
 	  echo "== branch_currents.png"; \
 	  $(PY) doc/plot_branch_currents.py $(foreach range,0 1,$$runs.startup/spec/startup/tt_lowpower_$(range)/startup.raw) \

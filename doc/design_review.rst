@@ -245,3 +245,98 @@ Its two findings are given below.
      - The crossings configuration runs the shortest bench of each block there
        and at the three other crossings.
      - ``make crossings`` (doc/runs.rst, section 8).
+
+4. Review of the model plan
+===========================
+
+The plan of the behavioural model was read before the model was built, against
+the specification and the architecture, by one reviewer who had no part in it.
+The reviewer ran short ngspice jobs on the schematic at tt and worked the rest
+by hand. Its six findings are given below with one finding of the review of
+the plan for this work (P3). Figures named in the last column come from the
+model bench (benches/model.py) in the sign-off run quoted in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 30 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P3
+     - high
+     - Gain and poles fitted to the whole transistor loop make the model's
+       bandwidth equal the transistors' by construction, so model_ugb_error
+       would pass whatever the model's structure.
+     - Every parameter comes from a block run at the same corner and range:
+       the input core with the summing stage loaded and the gates and output
+       held, the folding nodes, the gate node, the output stage and the
+       Miller capacitors read from the netlist. The transistor loop runs in
+       the same command for the comparison only.
+     - Rows model_ugb_error, model_ugb_fast and model_ugb_low; the planted
+       fault tests/faults/miller_triple.patch.
+   * - M1
+     - high
+     - As planned, the Miller current entered the gate node with the sign of
+       a positive local loop. Both poles of the follower then lie in the right
+       half plane at tt, yet the AC loop probe still reads 11.55 MHz, 4.8%
+       from the transistors, so both bandwidth rows would pass.
+     - The Miller capacitors are real capacitors from OUT to a folding node
+       of each side, whose current the cascode carries into the gate node
+       with the sign of the circuit. The model's step settles and its phase
+       margin is printed.
+     - model_settle_us and model_pm_deg beside transistor_settle_us and
+       transistor_pm_deg at every corner in both ranges.
+   * - M2
+     - high
+     - The plan had no folding node, so the loop's inner mode was missing:
+       the transistor loop reaches -180 degrees at 45.9 MHz at tt, the
+       planned model never does.
+     - A folding node on each side, with the resistance and capacitance that
+       a test current into DN2 and DP2 reads with the gates and output held,
+       and the share of that current that reaches the gates.
+     - Partly covered. The model now reaches -180 degrees (61.9 MHz at tt),
+       but its phase margin stays 6 to 13 degrees above the transistors'
+       (recorded, no row), because the inner mode of the folded cascode and
+       the floating class-AB control is still lumped into one gate node.
+   * - M3
+     - medium
+     - The bandwidth rows cannot tell one model structure from another, and
+       the tripled Miller capacitors reach the model only through the W and
+       L read from the netlist.
+     - The Miller path is also measured on the blocks (the current into the
+       held gates from an AC source on the held output), and the bench fails
+       when it differs from the netlist's capacitors by more than 5%. Phase
+       margin and settling are printed beside the transistors'. A second
+       model-visible fault that enters only through a block run (narrowed
+       cascodes) was not planted.
+     - The model bench's Miller check at every run; miller_triple.
+   * - M4
+     - medium
+     - With one offset for the whole common-mode range the model's THD comes
+       only from gm against common mode and stays near -85 dBc, while at
+       ff_hot the transistors' error moves by 0.4 mV between 0.3 V and 0.9 V
+       and their THD is -71.9 dBc.
+     - The offset of each pair and a common-mode slope are fitted to the
+       input stage's current at zero input across the common-mode sweep.
+     - thd_dbc at five corners; the model gives -66.2 dBc fast at ff_hot,
+       the transistors -71.9 dBc (doc/runs.rst section 9).
+   * - M5
+     - medium
+     - A product of two rail limits forces the output stage's gm to zero at
+       both rails, while the opposite device keeps about half of it.
+     - The class-AB output is a push and a pull current, each softened toward
+       its own rail by a knee fitted to the output stage's gm across the
+       output voltage, with both gates held.
+     - Not compared near the rails. The model's follower error at 0.05 V
+       from each rail was not run against the transistors.
+   * - M6
+     - low
+     - The tails turn on with the average common mode, while in the circuit
+       the n tail follows the higher input and the p tail the lower, so the
+       model slews at half rate over part of a large step at ss_cold.
+     - Each tail's turn-on follows the higher or the lower input.
+     - model_settle_us beside transistor_settle_us (within 10% at every
+       corner in the sign-off run quoted in the datasheet).

@@ -177,20 +177,20 @@ def fit_turn_on(v, gm, rising=True):
     if top <= 0:
         raise ValueError("gm is never positive")
     v, gm = (v[:peak + 1], gm[:peak + 1]) if rising else (v[peak:], gm[peak:])
-    if v.size < 5:
-        raise ValueError("the turn-on edge holds too few points")
     off = gm[0] if rising else gm[-1]
     if off > 0.9 * top:
         raise ValueError("the pair does not turn off inside the sweep")
+    if v.size < 5:
+        raise ValueError("the turn-on edge holds too few points")
     edge = v[np.argmin(np.abs(gm - 0.5 * top))]
     span = v[-1] - v[0]
     try:
-        found, _ = curve_fit(lambda x, p, e, w: turn_on(x, p, e, w, rising), v, gm,
-                             p0=[top, edge, 0.05],
-                             bounds=([0, v[0] - span, 1e-3], [10 * top, v[-1] + span, 1.0]))
+        found, _ = curve_fit(lambda x, p, e, w: turn_on(x, p, e, w, rising), v, gm / top,
+                             p0=[1.0, edge, 0.05],
+                             bounds=([0, v[0] - span, 1e-3], [10.0, v[-1] + span, 1.0]))
     except (RuntimeError, ValueError) as error:
         raise ValueError(f"turn-on fit failed: {error}") from error
-    return tuple(float(value) for value in found)
+    return float(found[0] * top), float(found[1]), float(found[2])
 
 
 def fit_offset(v, offset, gm_n, gm_p, centre):
