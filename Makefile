@@ -26,7 +26,7 @@ WORST        := ff_hot
 PLOT_RUNS    := build/signoff/recorded.sim
 
 .PHONY: all venv layout test signoff blocks schematic-core crossings \
-        recorded-figures thd-transistors plots model clean
+        recorded-figures thd-transistors plots model model-plots datasheet-tables clean
 
 all: venv
 
@@ -154,7 +154,7 @@ thd-transistors: venv layout
 # run folders end in _lowpower_0 and _1, and the benches without rows take
 # them from --at, which names the folders _lowpower_0.0 and _1.0.
 
-plots: venv layout model
+plots: venv layout
 	mkdir -p build/runs
 	@runs=$(PLOT_RUNS); \
 	{ echo "== wilson_sweep"; \
@@ -182,19 +182,30 @@ plots: venv layout model
 	    $$runs.follower_sweep/spec/follower_sweep/$(corner)_lowpower_$(range).0/follower_sweep.raw)) \
 	    doc/follower_error.png; \
 	  echo "exit $$?"; \
-	  echo "== model"; \
-	  signoff sim -j $(JOBS) benches/recorded.toml model --corner tt; \
-	  echo "exit $$?"; \
-	  echo "== model_gm.png model_step.png"; \
-	  $(PY) doc/plot_model.py $(foreach range,0 1,$$runs.model/spec/model/tt_lowpower_$(range).0) \
-	    doc/model_gm.png doc/model_step.png; \
-	  echo "exit $$?"; \
 	  echo "== branch_currents.png"; \
 	  $(PY) doc/plot_branch_currents.py $(foreach range,0 1,$$runs.startup/spec/startup/tt_lowpower_$(range)/startup.raw) \
 	    doc/branch_currents.png; \
 	  echo "exit $$?"; \
 	} 2>&1 | tee build/runs/plots.log; \
 	! grep -q "^exit [^0]" build/runs/plots.log
+
+# the model against the transistors at tt, both ranges
+model-plots: venv layout model
+	mkdir -p build/runs
+	@runs=$(PLOT_RUNS); \
+	{ echo "== model"; \
+	  signoff sim -j $(JOBS) benches/recorded.toml model --corner tt; \
+	  echo "exit $$?"; \
+	  echo "== model_gm.png model_step.png"; \
+	  $(PY) doc/plot_model.py $(foreach range,0 1,$$runs.model/spec/model/tt_lowpower_$(range)*) \
+	    doc/model_gm.png doc/model_step.png; \
+	  echo "exit $$?"; \
+	} 2>&1 | tee build/runs/model_plots.log; \
+	! grep -q "^exit [^0]" build/runs/model_plots.log
+
+# datasheet tables from the last sign-off run of the buffer
+datasheet-tables: venv
+	$(PY) doc/datasheet_tables.py build/signoff/railbuffer doc
 
 clean:
 	rm -rf build

@@ -95,6 +95,7 @@ class Bench:
         """A transistor bench with the model in place of the buffer and its fixture."""
         text = (ROOT / "benches" / bench).read_text()
         title, body = text.split("\n", 1)
+        body = re.sub(r"\blowpower=\S+", f"lowpower={self.lowpower}", body, count=1)
         body = body.replace(".include cells/railbuffer.spice\n", "")
         body = body.replace(".include benches/fixture.spice\n", self.model_fixture(parameters))
         body = body.replace(".control\n", f".control\npre_osdi {OSDI}\n", 1)

@@ -19,6 +19,9 @@ from railbuffer.model import turn_on  # noqa: E402
 from railbuffer.rawfile import read_raw  # noqa: E402
 
 RANGES = ("fast range", "low-power range")
+
+# the rising edge of the step bench, which starts at 2 us
+WINDOWS = ((1.9, 2.6), (1.9, 3.6))
 COLOURS = ("tab:blue", "tab:red")
 
 
@@ -60,15 +63,16 @@ def plot_gm(folders, output):
 
 
 def plot_step(folders, output):
-    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.4), dpi=90, sharey=True)
-    for axis, folder, label in zip(axes, folders, RANGES):
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.4), dpi=90)
+    for axis, folder, label, window in zip(axes, folders, RANGES, WINDOWS):
         for name, style, tag in (("step_transistor.raw", "-", "transistors"), ("step_model.raw", "--", "model")):
             vectors, _ = read_raw(Path(folder) / name)
             t = np.real(vectors["time"]) * 1e6
             axis.plot(t, np.real(vectors["v(out)"]), ls=style, label=tag)
         vectors, _ = read_raw(Path(folder) / "step_transistor.raw")
         axis.plot(np.real(vectors["time"]) * 1e6, np.real(vectors["v(inp)"]), color="0.6", lw=1, label="INP")
-        axis.set_title(f"tt, {label}", fontsize=9)
+        axis.set_xlim(*window)
+        axis.set_title(f"tt, {label}, rising edge", fontsize=9)
         axis.set_xlabel("time (us)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("V")

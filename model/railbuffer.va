@@ -50,10 +50,11 @@ module railbuffer_model(vdd, vss, inp, inn, out);
     parameter real lsb  = 0.34e-3;
     parameter integer code = 0 from [-31:31];
 
-    real vcm, vhi, vlo, vd, sn, sp, i1, u, push, pull, fp0, fn0, hp, hn, i2;
+    real vcm, vhi, vlo, vd, sn, sp, u, push, pull, hp0, hn0, hp, hn, i2;
 
     analog begin
         // input stage, each tail following the input nearer its rail
+        // through a max and a min smoothed over 1 mV
         vcm = 0.5 * (V(inp, vss) + V(inn, vss));
         vhi = 0.5 * (V(inp, vss) + V(inn, vss) + sqrt(V(inp, inn) * V(inp, inn) + 1e-6));
         vlo = 0.5 * (V(inp, vss) + V(inn, vss) - sqrt(V(inp, inn) * V(inp, inn) + 1e-6));
@@ -78,10 +79,10 @@ module railbuffer_model(vdd, vss, inp, inn, out);
         u    = -gmo * V(x);
         push = 0.5 * (u + sqrt(u * u + 4.0 * iq * iq));
         pull = push - u;
-        fp0  = tanh((V(vdd, vss) - vq) / vkp);
-        fn0  = tanh(vq / vkn);
-        hp   = tanh(max(V(vdd, out), 0.0) / vkp) / fp0;
-        hn   = tanh(max(V(out, vss), 0.0) / vkn) / fn0;
+        hp0  = tanh((V(vdd, vss) - vq) / vkp);
+        hn0  = tanh(vq / vkn);
+        hp   = tanh(max(V(vdd, out), 0.0) / vkp) / hp0;
+        hn   = tanh(max(V(out, vss), 0.0) / vkn) / hn0;
         i2   = push * hp - pull * hn - (V(out, vss) - vq) / r2;
         I(out) <+ -i2 + cout * ddt(V(out));
     end
