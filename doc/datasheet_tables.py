@@ -116,7 +116,9 @@ def results(table):
     out.append(corner_table(table, "The static rows are given below (extracted core, run S1). The follower "
                             "error is the largest of abs(V(OUT) - V(INP)) from 0.15 V to VDD - 0.15 V "
                             "(at most 3 mV), the overlap the lesser tail share at VDD/2 (at least 90%), "
-                            "and the trim range the lesser side at 0.9 V (at least 8 mV).", [
+                            "and the trim range the lesser side at 0.9 V (at least 8 mV). The quiescent "
+                            "current, reference included, is held at tt alone (at most 400 uA fast and "
+                            "100 uA in low power), so the other corners show a dash.", [
         ("Follower error fast (mV)", "follower.error_mv", 0), ("Follower error low (mV)", "follower.error_mv", 1),
         ("Overlap (%)", "pairs.overlap_pct", 0), ("Trim range fast (mV)", "trimrange.range_mv", 0),
         ("Trim range low (mV)", "trimrange.range_mv", 1), ("Iq fast (uA)", "quiescent.iq_ua", 0),
@@ -179,7 +181,8 @@ def model(folder):
                          + [f"{found[name]:.3g}" for name in MODEL_FIGURES])
     header = ["Corner", "Range", "UGB model (MHz)", "UGB transistors (MHz)", "Error (%)", "PM model (deg)",
               "PM transistors (deg)", "Settling model (us)", "Settling transistors (us)", "THD model (dBc)"]
-    return list_table("Model and transistors are compared below at every corner in both ranges.", header, lines)
+    return list_table("Model and transistors (extracted core) are compared below at every corner in both "
+                      "ranges (run S1).", header, lines)
 
 
 def main():

@@ -521,3 +521,42 @@ whole mismatch in low power, so the low-power figure is set by that mismatch
 and not by the trim unit. The gm-tracking unit is built and kept, because it
 holds the step across range and temperature. The low-power offset after trim
 is a reported row and is not within 0.4 mV on every sample.
+
+17. Open-loop sweeps through the offset
+=======================================
+
+The first model testbench found the quiescent gate voltages by sweeping the
+input through its offset three times, in 200 points each, every sweep
+narrower than the last, with the output held. Each point of those sweeps,
+and of every DC sweep of the held blocks, went through gmin stepping under
+the simulator settings of the sign-off configuration, so one run took
+5 minutes. The input is now servoed from the output current in a single
+operating point. The servo's 1 kohm of transresistance leaves the offset
+over 1 kohm in the held output (23 nA at tt, checked below 1 uA at every
+run), which moves the gates by less than 0.1 mV. The common-mode and output
+sweeps use 30 mV and 50 mV steps, and a run of the model testbench takes
+about 50 s.
+
+18. Pair gm at the far rail
+===========================
+
+At ff_hot the p pair's gm falls again below 0.3 V as its drains run out of
+room, and in low power it is still 60% on at VDD = 1.62 V. A logistic fitted
+over the whole sweep then failed, and the first check (off below 20% of the
+peak at the far end) refused the run. The turn-on is now fitted only on the
+side of the peak that holds the edge, and a pair must fall to 90% of its peak
+or less within the sweep. Both cases are kept in tests/test_model.py.
+
+19. Model phase margin
+======================
+
+The model matches the transistors' unity-gain bandwidth within 5.43% over the
+five corners in both ranges (run S1 of the datasheet), but its phase margin is
+6 to 13 degrees higher and its -180 degree frequency 11 to 70% higher. The
+inner mode of the folded cascode, the floating class-AB control and the gate
+node is lumped into one node with one capacitance, so the model holds no
+resonance there. The worst bandwidth error (ss_cold, fast range) comes with
+the largest phase-margin difference, because the transistors' loop gain is
+lifted near crossover by that mode. No change was made, since phase margin is
+not a model row, and the difference is recorded beside the transistors' at
+every run.

@@ -254,7 +254,8 @@ the specification and the architecture, by one reviewer who had no part in it.
 The reviewer ran short ngspice jobs on the schematic at tt and worked the rest
 by hand. Its six findings are given below with one finding of the review of
 the plan for this work (P3). Figures named in the last column come from the
-model bench (benches/model.py) in the sign-off run quoted in the datasheet.
+model bench (benches/model.py) in run S1 of the datasheet (``make signoff``
+on commit 3e374a4 on 2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -297,7 +298,7 @@ model bench (benches/model.py) in the sign-off run quoted in the datasheet.
      - A folding node on each side, with the resistance and capacitance that
        a test current into DN2 and DP2 reads with the gates and output held,
        and the share of that current that reaches the gates.
-     - Partly covered. The model now reaches -180 degrees (61.9 MHz at tt),
+     - Partly covered. The model now reaches -180 degrees (62.4 MHz at tt against 45.9 MHz),
        but its phase margin stays 6 to 13 degrees above the transistors'
        (recorded, no row), because the inner mode of the folded cascode and
        the floating class-AB control is still lumped into one gate node.
@@ -321,7 +322,7 @@ model bench (benches/model.py) in the sign-off run quoted in the datasheet.
        and their THD is -71.9 dBc.
      - The offset of each pair and a common-mode slope are fitted to the
        input stage's current at zero input across the common-mode sweep.
-     - thd_dbc at five corners; the model gives -66.2 dBc fast at ff_hot,
+     - thd_dbc at five corners; the model gives -66.3 dBc fast at ff_hot,
        the transistors -71.9 dBc (doc/runs.rst section 9).
    * - M5
      - medium
@@ -338,5 +339,6 @@ model bench (benches/model.py) in the sign-off run quoted in the datasheet.
        the n tail follows the higher input and the p tail the lower, so the
        model slews at half rate over part of a large step at ss_cold.
      - Each tail's turn-on follows the higher or the lower input.
-     - model_settle_us beside transistor_settle_us (within 10% at every
-       corner in the sign-off run quoted in the datasheet).
+     - model_settle_us beside transistor_settle_us. The model settles 0 to
+       14% later than the transistors over the five corners in both ranges
+       (largest at ff_hot, fast range).

@@ -964,7 +964,7 @@ The loop and startup benches take both ranges from their rows, so they run
 without ``--at`` and the target fails if one of their rows is missed. The
 wilson_sweep and follower_sweep benches hold no row. follower_sweep is the
 follower deck with its sweep written to a raw file, and the Wilson sweep and
-its findings are described in doc/wilson_section.rst.
+its findings are described in section 8 of the datasheet (doc/datasheet.rst).
 
 The loop figures of the same run are shown below. ff_hot has the least phase
 margin in both ranges, as in the sign-off run of the README, so the plot shows

@@ -33,12 +33,13 @@ them into the top cell.
 
 The figures below are the worst over the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 85 C), with the corner where
-each occurs. They were made by `signoff run signoff/railbuffer.toml` on commit 72e24f8 on
-2026-12-25. In that run the input core, `input_pairs`, is its layout extracted with capacitance
-(marked extracted core), and the other blocks are their schematics. Trim rows are over 20
-fixed-seed mismatch samples at tt. The overlap and strap rows of the drawn core alone come from
-`signoff run signoff/input_pairs.toml` on commit 211b17b on the same date, which passes DRC, LVS
-and pex with no error.
+each occurs. They were made by `make signoff` on commit 3e374a4 on 2026-12-25, which runs
+`signoff run` on both configurations. In that run the input core, `input_pairs`, is its layout
+extracted with capacitance (marked extracted core), and the other blocks are their schematics.
+Trim rows are over 20 fixed-seed mismatch samples at tt. The overlap and strap rows of the drawn
+core alone come from signoff/input_pairs.toml in the same run, which passes DRC, LVS and pex with
+no error. The datasheet, `doc/datasheet.rst`, gives every figure at every corner in both ranges,
+the trim procedure as a production step, the further figures and the model.
 
 | Row | Limit | Fast range | Low-power range | Source |
 |---|---|---|---|---|
@@ -60,8 +61,9 @@ and pex with no error.
 | Offset after trim, low power, held code | reported | | 2.20 mV worst | extracted core |
 | Offset after trim, 0.15 V and VDD - 0.15 V | reported | 7.18 mV and 3.59 mV worst | | extracted core |
 | Drift of the trimmed offset to -40 C and 85 C (stretch) | at most 1.0 mV | 0.331 mV worst | | extracted core |
-| Model against transistor bandwidth | at most 15% | not built | not built | model |
-| THD at 1 kHz, 1.2 Vpp (stretch) | at most -70 dBc | not built | | model |
+| Model against transistor bandwidth | at most 15% | 5.43% (ss_cold) | 2.14% (ff_cold) | model, extracted core |
+| Model's own bandwidth at 0.9 V (own row) | at least 5 MHz fast, 1 MHz low power | 9.42 MHz (ss_hot) | 2.67 MHz (ss_hot) | model |
+| THD at 1 kHz, 1.2 Vpp (stretch) | at most -70 dBc | -66.3 dBc (ff_hot), -82.7 dBc or lower elsewhere | | model |
 | Wilson output resistance (stretch) | reported | 121 to 176 Mohm | | schematic |
 | gm3*ro2*ro3 over the simulated Wilson output resistance (stretch) | reported | 0.91 to 0.95 | | schematic |
 
@@ -89,18 +91,24 @@ and the analysis are in `doc/attempts/headroom_saturation.rst`, and the row stay
 conducts, so the code found at 0.9 V leaves that pair's own offset there. The hand formula comes
 out 5 to 9% below the simulated Wilson output resistance with this sizing, because the body effect
 of M1 raises the impedance at the mirror's input node more than the 10 Mohm reference source lowers
-it. With a 1 Mohm source the formula overstates by up to a factor of 2.1 (`doc/wilson_section.rst`).
+it. With a 1 Mohm source the formula overstates by up to a factor of 2.1 (datasheet, section 8).
 
 The same benches were run outside CI at the crossings of slow transistors with low passives and
 fast transistors with high passives (`make crossings`, `doc/runs.rst` section 8). The low-power
 follower error exceeds 3 mV at ff, 85 C, 1.62 V with high passives, which stands in
-`signoff/pending`. The Verilog-A model and the datasheet are not built yet, so `make signoff` ends
-SIGNOFF OPEN for the whole buffer.
+`signoff/pending`, so `make signoff` ends SIGNOFF OPEN for the whole buffer, with
+headroom_saturation at ff_hot the one row missed.
+
+The Verilog-A model (`model/railbuffer.va`, datasheet section 9) takes every parameter from block
+runs at the same corner and range, made by the model testbench `benches/model.py`, and is compared
+with the transistor loop in the same command. The planted fault `tests/faults/miller_triple.patch`
+draws both Miller capacitors at three times their area, and the model's own bandwidth row catches
+it.
 
 Supply rejection, noise, slew rate, output swing and THD on transistors hold no row. They were run
 at the five corners in both ranges and are recorded in `doc/runs.rst` section 9. THD at 1 kHz and
-1.2 Vpp is -71.9 dBc at worst there (ff_hot, fast range), which is not the model figure that the
-stretch row asks for.
+1.2 Vpp is -71.9 dBc at worst there (ff_hot, fast range). On the model the stretch row reads
+-66.3 dBc at ff_hot and is met at the other four corners; it stands in `signoff/pending`.
 
 ## 3 Ports
 
@@ -169,17 +177,17 @@ The project needs `signoff`, the sign-off command installed on the team's machin
 ngspice and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run`
 is a sign-off. Two commands build and check everything, and each installs what it needs (numpy,
 scipy, pytest, matplotlib and klayout from PyPI into `build/venv`). Magic draws the core's GDS
-into `build/` first:
+and OpenVAF compiles the model (`make model`, `build/railbuffer.osdi`) into `build/` first:
 
 ```
 make test       # measurement, trim-procedure and strap-check tests
-make signoff    # make layout, signoff run on each configuration, then the pending list
+make signoff    # make layout and model, signoff run on each configuration, then the pending list
 ```
 
 `make blocks` runs the trim DAC's own block check over all codes at the four corners. While
 designing, `signoff sim signoff/railbuffer.toml BENCH --corner tt` runs one bench at one corner.
 
-Five more targets run configurations kept outside `signoff/`, so CI does not run them, and their
+Six more targets run configurations kept outside `signoff/`, so CI does not run them, and their
 results are recorded in `doc/runs.rst`. `make crossings` runs the shortest bench of each block at
 the range crossings of `benches/crossings.toml` (slow transistors with low passives, fast ones with
 high passives). `make schematic-core` runs `benches/schematic_core.toml`, whose benches read the
@@ -187,8 +195,10 @@ input core's devices by name and so serve only while the core is a schematic.
 `make recorded-figures` runs the datasheet figures that hold no row (supply rejection, noise, slew
 rate and output swing) from `benches/recorded.toml` at the five corners in both ranges, and
 `make thd-transistors` runs THD on transistors there. `make plots` runs the benches behind the
-datasheet plots and draws them into `doc/`. All five use two cores unless `JOBS` says otherwise,
-and log into `build/runs/`.
+datasheet plots and draws them into `doc/`, and `make model-plots` draws the model against the
+transistors at tt. All six use two cores unless `JOBS` says otherwise, and log into `build/runs/`.
+`make datasheet-tables` rewrites the datasheet's generated tables from the last sign-off run of
+the buffer.
 
 ## 7 Documents
 
@@ -197,7 +207,11 @@ and log into `build/runs/`.
 - `doc/runs.rst`: runs made outside CI and their results.
 - `doc/attempts/`: rows still missed, with their analysis and the attempts made on them.
 - `doc/input_pairs_layout.png`: the drawn core, made by `doc/plot_layout.py` from the built GDS.
-- `doc/wilson_section.rst`: draft datasheet section on the Wilson mirror's output resistance.
+- `doc/datasheet.rst`: the datasheet, with `doc/datasheet_results.rst`, `doc/datasheet_trim.rst` and
+  `doc/datasheet_model.rst` generated from a sign-off run by `doc/datasheet_tables.py`
+  (`make datasheet-tables`).
+- `doc/model_gm.png` and `doc/model_step.png`: the model against the transistors, made by
+  `doc/plot_model.py` from the runs of `make model-plots`.
 - `doc/wilson_rout.png`, `doc/loop_gain.png`, `doc/follower_error.png` and
   `doc/branch_currents.png`: datasheet plots, each made by the `doc/plot_*.py` script of the same
   subject from the runs of `make plots` (`doc/runs.rst`, section 10).
