@@ -24,7 +24,11 @@ CENTRE = 0.9
 CODE = 31
 
 # block sweeps, kept short since every point needs gmin stepping here
+# The servo leaves the offset over 1 kohm in the held output. 10 uA of it
+# moves the gates by a few mV, which shifts the input by microvolts.
 SERVO = 1e3
+SERVO_RESIDUE = 10e-6
+RAIL_GAP = 0.15
 COMMON_STEP = 0.03
 OUTPUT_STEP = 0.05
 DIFF = 0.25e-3
@@ -144,18 +148,27 @@ def quiescent_gates(bench):
 
     The input is servoed from the current into the held output, so one
     operating point lands where the output stage carries no current. The
-    residue left by the servo's finite gain is printed and checked.
+    same servo, swept with the output held at the common mode, gives the
+    offset against common mode. The residue left by the servo's finite gain
+    is printed and checked.
     """
+    vdd = bench.vdd
     log = bench.run("gates", bench.blocks("gates free", [
         "op",
         "let vid = v(inp) - v(cm)",
         "let residue = i(vout)",
         'echo "vid $&vid"', 'echo "gate_p $&v(gp)"', 'echo "gate_n $&v(gn)"',
-        'echo "residue $&residue"']))
+        'echo "residue $&residue"',
+        f"dc vcm {RAIL_GAP} {vdd - RAIL_GAP:.6g} {COMMON_STEP}",
+        "write servo.raw v(inp) v(cm) i(vout)"]))
     values = echoes(log, "gates", ("vid", "gate_p", "gate_n", "residue"))
-    if abs(values["residue"]) > 1e-6:
-        raise RuntimeError(f"the servo leaves {values['residue'] * 1e6:.3g} uA in the output")
-    return values["vid"], values["gate_p"], values["gate_n"]
+    servo = bench.raw("servo.raw")
+    residue = np.max(np.abs(np.real(servo["i(vout)"])))
+    if max(abs(values["residue"]), residue) > SERVO_RESIDUE:
+        raise RuntimeError(f"the servo leaves {residue * 1e6:.3g} uA in the output")
+    common = np.real(servo["v(cm)"])
+    offset = -np.real(servo["v(inp)"] - servo["v(cm)"])
+    return values["vid"], values["gate_p"], values["gate_n"], common, offset
 
 
 def echoes(log, name, keys):
@@ -197,9 +210,9 @@ def block_sweeps(bench, vid, gates):
         "write shift.raw i(vgp) i(vgn) i(vout)",
 
         # output across the supply at two gate shifts, and about the centre
-        f"dc vout 0 {vdd:.6g} {OUTPUT_STEP} vx {-SHIFT} {SHIFT} {2 * SHIFT}",
+        f"dc vout {-CENTRE} {vdd - CENTRE:.6g} {OUTPUT_STEP} vx {-SHIFT} {SHIFT} {2 * SHIFT}",
         "write output.raw i(vout)",
-        f"dc vout {CENTRE - 0.1:.6g} {CENTRE + 0.1:.6g} {OUTPUT_STEP}",
+        f"dc vout -0.1 0.1 {OUTPUT_STEP}",
         "write output_centre.raw i(vout)",
 
         # folding nodes
@@ -241,7 +254,7 @@ def block_sweeps(bench, vid, gates):
 def characterise(bench):
     vdd = bench.vdd
     miller_n, miller_p = miller_capacitance(bench)
-    vid, gate_p, gate_n = quiescent_gates(bench)
+    vid, gate_p, gate_n, offset_common, offset = quiescent_gates(bench)
     echoed = block_sweeps(bench, vid, (gate_p, gate_n))
     # pairs against the common mode
     plus, minus = bench.raw("cm_plus.raw"), bench.raw("cm_minus.raw")
@@ -278,13 +291,10 @@ def characterise(bench):
     g_p = reduce.turn_on(CENTRE, *p_fit, rising=False)
     eta = gm_gate[centre] / (share_n * g_n + share_p * g_p)
 
-    # offset against common mode, the output held at the centre
-    rest = 0.5 * (into_gate_plus + into_gate_minus)
-    offset = -(vid - rest / gm_gate)
-    inside = (common >= 0.15) & (common <= vdd - 0.15)
-    offset_n, offset_p, offset_slope = reduce.fit_offset(
-        common[inside], offset[inside], reduce.turn_on(common[inside], *n_fit, rising=True),
-        reduce.turn_on(common[inside], *p_fit, rising=False), CENTRE)
+    # offset against common mode, the output held at the common mode
+    offset_terms = reduce.fit_offset(
+        offset_common, offset, reduce.turn_on(offset_common, *n_fit, rising=True),
+        reduce.turn_on(offset_common, *p_fit, rising=False), CENTRE)
 
     # gate node and output stage
     shift = bench.raw("shift.raw")
@@ -298,7 +308,7 @@ def characterise(bench):
     points = swept.size // 2
     if points * 2 != swept.size:
         raise RuntimeError("the output sweep is not two sweeps long")
-    level = swept[:points]
+    level = swept[:points] + CENTRE
     currents = np.real(output["i(vout)"]).reshape(2, points)
     gm_level = (currents[0] - currents[1]) / (2 * SHIFT)
     gm_centre = float(np.interp(CENTRE, level, gm_level))
@@ -333,9 +343,11 @@ def characterise(bench):
         "cfn": max(c_fold_n, 0.0), "cfp": max(c_fold_p, 0.0),
         "gmo": gm_out, "iq": echoed["iq"], "r2": r2, "vq": CENTRE,
         "vkp": knee_high, "vkn": knee_low, "cout": max(load - miller, 0.0),
-        "vosn": offset_n, "vosp": offset_p, "kcm": offset_slope, "lsb": step,
+        "vosn": offset_terms[0], "vosp": offset_terms[1], "kcm": offset_terms[2],
+        "kcm2": offset_terms[3], "kcm3": offset_terms[4], "lsb": step,
     }
-    curves = {"common": common, "gm_n": gm_n, "gm_p": gm_p, "gm_gate": gm_gate, "offset": offset}
+    curves = {"common": common, "gm_n": gm_n, "gm_p": gm_p, "gm_gate": gm_gate,
+              "offset_common": offset_common, "offset": offset}
     notes = {"miller_block_pf": miller_block * 1e12, "gate_p": gate_p, "gate_n": gate_n}
     return parameters, curves, notes
 
@@ -408,8 +420,10 @@ def main():
     parameters, curves, notes = characterise(bench)
     (bench.folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     np.savetxt(bench.folder / "gm_common_mode.txt",
-               np.column_stack([curves[key] for key in ("common", "gm_n", "gm_p", "gm_gate", "offset")]),
-               header="vcm gm_n gm_p gm_gate offset")
+               np.column_stack([curves[key] for key in ("common", "gm_n", "gm_p", "gm_gate")]),
+               header="vcm gm_n gm_p gm_gate")
+    np.savetxt(bench.folder / "offset_common_mode.txt",
+               np.column_stack([curves["offset_common"], curves["offset"]]), header="vcm offset")
 
     transistor = loop(bench, bench.transistor_deck("loop.sp"), "loop_transistor")
     model = loop(bench, bench.model_deck("loop.sp", parameters), "loop_model")

@@ -49,7 +49,8 @@ xtmaster vdd 0 range iin tdrop vtrim trim_master
 * ============================================================================
 vcm   cm    0     {vcm}
 vin   inn   cm    0
-vout  out   0     {vcm}
+* output held at the common mode, so that it follows a sweep of vcm
+vout  out   cm    0
 
 * test currents into the folding nodes
 idn2  0     dn2   0

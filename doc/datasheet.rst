@@ -459,8 +459,10 @@ that rail, into 10 pF. The figures are given below (extracted core, run R1).
 -----------------------
 
 THD is taken at 1 kHz and 1.2 Vpp about 0.9 V from a coherent record
-(whole periods, no window) over harmonics 2 to 10, on transistors by run R1
-and on the model by run S1. Both are given below.
+(whole periods, no window) over harmonics 2 to 10. On transistors it comes
+from run R1, with five periods after one settling period, and is given below
+(extracted core). The model's THD, from 16 periods in run S1, is given with
+the model in section 9.3.
 
 .. list-table::
    :header-rows: 1
@@ -468,41 +470,27 @@ and on the model by run S1. Both are given below.
    * - Corner
      - Transistors fast (dBc)
      - Transistors low (dBc)
-     - Model fast (dBc)
-     - Model low (dBc)
    * - tt
      - -84.3
      - -84.5
-     - -84.0
-     - -84.1
    * - ss_cold
      - -87.2
      - -79.8
-     - -88.2
-     - -80.0
    * - ss_hot
      - -83.0
      - -85.1
-     - -82.7
-     - -84.0
    * - ff_cold
      - -86.2
      - -83.7
-     - -86.1
-     - -84.1
    * - ff_hot
      - -71.9
      - -79.9
-     - -66.3
-     - -70.7
 
 The stretch row thd_model (at most -70 dBc, fast range, on the model) is met
-at four corners and missed at ff_hot, where the model gives -66.3 dBc and the
-transistors -71.9 dBc. At ff_hot the sine reaches 0.3 V, where the n pair is
-turning off, and the input stage's offset read on the blocks has moved from
--0.16 mV at 0.9 V to -0.92 mV. The model takes that curve from the block run
-and reads 5.6 dB worse than the transistors there. The cause of that
-difference was not analysed. The row stays in signoff/pending.
+at every corner. At 1 kHz the THD is set by the static error of the follower
+against its input, which the model takes from its offset against common
+mode. At ff_hot the transistors' static error curve alone gives -72.0 dBc
+(the follower_sweep run of doc/design_notes.rst, note 20).
 
 8. Wilson mirror
 ================
@@ -714,7 +702,8 @@ together. Its equations are as follows.
 
 ::
 
-    vd   = V(INP) - V(INN) + kcm (vcm - vq) + code lsb
+    vd   = V(INP) - V(INN) + kcm (vcm - vq) + kcm2 (vcm - vq)^2
+           + kcm3 (vcm - vq)^3 + code lsb
     s_n  = 1 / (1 + exp(-(max(INP, INN) - vn) / wn))
     s_p  = 1 / (1 + exp( (min(INP, INN) - vp) / wp))
     i_n  = eta itn s_n tanh(gmn (vd + vosn) / itn)         into fn
@@ -732,7 +721,7 @@ turns on with the input nearer its rail, and its tanh gives the slew limit, so
 the slew rate is the sum of the tails over the Miller capacitors. The gm of
 each pair against common mode is the logistic turn-on s times its plateau,
 and the offset is the gm-weighted mean of the two pairs' offsets plus a
-common-mode slope. The Miller capacitors are real capacitors into the
+cubic in common mode. The Miller capacitors are real capacitors into the
 folding nodes, whose current the cascodes carry into the gate node, as in
 the circuit. The output is a class-AB push and pull whose product holds the
 quiescent current, each softened toward its own rail.
@@ -765,9 +754,13 @@ at the output. The parameters are taken as follows.
        edge. The tails are the sums of the drain currents.
    * - eta
      - gm into the held gates over the folding-path gm at 0.9 V
-   * - vosn, vosp, kcm
-     - current into the held gates at zero input across the same sweep,
-       referred to the input and fitted by the two pairs' gm
+   * - vosn, vosp, kcm, kcm2, kcm3
+     - the servo of the first row swept with the output held at the common
+       mode from 0.15 V to VDD - 0.15 V, fitted by the two pairs' gm and a
+       cubic. The output must follow the common mode here, because its level
+       moves the input stage's balance through the output stage (up to
+       0.36 mV at 0.3 V at ff_hot). This is the whole forward path at DC with
+       the loop open, and it sets no gain or pole.
    * - r1, gmo
      - both gates moved together by +-10 mV: current into the gates and
        into the held output

@@ -560,3 +560,21 @@ the largest phase-margin difference, because the transistors' loop gain is
 lifted near crossover by that mode. No change was made, since phase margin is
 not a model row, and the difference is recorded beside the transistors' at
 every run.
+
+20. Model offset read with the output at the centre
+===================================================
+
+The first model took its offset against common mode from the input stage's
+current into the held gates, with the output held at 0.9 V. At ff_hot in the
+fast range that curve reads -0.92 mV at 0.3 V and -0.13 mV at 1.5 V, while
+the transistor follower gives -0.56 mV and -0.26 mV there, so the model's THD
+was -66.3 dBc against -71.9 dBc on transistors. The output's level is the one
+thing that differs between the two runs, so the output stage feeds back into
+the input stage's balance, which a run with the output fixed at 0.9 V cannot
+see. The follower run is ``signoff sim benches/recorded.toml follower_sweep
+--corner ff_hot --at lowpower=0`` on commit 3d938ca. The follower's static error
+curve alone gives -72.0 dBc at that corner, so the THD at 1 kHz is set by the
+static error. The offset is now read with the input servoed and the output
+held at the common mode, swept from 0.15 V to VDD - 0.15 V, and fitted by the
+two pairs' offsets and a cubic in common mode. The model then gives
+-71.3 dBc at ff_hot.

@@ -320,9 +320,12 @@ on commit 3e374a4 on 2026-12-25).
        only from gm against common mode and stays near -85 dBc, while at
        ff_hot the transistors' error moves by 0.4 mV between 0.3 V and 0.9 V
        and their THD is -71.9 dBc.
-     - The offset of each pair and a common-mode slope are fitted to the
-       input stage's current at zero input across the common-mode sweep.
-     - thd_dbc at five corners; the model gives -66.3 dBc fast at ff_hot,
+     - The offset against common mode is read with the input servoed from
+       the output current and the output held at the common mode, and is
+       fitted by each pair's offset and a cubic in common mode. Read with the
+       output fixed at 0.9 V instead, it missed the class-AB control's share
+       and gave -66.3 dBc at ff_hot (doc/design_notes.rst, note 20).
+     - thd_dbc at five corners; the model gives -71.3 dBc fast at ff_hot,
        the transistors -71.9 dBc (doc/runs.rst section 9).
    * - M5
      - medium

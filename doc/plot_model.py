@@ -29,8 +29,8 @@ def load(folder):
     folder = Path(folder)
     parameters = json.loads((folder / "parameters.json").read_text())
     table = np.loadtxt(folder / "gm_common_mode.txt")
-    if table.ndim != 2 or table.shape[1] != 5:
-        raise ValueError(f"{folder}: gm_common_mode.txt does not hold five columns")
+    if table.ndim != 2 or table.shape[1] != 4:
+        raise ValueError(f"{folder}: gm_common_mode.txt does not hold four columns")
     return parameters, table
 
 

@@ -47,6 +47,8 @@ module railbuffer_model(vdd, vss, inp, inn, out);
     parameter real vosn = 0.0;
     parameter real vosp = 0.0;
     parameter real kcm  = 0.0;
+    parameter real kcm2 = 0.0;
+    parameter real kcm3 = 0.0;
     parameter real lsb  = 0.34e-3;
     parameter integer code = 0 from [-31:31];
 
@@ -58,7 +60,8 @@ module railbuffer_model(vdd, vss, inp, inn, out);
         vcm = 0.5 * (V(inp, vss) + V(inn, vss));
         vhi = 0.5 * (V(inp, vss) + V(inn, vss) + sqrt(V(inp, inn) * V(inp, inn) + 1e-6));
         vlo = 0.5 * (V(inp, vss) + V(inn, vss) - sqrt(V(inp, inn) * V(inp, inn) + 1e-6));
-        vd  = V(inp, inn) + kcm * (vcm - vq) + code * lsb;
+        vd  = V(inp, inn) + kcm * (vcm - vq) + kcm2 * pow(vcm - vq, 2) + kcm3 * pow(vcm - vq, 3)
+              + code * lsb;
         sn  = 1.0 / (1.0 + limexp(-(vhi - vn) / wn));
         sp  = 1.0 / (1.0 + limexp((vlo - vp) / wp));
 

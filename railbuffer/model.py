@@ -194,11 +194,12 @@ def fit_turn_on(v, gm, rising=True):
 
 
 def fit_offset(v, offset, gm_n, gm_p, centre):
-    """(n pair offset, p pair offset, slope) of the offset against common mode.
+    """(n pair offset, p pair offset, k1, k2, k3) of the offset against common mode.
 
-    offset = (gm_n * vos_n + gm_p * vos_p) / (gm_n + gm_p) + slope * (v - centre)
+    offset = (gm_n * vos_n + gm_p * vos_p) / (gm_n + gm_p)
+             + k1 * (v - centre) + k2 * (v - centre)**2 + k3 * (v - centre)**3
     """
-    v, offset = _pair(v, offset, least=4)
+    v, offset = _pair(v, offset, least=6)
     gm_n = _series("gm_n", gm_n)
     gm_p = _series("gm_p", gm_p)
     if gm_n.size != v.size or gm_p.size != v.size:
@@ -206,9 +207,10 @@ def fit_offset(v, offset, gm_n, gm_p, centre):
     total = gm_n + gm_p
     if np.any(total <= 0):
         raise ValueError("no pair is on at some common mode")
-    terms = np.stack([gm_n / total, gm_p / total, v - _number("centre", centre)], axis=1)
+    shift = v - _number("centre", centre)
+    terms = np.stack([gm_n / total, gm_p / total, shift, shift ** 2, shift ** 3], axis=1)
     solution, _, rank, _ = np.linalg.lstsq(terms, offset, rcond=None)
-    if rank < 3:
+    if rank < terms.shape[1]:
         raise ValueError("the sweep does not separate the two pairs' offsets")
     return tuple(float(value) for value in solution)
 

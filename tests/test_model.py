@@ -122,9 +122,20 @@ def test_fit_offset_separates_the_pairs():
     v = np.arange(0.15, 1.65, 0.03)
     gm_n = model.turn_on(v, 120e-6, 0.45, 0.05)
     gm_p = model.turn_on(v, 90e-6, 1.55, 0.04, rising=False)
-    offset = (gm_n * 75e-6 + gm_p * -167e-6) / (gm_n + gm_p) - 5e-6 * (v - 0.9)
+    shift = v - 0.9
+    offset = ((gm_n * 75e-6 + gm_p * -167e-6) / (gm_n + gm_p) - 5e-6 * shift + 40e-6 * shift ** 2
+              - 90e-6 * shift ** 3)
     found = model.fit_offset(v, offset, gm_n, gm_p, 0.9)
-    assert found == pytest.approx((75e-6, -167e-6, -5e-6), rel=1e-6)
+    assert found == pytest.approx((75e-6, -167e-6, -5e-6, 40e-6, -90e-6), rel=1e-6)
+
+
+def test_fit_offset_sign_of_each_pair():
+    v = np.arange(0.15, 1.65, 0.03)
+    gm_n = model.turn_on(v, 120e-6, 0.45, 0.05)
+    gm_p = model.turn_on(v, 90e-6, 1.55, 0.04, rising=False)
+    found = model.fit_offset(v, gm_p / (gm_n + gm_p) * 1e-3, gm_n, gm_p, 0.9)
+    assert found[1] == pytest.approx(1e-3, rel=1e-6)
+    assert abs(found[0]) < 1e-9
 
 
 def test_fit_offset_needs_both_pairs_to_vary():
