@@ -180,7 +180,7 @@ repository root on 2026-12-25.
    * - S1
      - ``make signoff`` (``signoff run`` on signoff/input_pairs.toml and
        signoff/railbuffer.toml)
-     - 3e374a4
+     - 8d1c504
      - every row of sections 5, 6 and 9
    * - R1
      - ``make recorded-figures JOBS=3`` and ``make thd-transistors JOBS=3``
@@ -192,7 +192,7 @@ repository root on 2026-12-25.
      - section 8 and the plots (doc/runs.rst, section 10)
    * - R3
      - ``make model-plots JOBS=2``
-     - 3e374a4
+     - 8d1c504
      - the model plots of section 9
 
 The circuits of every run are those of commit e7e9655.

@@ -8,7 +8,7 @@ were made on the schematic of every block. Sections 1 to 4 were made on commit
 9a0c1cc on 2026-12-25, whose circuits and other benches are those of commit
 ad871cc, and pairs_named was added by it. Sections 5 and 6 were made on commit
 dc38a42 on 2026-12-25, whose circuits are those of commit 46a8c0f. Section 7
-checks the drawn core alone, and sections 8 to 10 were made with the drawn
+checks the drawn core alone, and sections 8 to 11 were made with the drawn
 core extracted and the other blocks on their schematics, on the commits named
 there.
 
@@ -1043,3 +1043,53 @@ summing stage, as in the pairs bench, because the extracted core's devices are
 renumbered. Every branch follows the reference current, which ramps with the
 supply to 10 us. The plot is clipped at 1.6 times the final value, which cuts
 off the output stage's burst near 6 us, shown in doc/powerup_burst.png.
+
+11. Model against transistors
+=============================
+
+``make model-plots JOBS=2`` was run on commit 8d1c504 on 2026-12-25. It runs
+``signoff sim -j 2 benches/recorded.toml model --corner tt``, which takes both
+ranges from the model rows, and draws doc/model_gm.png and doc/model_step.png
+with doc/plot_model.py from the two run folders. The model's figures at every
+corner come from ``make signoff`` on the same commit, whose model bench runs
+in CI. Its THD is put beside the transistors' of section 9.4 below. Both are
+taken at 1 kHz and 1.2 Vpp about 0.9 V from an unwindowed coherent record,
+the transistors over five periods (schematic, extracted core) and the model
+over 16 (model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors fast (dBc)
+     - Model fast (dBc)
+     - Transistors low power (dBc)
+     - Model low power (dBc)
+   * - tt
+     - -84.3
+     - -85.4
+     - -84.5
+     - -84.5
+   * - ss_cold
+     - -87.2
+     - -87.8
+     - -79.8
+     - -80.0
+   * - ss_hot
+     - -83.0
+     - -84.1
+     - -85.1
+     - -84.1
+   * - ff_cold
+     - -86.2
+     - -87.8
+     - -83.7
+     - -84.8
+   * - ff_hot
+     - -71.9
+     - -71.3
+     - -79.9
+     - -73.7
+
+The two agree within 1.6 dB at every corner but ff_hot in low power, where
+the model reads 6.2 dB worse. The stretch row holds the fast range alone.
