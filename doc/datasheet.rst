@@ -202,6 +202,26 @@ The circuits of every run are those of commit e7e9655.
 
 .. include:: datasheet_results.rst
 
+The loop gain and phase of the follower at 0.9 V are shown below in both
+ranges at tt and at ff_hot, the corner of least phase margin (extracted core,
+run R2, drawn by doc/plot_loop_gain.py).
+
+.. image:: loop_gain.png
+
+The follower error against the input from 0.15 V to VDD - 0.15 V is shown
+below in both ranges at tt and at ff_hot, the corner of largest error
+(extracted core, run R2, drawn by doc/plot_follower_error.py).
+
+.. image:: follower_error.png
+
+The branch currents of the main blocks during the 10 us supply ramp are shown
+below at tt in both ranges, each against its final value (extracted core,
+run R2, drawn by doc/plot_branch_currents.py). The output stage's burst near
+6 us is cut off at 1.6 times the final value. It is shown in
+doc/powerup_burst.png and described in doc/design_notes.rst, note 10.
+
+.. image:: branch_currents.png
+
 6. Trim procedure
 =================
 
@@ -789,9 +809,10 @@ at the output. The parameters are taken as follows.
 9.3 Model against transistors
 -----------------------------
 
-The model runs in the loop, step and THD testbenches of the transistors with
-the buffer and its fixture replaced by the model, the 1 kohm source and the
-10 pF load. Its unity-gain bandwidth is compared with the transistor loop of
+The model runs in the loop and step testbenches of the transistors with the
+buffer and its fixture replaced by the model, the 1 kohm source and the
+10 pF load, and in a THD testbench of its own (16 periods after one settling
+period, sampled every 0.5 us). Its unity-gain bandwidth is compared with the transistor loop of
 the same command (row model_ugb_error, at most 15%), and the project holds
 the model's own bandwidth to 5 MHz fast and 1 MHz in low power (rows
 model_ugb_fast and model_ugb_low). The figures of run S1 are given below
@@ -801,10 +822,13 @@ model_ugb_fast and model_ugb_low). The figures of run S1 are given below
 
 The model's phase margin lies above the transistors', because the inner mode
 of the folded cascode and the floating class-AB control is lumped into one
-gate node. Phase margin and settling are recorded and hold no row. The
+gate node (doc/design_notes.rst, note 19). The largest bandwidth error,
+5.43% at ss_cold in the fast range, comes with the largest phase-margin
+difference there. Phase margin and settling are recorded and hold no row. The
 planted fault tests/faults/miller_triple.patch draws both Miller capacitors
-at three times their area, and row model_ugb_fast fails under it in run S1,
-which shows that the model's parameters follow the circuit.
+at three times their area. Under it the model's own bandwidth falls to
+3.09 MHz at ss_hot and row model_ugb_fast fails in run S1, which shows that
+the model's parameters follow the circuit.
 
 The plot below shows the input gm against common mode of the transistors
 (gm into the held gates) and of the model, with each pair's share, at tt in
