@@ -243,7 +243,8 @@ The part is powered at its nominal supply in the fast range (RANGE = 0) at
 applied and the offset V(OUT) - V(INP) is read once the output has settled.
 A code step moves the offset by at most 31 LSB (about 11 mV), a small step
 against the 1 V step that section 5 shows settled to 1 mV within 0.32 us, so
-a reading taken some microseconds after the code is applied is a DC reading. The procedure (railbuffer/trim.py) is written
+a reading taken some microseconds after the code is applied is a DC reading.
+The procedure (railbuffer/trim.py) is written
 against one function that returns the offset for a code, so the same code
 runs against ngspice in CI and against a tester.
 
@@ -669,7 +670,8 @@ as Z. The output resistance is then approximately as follows.
 
 The hand formula keeps only the leading term of this expression, with Rs
 infinite and without M1's body effect, since gm4*ro4 equals gm3*ro3 in both
-ranges (M3 and M4 run at the same current density and nearly the same Vds). The testbench prints the full
+ranges (M3 and M4 run at the same current density and nearly the same Vds).
+The testbench prints the full
 expression at the centre of the range (figures loop_1m_mohm, loop_mohm and
 loop_100m_mohm), and it lies 0.7 to 1.1% above the simulated slope at every
 corner, in both ranges and at every source impedance. The deviations below

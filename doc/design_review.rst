@@ -298,10 +298,11 @@ on commit 8d1c504 on 2026-12-25).
      - A folding node on each side, with the resistance and capacitance that
        a test current into DN2 and DP2 reads with the gates and output held,
        and the share of that current that reaches the gates.
-     - Partly covered. The model now reaches -180 degrees (62.4 MHz at tt against 45.9 MHz),
-       but its phase margin stays 6 to 13 degrees above the transistors'
-       (recorded, no row), because the inner mode of the folded cascode and
-       the floating class-AB control is still lumped into one gate node.
+     - Partly covered. The model now reaches -180 degrees (62.4 MHz at tt,
+       against 45.9 MHz on transistors), but its phase margin stays 6 to 13
+       degrees above the transistors' (recorded, no row), because the inner
+       mode of the folded cascode and the floating class-AB control is still
+       lumped into one gate node.
    * - M3
      - medium
      - The bandwidth rows cannot tell one model structure from another, and
