@@ -108,7 +108,9 @@ def results(table):
     out.append(corner_table(table, "The loop and the large-signal rows are given below for each corner, "
                             "in both ranges (extracted core, run S1). The limits are a phase margin of "
                             "at least 55 deg, a bandwidth of at least 5 MHz fast and 1 MHz in low power, "
-                            "settling within 1 us fast and 4 us in low power, and start-up within 20 us.", [
+                            "settling within 1 us fast and 4 us in low power, and start-up within 20 us. "
+                            "A start-up of 0 us means that every branch was already within 10% of its "
+                            "final value when VDD crossed 1.62 V.", [
         ("PM fast (deg)", "loop.pm_deg", 0), ("PM low (deg)", "loop.pm_deg", 1),
         ("UGB fast (MHz)", "loop.ugb_mhz", 0), ("UGB low (MHz)", "loop.ugb_mhz", 1),
         ("Settling fast (us)", "step.settle_us", 0), ("Settling low (us)", "step.settle_us", 1),
@@ -125,12 +127,18 @@ def results(table):
         ("Iq low (uA)", "quiescent.iq_ua", 1)]))
     out.append(corner_table(table, "The operating margins held by the project's own rows are given below "
                             "(extracted core, run S1), each the least over idle and the input 0.15 V from "
-                            "each rail. The limits are 50, 300, 100, 100, 200 and 150 mV in column order.", [
+                            "each rail. The limits are 50, 300 and 100 mV, each for both ranges. The first row "
+                            "is missed at ff_hot (doc/attempts/headroom_saturation.rst).", [
         ("Vds - Vdsat fast (mV)", "headroom.sat_margin_mv", 0),
         ("Vds - Vdsat low (mV)", "headroom.sat_margin_mv", 1),
         ("GP - GN fast (mV)", "headroom.gap_mv", 0), ("GP - GN low (mV)", "headroom.gap_mv", 1),
-        ("Under stacks (mV)", "headroom.stack_mv", 1), ("Wilson (mV)", "headroom.wilson_margin_mv", 0),
-        ("VDD - V(IREF) (mV)", "headroom.iref_margin_mv", 0), ("Folding (mV)", "headroom.fold_mv", 1)]))
+        ("Under stacks fast (mV)", "headroom.stack_mv", 0), ("Under stacks low (mV)", "headroom.stack_mv", 1)]))
+    out.append(corner_table(table, "The other margins are given below in the same way. The limits are "
+                            "100, 200 and 150 mV in column order, each for both ranges.", [
+        ("Wilson fast (mV)", "headroom.wilson_margin_mv", 0), ("Wilson low (mV)", "headroom.wilson_margin_mv", 1),
+        ("VDD - V(IREF) fast (mV)", "headroom.iref_margin_mv", 0),
+        ("VDD - V(IREF) low (mV)", "headroom.iref_margin_mv", 1),
+        ("Folding fast (mV)", "headroom.fold_mv", 0), ("Folding low (mV)", "headroom.fold_mv", 1)]))
     out.append(corner_table(table, "The bias rows and the Wilson mirror alone are given below (run S1; "
                             "the mirror is its schematic). Copies must lie within 10% of their design "
                             "currents and every Wilson-fed branch must fall by four within 10%.", [
