@@ -33,6 +33,7 @@ COMMON_STEP = 0.03
 OUTPUT_STEP = 0.05
 DIFF = 0.25e-3
 SHIFT = 4e-3
+GATE_STEP = 5e-3
 TEST_CURRENT = 1e-6
 GATE_AT = 1e6
 FOLD_AT = 10e6
@@ -209,6 +210,12 @@ def block_sweeps(bench, vid, gates):
         "dc vx -0.01 0.01 0.001",
         "write shift.raw i(vgp) i(vgn) i(vout)",
 
+        # each gate alone
+        f"dc vgp {gates[0] - GATE_STEP:.9g} {gates[0] + GATE_STEP:.9g} {GATE_STEP / 2:.9g}",
+        "write gate_p.raw i(vgp) i(vgn) i(vout)",
+        f"dc vgn {gates[1] - GATE_STEP:.9g} {gates[1] + GATE_STEP:.9g} {GATE_STEP / 2:.9g}",
+        "write gate_n.raw i(vgp) i(vgn) i(vout)",
+
         # output across the supply at two gate shifts, and about the centre
         f"dc vout {-CENTRE} {vdd - CENTRE:.6g} {OUTPUT_STEP} vx {-SHIFT} {SHIFT} {2 * SHIFT}",
         "write output.raw i(vout)",
@@ -235,6 +242,14 @@ def block_sweeps(bench, vid, gates):
         "ac dec 10 100k 100meg",
         "write gate_ac.raw i(vgp) i(vgn)",
         "alter vx ac = 0",
+        "alter vgp ac = 1",
+        "ac dec 10 100k 100meg",
+        "write gate_p_ac.raw i(vgp) i(vgn)",
+        "alter vgp ac = 0",
+        "alter vgn ac = 1",
+        "ac dec 10 100k 100meg",
+        "write gate_n_ac.raw i(vgp) i(vgn)",
+        "alter vgn ac = 0",
         "alter vout ac = 1",
         "ac dec 10 100k 100meg",
         "write miller_ac.raw i(vgp) i(vgn) i(vout)",
@@ -246,6 +261,14 @@ def block_sweeps(bench, vid, gates):
         "alter idp2 ac = 1",
         "ac dec 10 100k 100meg",
         "write fold_p_ac.raw v(dp2)",
+        "alter idp2 ac = 0",
+        "alter idn1 ac = 1",
+        "ac dec 20 100k 1g",
+        "write mirror_n_ac.raw i(vgp) i(vgn)",
+        "alter idn1 ac = 0",
+        "alter idp1 ac = 1",
+        "ac dec 20 100k 1g",
+        "write mirror_p_ac.raw i(vgp) i(vgn)",
     ]
     log = bench.run("blocks", bench.blocks("blocks at the quiescent gates", control, gates))
     return echoes(log, "blocks", ("iq", "rest", "trimmed"))
@@ -281,15 +304,24 @@ def characterise(bench):
     sweep_n, sweep_p = np.real(fold_n["i(i-sweep)"]), np.real(fold_p["i(i-sweep)"])
     r_fold_n = reduce.slope(sweep_n, np.real(fold_n["v(dn2)"]))
     r_fold_p = -reduce.slope(sweep_p, np.real(fold_p["v(dp2)"]))
-    share_n = reduce.slope(sweep_n, np.real(fold_n["i(vgp)"] + fold_n["i(vgn)"]))
-    share_p = -reduce.slope(sweep_p, np.real(fold_p["i(vgp)"] + fold_p["i(vgn)"]))
+    share_np = reduce.slope(sweep_n, np.real(fold_n["i(vgp)"]))
+    share_nn = reduce.slope(sweep_n, np.real(fold_n["i(vgn)"]))
+    share_pp = -reduce.slope(sweep_p, np.real(fold_p["i(vgp)"]))
+    share_pn = -reduce.slope(sweep_p, np.real(fold_p["i(vgn)"]))
+    share_n, share_p = share_np + share_nn, share_pp + share_pn
     if min(r_fold_n, r_fold_p, share_n, share_p) <= 0:
         raise RuntimeError("a folding node's resistance or current share is not positive")
 
-    # gm into the gate node at the centre, split by the folding paths
+    # input-side folding nodes through the NMOS mirror
+    mirror_n, mirror_p = bench.raw("mirror_n_ac.raw"), bench.raw("mirror_p_ac.raw")
+    mirror_frequency = np.real(mirror_n["frequency"])
+    share_mn, pole_mn = reduce.one_pole(mirror_frequency, mirror_n["i(vgp)"] + mirror_n["i(vgn)"])
+    share_mp, pole_mp = reduce.one_pole(mirror_frequency, -(mirror_p["i(vgp)"] + mirror_p["i(vgn)"]))
+
+    # gm into the gates at the centre, half of each pair on either side
     g_n = reduce.turn_on(CENTRE, *n_fit, rising=True)
     g_p = reduce.turn_on(CENTRE, *p_fit, rising=False)
-    eta = gm_gate[centre] / (share_n * g_n + share_p * g_p)
+    eta = gm_gate[centre] / (0.5 * g_n * (share_n - share_mn) + 0.5 * g_p * (share_p - share_mp))
 
     # offset against common mode, the output held at the common mode
     offset_terms = reduce.fit_offset(
@@ -301,6 +333,11 @@ def characterise(bench):
     moved = np.real(shift["v(v-sweep)"])
     r1 = -1.0 / reduce.slope(moved, np.real(shift["i(vgp)"] + shift["i(vgn)"]))
     gm_out = -reduce.slope(moved, np.real(shift["i(vout)"]))
+    gate_p_dc, gate_n_dc = bench.raw("gate_p.raw"), bench.raw("gate_n.raw")
+    sweep_gp, sweep_gn = np.real(gate_p_dc["v(v-sweep)"]), np.real(gate_n_dc["v(v-sweep)"])
+    coupling = reduce.slope(sweep_gp, np.real(gate_p_dc["i(vgn)"]))
+    gm_out_p = -reduce.slope(sweep_gp, np.real(gate_p_dc["i(vout)"]))
+    gm_out_n = -reduce.slope(sweep_gn, np.real(gate_n_dc["i(vout)"]))
     if r1 <= 0 or gm_out <= 0:
         raise RuntimeError("the gate node's resistance or the output gm is not positive")
     output = bench.raw("output.raw")
@@ -319,7 +356,10 @@ def characterise(bench):
     # capacitances
     gate_ac = bench.raw("gate_ac.raw")
     frequency = np.real(gate_ac["frequency"])
-    c1 = -reduce.capacitance(frequency, gate_ac["i(vgp)"] + gate_ac["i(vgn)"], GATE_AT)
+    gate_p_ac, gate_n_ac = bench.raw("gate_p_ac.raw"), bench.raw("gate_n_ac.raw")
+    c_gate_p = -reduce.capacitance(frequency, gate_p_ac["i(vgp)"] + gate_p_ac["i(vgn)"], GATE_AT)
+    c_gate_n = -reduce.capacitance(frequency, gate_n_ac["i(vgp)"] + gate_n_ac["i(vgn)"], GATE_AT)
+    c_coupling = reduce.capacitance(frequency, gate_p_ac["i(vgn)"], GATE_AT)
     miller_ac = bench.raw("miller_ac.raw")
     miller_block = reduce.capacitance(frequency, miller_ac["i(vgp)"] + miller_ac["i(vgn)"], MILLER_AT)
     load = reduce.capacitance(frequency, miller_ac["i(vout)"], GATE_AT)
@@ -337,11 +377,13 @@ def characterise(bench):
     parameters = {
         "gmn": n_fit[0], "vn": n_fit[1], "wn": n_fit[2], "itn": tail_n,
         "gmp": p_fit[0], "vp": p_fit[1], "wp": p_fit[2], "itp": tail_p,
-        "eta": eta, "r1": r1, "c1": c1,
+        "eta": eta, "r1": r1, "c1p": c_gate_p, "c1n": c_gate_n, "gf": coupling,
+        "cf": max(c_coupling, 0.0),
         "cmn": miller_n, "cmp": miller_p, "rfn": r_fold_n, "rfp": r_fold_p,
-        "afn": share_n, "afp": share_p,
+        "afnp": share_np, "afnn": share_nn, "afpp": share_pp, "afpn": share_pn,
+        "tmn": share_mn, "fmn": pole_mn, "tmp": share_mp, "fmp": pole_mp,
         "cfn": max(c_fold_n, 0.0), "cfp": max(c_fold_p, 0.0),
-        "gmo": gm_out, "iq": echoed["iq"], "r2": r2, "vq": CENTRE,
+        "gmop": gm_out_p, "gmon": gm_out_n, "iq": echoed["iq"], "r2": r2, "vq": CENTRE,
         "vkp": knee_high, "vkn": knee_low, "cout": max(load - miller, 0.0),
         "vosn": offset_terms[0], "vosp": offset_terms[1], "kcm": offset_terms[2],
         "kcm2": offset_terms[3], "kcm3": offset_terms[4], "lsb": step,
@@ -442,7 +484,7 @@ def main():
         "thd_dbc": thd,
         "miller_pf": (parameters["cmn"] + parameters["cmp"]) * 1e12,
         "gm_in_us": curves["gm_gate"][int(np.argmin(np.abs(curves["common"] - CENTRE)))] * 1e6,
-        "gm_out_ms": parameters["gmo"] * 1e3,
+        "gm_out_ms": (parameters["gmop"] + parameters["gmon"]) * 1e3,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

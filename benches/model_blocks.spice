@@ -53,5 +53,7 @@ vin   inn   cm    0
 vout  out   cm    0
 
 * test currents into the folding nodes
+idn1  0     dn1   0
 idn2  0     dn2   0
+idp1  dp1   0     0
 idp2  dp2   0     0

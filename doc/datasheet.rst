@@ -718,9 +718,10 @@ margin and at the centre given above.
 
 model/railbuffer.va is a continuous-time Verilog-A model with the ports VDD,
 VSS, INP, INN and OUT, compiled by OpenVAF (``make model`` writes
-build/railbuffer.osdi). It holds three inner nodes: a folding node on each
-side (fn, fp) and the gate node x, which stands for GP and GN moving
-together. Its equations are as follows.
+build/railbuffer.osdi). It holds six inner nodes: the output-side folding
+node of each pair (fn for DN2, fp for DP2), the input side of each pair seen
+through the NMOS mirror (mn, mp), and the two gates gp and gn. Its equations
+are as follows.
 
 ::
 
@@ -728,25 +729,34 @@ together. Its equations are as follows.
            + kcm3 (vcm - vq)^3 + code lsb
     s_n  = 1 / (1 + exp(-(max(INP, INN) - vn) / wn))
     s_p  = 1 / (1 + exp( (min(INP, INN) - vp) / wp))
-    i_n  = eta itn s_n tanh(gmn (vd + vosn) / itn)         into fn
-    i_p  = eta itp s_p tanh(gmp (vd + vosp) / itp)         into fp
-    fn:  V(fn)/rfn + cfn dV(fn)/dt = cmn d(V(OUT) - V(fn))/dt - i_n
-    x:   c1 dV(x)/dt + V(x)/r1 = afn V(fn)/rfn + afp V(fp)/rfp
-    u    = -gmo V(x)
+    i_n  = eta itn s_n tanh(gmn (vd + vosn) / itn)
+    i_p  = eta itp s_p tanh(gmp (vd + vosp) / itp)
+    fn:  V(fn)/rfn + cfn dV(fn)/dt = cmn d(V(OUT) - V(fn))/dt - i_n/2
+    mn:  V(mn)/rm + dV(mn)/dt / (2 pi fmn rm) = i_n/2
+    gp:  c1p dV(gp)/dt + V(gp)/(2 r1) + gf V(gp, gn) + cf dV(gp, gn)/dt
+             = afnp V(fn)/rfn + afpp V(fp)/rfp
+    gn:  c1n dV(gn)/dt + V(gn)/(2 r1) + gf V(gn, gp) + cf dV(gn, gp)/dt
+             = afnn V(fn)/rfn + afpn V(fp)/rfp + tmn V(mn)/rm + tmp V(mp)/rm
+    u    = -(gmop V(gp) + gmon V(gn))
     push = (u + sqrt(u^2 + 4 iq^2)) / 2,  pull = push - u
     I(OUT) = push tanh((VDD - V(OUT))/vkp)/tanh((VDD - vq)/vkp)
            - pull tanh(V(OUT)/vkn)/tanh(vq/vkn) - (V(OUT) - vq)/r2
            - cout dV(OUT)/dt
 
-The fp node follows the fn equation with its own parameters. Each pair's tail
-turns on with the input nearer its rail, and its tanh gives the slew limit, so
-the slew rate is the sum of the tails over the Miller capacitors. The gm of
-each pair against common mode is the logistic turn-on s times its plateau,
-and the offset is the gm-weighted mean of the two pairs' offsets plus a
-cubic in common mode. The Miller capacitors are real capacitors into the
-folding nodes, whose current the cascodes carry into the gate node, as in
-the circuit. The output is a class-AB push and pull whose product holds the
-quiescent current, each softened toward its own rail.
+The fp and mp nodes follow the fn and mn equations with their own
+parameters and i_p. Each pair's tail turns on with the input nearer its rail,
+and its tanh gives the slew limit, so the slew rate is the sum of the tails
+over the Miller capacitors. The gm of each pair against common mode is the
+logistic turn-on s times its plateau, and the offset is the gm-weighted mean
+of the two pairs' offsets plus a cubic in common mode. Half of each pair's
+signal reaches the gates from the output-side folding node through a
+cascode, and half from the input side through the NMOS mirror, whose pole
+(about 21 MHz at tt in the fast range) lies near the unity-gain frequency.
+The Miller capacitors are real capacitors into the output-side folding
+nodes, as in the circuit. The floating class-AB control couples the two
+gates, and the output is a class-AB push and pull whose product holds the
+quiescent current, each softened toward its own rail. rm (1 Mohm) only
+scales the mirror nodes to volts.
 
 9.2 Parameters from block runs
 ------------------------------
@@ -775,7 +785,8 @@ at the output. The parameters are taken as follows.
        difference over the input, fitted by a logistic on the side of its
        edge. The tails are the sums of the drain currents.
    * - eta
-     - gm into the held gates over the folding-path gm at 0.9 V
+     - gm into the held gates over the gm that the folding and mirror paths
+       deliver at 0.9 V
    * - vosn, vosp, kcm, kcm2, kcm3
      - the servo of the first row swept with the output held at the common
        mode from 0.15 V to VDD - 0.15 V, fitted by the two pairs' gm and a
@@ -783,17 +794,24 @@ at the output. The parameters are taken as follows.
        moves the input stage's balance through the output stage (up to
        0.36 mV at 0.3 V at ff_hot). This is the whole forward path at DC with
        the loop open, and it sets no gain or pole.
-   * - r1, gmo
-     - both gates moved together by +-10 mV: current into the gates and
+   * - r1
+     - both gates moved together by +-10 mV: current into the gates
+   * - gf, gmop, gmon
+     - each gate moved alone by +-5 mV: current into the other gate and
        into the held output
    * - r2, vkp, vkn
      - output swept from VSS to VDD with the gates at +-4 mV: slope about
        0.9 V and gm against output voltage
-   * - rfn, rfp, afn, afp, cfn, cfp
-     - DC and AC test currents into DN2 and DP2, less the Miller capacitor
-       at 10 MHz
-   * - c1
-     - AC on both held gates, capacitance at 1 MHz
+   * - rfn, rfp, afnp, afnn, afpp, afpn, cfn, cfp
+     - DC and AC test currents into DN2 and DP2: the node's resistance, the
+       share of the current reaching each gate, and the capacitance less the
+       Miller capacitor at 10 MHz
+   * - tmn, fmn, tmp, fmp
+     - AC test currents into DN1 and DP1: the current reaching the gates,
+       read as one real pole
+   * - c1p, c1n, cf
+     - AC on each held gate alone: capacitance at 1 MHz to ground and to the
+       other gate
    * - cout
      - AC on the held output, capacitance at 1 MHz less the Miller
        capacitors

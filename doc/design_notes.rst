@@ -550,16 +550,17 @@ or less within the sweep. Both cases are kept in tests/test_model.py.
 19. Model phase margin
 ======================
 
-The model matches the transistors' unity-gain bandwidth within 5.43% over the
-five corners in both ranges (run S1 of the datasheet), but its phase margin is
-6 to 13 degrees higher and its -180 degree frequency 11 to 70% higher. The
-inner mode of the folded cascode, the floating class-AB control and the gate
-node is lumped into one node with one capacitance, so the model holds no
-resonance there. The worst bandwidth error (ss_cold, fast range) comes with
-the largest phase-margin difference, because the transistors' loop gain is
-lifted near crossover by that mode. No change was made, since phase margin is
-not a model row, and the difference is recorded beside the transistors' at
-every run.
+The first model lumped GP and GN into one gate node and sent the whole of
+each pair's signal through its output-side folding node. The model now holds
+both gates, coupled by the floating class-AB control, and sends half of each
+pair's signal through the input side and the NMOS mirror, whose pole a test
+current into DN1 or DP1 puts at about 21 MHz at tt in the fast range. That
+brought the low-power bandwidth errors under 0.5% and the worst, ss_cold in
+the fast range, from 5.43% to 5.23%. The phase margin is still 7 to 14
+degrees above the transistors' and the -180 degree frequency higher, so a
+mode of the circuit near 40 to 60 MHz is still missing from the model. The
+difference is recorded beside the transistors' figures at every run, and
+phase margin is not a model row.
 
 20. Model offset read with the output at the centre
 ===================================================

@@ -297,12 +297,13 @@ on commit 8d1c504 on 2026-12-25).
        planned model never does.
      - A folding node on each side, with the resistance and capacitance that
        a test current into DN2 and DP2 reads with the gates and output held,
-       and the share of that current that reaches the gates.
-     - Partly covered. The model now reaches -180 degrees (62.4 MHz at tt,
-       against 45.9 MHz on transistors), but its phase margin stays 6 to 13
-       degrees above the transistors' (recorded, no row), because the inner
-       mode of the folded cascode and the floating class-AB control is still
-       lumped into one gate node.
+       and the share of that current that reaches each gate. Both gates,
+       coupled by the floating control, and the input side of each pair
+       through the NMOS mirror, whose pole a test current into DN1 and DP1
+       reads (about 21 MHz at tt).
+     - Partly covered. The model reaches -180 degrees, but its phase margin
+       stays 7 to 14 degrees above the transistors' (recorded, no row), so a
+       mode of the circuit is still missing (doc/design_notes.rst, note 19).
    * - M3
      - medium
      - The bandwidth rows cannot tell one model structure from another, and

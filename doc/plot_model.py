@@ -35,10 +35,13 @@ def load(folder):
 
 
 def model_gm(parameters, common):
-    n = parameters["eta"] * parameters["afn"] * turn_on(common, parameters["gmn"], parameters["vn"],
-                                                        parameters["wn"], rising=True)
-    p = parameters["eta"] * parameters["afp"] * turn_on(common, parameters["gmp"], parameters["vp"],
-                                                        parameters["wp"], rising=False)
+    # half of each pair's current on either side of the folded cascode
+    share_n = 0.5 * (parameters["afnp"] + parameters["afnn"] - parameters["tmn"])
+    share_p = 0.5 * (parameters["afpp"] + parameters["afpn"] - parameters["tmp"])
+    n = parameters["eta"] * share_n * turn_on(common, parameters["gmn"], parameters["vn"],
+                                              parameters["wn"], rising=True)
+    p = parameters["eta"] * share_p * turn_on(common, parameters["gmp"], parameters["vp"],
+                                              parameters["wp"], rising=False)
     return n, p
 
 

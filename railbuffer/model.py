@@ -252,6 +252,31 @@ def capacitance(f, admittance, at):
     return float(np.imag(admittance[index]) / (2 * np.pi * f[index]))
 
 
+def one_pole(f, transfer):
+    """(low-frequency value, pole in Hz) of a transfer read as one real pole.
+
+    The pole is where the magnitude has fallen to 1/sqrt(2) of its value at
+    the lowest frequency, interpolated on a log scale.
+    """
+    f = _series("frequency", f)
+    transfer = np.asarray(transfer)
+    if transfer.shape != f.shape or not np.all(np.isfinite(transfer)):
+        raise ValueError("transfer is missing or garbled")
+    if np.any(np.diff(f) <= 0):
+        raise ValueError("frequency does not increase strictly")
+    low = complex(transfer[0])
+    if abs(low) == 0 or abs(low.imag) > 0.1 * abs(low.real):
+        raise ValueError("the transfer is not flat at the lowest frequency")
+    ratio = np.abs(transfer) / abs(low)
+    below = np.nonzero(ratio < 2 ** -0.5)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the transfer holds no pole inside the sweep")
+    index = below[0]
+    span = (np.log(f[index - 1]), np.log(f[index]))
+    fraction = (ratio[index - 1] - 2 ** -0.5) / (ratio[index - 1] - ratio[index])
+    return float(low.real), float(np.exp(span[0] + fraction * (span[1] - span[0])))
+
+
 # ----------------------------------------------------------------------------
 # Comparison
 # ============================================================================

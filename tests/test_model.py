@@ -174,6 +174,26 @@ def test_capacitance_rejects():
         model.capacitance(f, (1j * f)[:-1], 1e6)
 
 
+def test_one_pole_known_answer():
+    f = np.logspace(5, 9, 81)
+    transfer = -0.98 / (1 + 1j * f / 21e6)
+    low, pole = model.one_pole(f, transfer)
+    assert low == pytest.approx(-0.98, rel=1e-3)
+    assert pole == pytest.approx(21e6, rel=0.02)
+    low, pole = model.one_pole(f, -transfer)
+    assert low == pytest.approx(0.98, rel=1e-3)
+
+
+@pytest.mark.parametrize("transfer, message", [
+    (np.full(81, 0.5 + 0j), "no pole"),
+    (np.full(81, 0.5j), "not flat"),
+    (np.full(80, 0.5 + 0j), "garbled"),
+])
+def test_one_pole_rejects(transfer, message):
+    with pytest.raises(ValueError, match=message):
+        model.one_pole(np.logspace(5, 9, 81), transfer)
+
+
 # ============================================================================
 # Comparison
 # ============================================================================
