@@ -840,11 +840,11 @@ model_ugb_fast and model_ugb_low). The figures of run S1 are given below
 
 .. include:: datasheet_model.rst
 
-The model's phase margin lies above the transistors', because the inner mode
-of the folded cascode and the floating class-AB control is lumped into one
-gate node (doc/design_notes.rst, note 19). The largest bandwidth error,
-5.43% at ss_cold in the fast range, comes with the largest phase-margin
-difference there. Phase margin and settling are recorded and hold no row. The
+The model's phase margin lies 8 to 14 degrees above the transistors',
+because a mode of the circuit is still missing from the model
+(doc/design_notes.rst, note 19). The largest bandwidth error, 5.23% at
+ss_cold in the fast range, comes with the largest phase-margin difference
+there. Phase margin and settling are recorded and hold no row. The
 planted fault tests/faults/miller_triple.patch draws both Miller capacitors
 at three times their area. Under it the model's own bandwidth falls to
 3.09 MHz at ss_hot and row model_ugb_fast fails in run S1, which shows that

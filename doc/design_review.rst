@@ -302,7 +302,7 @@ on commit 8d1c504 on 2026-12-25).
        through the NMOS mirror, whose pole a test current into DN1 and DP1
        reads (about 21 MHz at tt).
      - Partly covered. The model reaches -180 degrees, but its phase margin
-       stays 7 to 14 degrees above the transistors' (recorded, no row), so a
+       stays 8 to 14 degrees above the transistors' (recorded, no row), so a
        mode of the circuit is still missing (doc/design_notes.rst, note 19).
    * - M3
      - medium
