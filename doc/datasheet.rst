@@ -180,7 +180,7 @@ repository root on 2026-12-25.
    * - S1
      - ``make signoff`` (``signoff run`` on signoff/input_pairs.toml and
        signoff/railbuffer.toml)
-     - 8d1c504
+     - b964066
      - every row of sections 5, 6 and 9
    * - R1
      - ``make recorded-figures JOBS=3`` and ``make thd-transistors JOBS=3``
@@ -192,7 +192,7 @@ repository root on 2026-12-25.
      - section 8 and the plots (doc/runs.rst, section 10)
    * - R3
      - ``make model-plots JOBS=2``
-     - 8d1c504
+     - b964066
      - the model plots of section 9
 
 The circuits of every run are those of commit e7e9655.
@@ -847,7 +847,7 @@ ss_cold in the fast range, comes with the largest phase-margin difference
 there. Phase margin and settling are recorded and hold no row. The
 planted fault tests/faults/miller_triple.patch draws both Miller capacitors
 at three times their area. Under it the model's own bandwidth falls to
-3.09 MHz at ss_hot and row model_ugb_fast fails in run S1, which shows that
+3.08 MHz at ss_hot and row model_ugb_fast fails in run S1, which shows that
 the model's parameters follow the circuit.
 
 The plot below shows the input gm against common mode of the transistors
