@@ -47,8 +47,9 @@ below in netlist order.
      - drives 10 pF
    * - IREF
      - current in
-     - 10 uA sunk by the Wilson mirror from a source of at least 1 Mohm
-       (10 Mohm and 2 pF in every testbench). The pin sits at least
+     - 10 uA sunk by the Wilson mirror. Every testbench feeds it from a
+       source of 10 Mohm with 2 pF across it, and with 1 Mohm the mirror's
+       output resistance falls to about half (section 8). The pin sits at least
        364.4 mV below VDD over the five corners (row
        headroom_reference_pin, ss_cold), so a PMOS reference source has at
        least that much room.
