@@ -93,6 +93,8 @@ class Bench:
     def transistor_deck(self, bench):
         text = (ROOT / "benches" / bench).read_text()
         title, body = text.split("\n", 1)
+        if not re.search(r"^\.param lowpower=", body, re.M):
+            raise RuntimeError(f"benches/{bench} sets no lowpower parameter")
         body = re.sub(r"\blowpower=\S+", f"lowpower={self.lowpower}", body, count=1)
         return "\n".join([title, f".include {self.header}", f".include {self.netlist}", body])
 
@@ -101,6 +103,9 @@ class Bench:
         text = (ROOT / "benches" / bench).read_text()
         title, body = text.split("\n", 1)
         body = re.sub(r"\blowpower=\S+", f"lowpower={self.lowpower}", body, count=1)
+        for line in (".include cells/railbuffer.spice\n", ".include benches/fixture.spice\n", ".control\n"):
+            if body.count(line) != 1:
+                raise RuntimeError(f"benches/{bench} does not hold {line.strip()!r} once")
         body = body.replace(".include cells/railbuffer.spice\n", "")
         body = body.replace(".include benches/fixture.spice\n", self.model_fixture(parameters))
         body = body.replace(".control\n", f".control\npre_osdi {OSDI}\n", 1)
@@ -362,7 +367,7 @@ def characterise(bench):
     c_coupling = reduce.capacitance(frequency, gate_p_ac["i(vgn)"], GATE_AT)
     miller_ac = bench.raw("miller_ac.raw")
     miller_block = reduce.capacitance(frequency, miller_ac["i(vgp)"] + miller_ac["i(vgn)"], MILLER_AT)
-    load = reduce.capacitance(frequency, miller_ac["i(vout)"], GATE_AT)
+    load = -reduce.capacitance(frequency, miller_ac["i(vout)"], GATE_AT)
     miller = miller_n + miller_p
     if abs(miller_block - miller) > MILLER_MATCH * miller:
         raise RuntimeError(f"Miller path of the blocks reads {miller_block * 1e12:.3f} pF against "
@@ -373,6 +378,12 @@ def characterise(bench):
 
     # trim step, referred to the input
     step = (-(echoed["trimmed"] - echoed["rest"])) / gm_gate[centre] / CODE
+
+    # Capacitances that the structure cannot hold below zero are set to zero,
+    # and the value read is printed so that the clamp shows in the log.
+    clamped = {"cf": c_coupling, "cfn": c_fold_n, "cfp": c_fold_p, "cout": load - miller}
+    notes_clamped = [f"{name} read {value * 1e12:.4g} pF, held at 0 in the model"
+                     for name, value in clamped.items() if value < 0]
 
     parameters = {
         "gmn": n_fit[0], "vn": n_fit[1], "wn": n_fit[2], "itn": tail_n,
@@ -390,7 +401,8 @@ def characterise(bench):
     }
     curves = {"common": common, "gm_n": gm_n, "gm_p": gm_p, "gm_gate": gm_gate,
               "offset_common": offset_common, "offset": offset}
-    notes = {"miller_block_pf": miller_block * 1e12, "gate_p": gate_p, "gate_n": gate_n}
+    notes = {"miller_block_pf": miller_block * 1e12, "gate_p": gate_p, "gate_n": gate_n,
+             "clamped": notes_clamped}
     return parameters, curves, notes
 
 
@@ -398,8 +410,14 @@ def characterise(bench):
 # Loop, step and THD
 # ============================================================================
 
+def written(text, raw, name):
+    if text.count(f"write {raw}") != 1:
+        raise RuntimeError(f"the deck for {name} does not write {raw} once")
+    return text.replace(f"write {raw}", f"write {name}.raw")
+
+
 def loop(bench, text, name):
-    bench.run(name, text.replace("write loop.raw", f"write {name}.raw"))
+    bench.run(name, written(text, "loop.raw", name))
     vectors = bench.raw(f"{name}.raw")
 
     def pick(key):
@@ -419,7 +437,7 @@ def loop(bench, text, name):
 
 
 def settling(bench, text, name):
-    bench.run(name, text.replace("write step.raw", f"write {name}.raw"))
+    bench.run(name, written(text, "step.raw", name))
     vectors = bench.raw(f"{name}.raw")
     rise, fall = step_settling(np.real(vectors["time"]), np.real(vectors["v(inp)"]),
                                np.real(vectors["v(out)"]))
@@ -494,6 +512,8 @@ def main():
         else:
             print(f"{label} f180 {result[2] * 1e-6:.4g} MHz")
     print(f"Miller path read from the blocks {notes['miller_block_pf']:.4g} pF")
+    for line in notes["clamped"]:
+        print(line)
     return 0
 
 

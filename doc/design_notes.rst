@@ -579,3 +579,14 @@ static error. The offset is now read with the input servoed and the output
 held at the common mode, swept from 0.15 V to VDD - 0.15 V, and fitted by the
 two pairs' offsets and a cubic in common mode. The model then gives
 -71.3 dBc at ff_hot.
+
+21. Output capacitance of the model
+===================================
+
+The model testbench read the output stage's own capacitance from the current
+of the held output's AC source with the sign of a current into the circuit,
+so it came out at -6.06 pF less the Miller capacitors and was held at zero.
+The sign is now that of the source's current, which gives 0.165 pF at tt in
+the fast range. Every capacitance that the model holds at zero is now printed
+with the value read (the floating control's own capacitance and the p-side
+folding node, both slightly negative at 10 MHz).
