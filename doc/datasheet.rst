@@ -181,7 +181,7 @@ repository root on 2026-12-25.
    * - S1
      - ``make signoff`` (``signoff run`` on signoff/input_pairs.toml and
        signoff/railbuffer.toml)
-     - b964066
+     - 6287e9f
      - every row of sections 5, 6 and 9
    * - R1
      - ``make recorded-figures JOBS=3`` and ``make thd-transistors JOBS=3``
@@ -193,7 +193,7 @@ repository root on 2026-12-25.
      - section 8 and the plots (doc/runs.rst, section 10)
    * - R3
      - ``make model-plots JOBS=2``
-     - b964066
+     - 6287e9f
      - the model plots of section 9
 
 The circuits of every run are those of commit e7e9655.
@@ -843,7 +843,7 @@ model_ugb_fast and model_ugb_low). The figures of run S1 are given below
 
 The model's phase margin lies 8 to 14 degrees above the transistors',
 because a mode of the circuit is still missing from the model
-(doc/design_notes.rst, note 19). The largest bandwidth error, 5.23% at
+(doc/design_notes.rst, note 19). The largest bandwidth error, 5.04% at
 ss_cold in the fast range, comes with the largest phase-margin difference
 there. Phase margin and settling are recorded and hold no row. The
 planted fault tests/faults/miller_triple.patch draws both Miller capacitors

@@ -556,7 +556,8 @@ both gates, coupled by the floating class-AB control, and sends half of each
 pair's signal through the input side and the NMOS mirror, whose pole a test
 current into DN1 or DP1 puts at about 21 MHz at tt in the fast range. That
 brought the low-power bandwidth errors under 0.5% and the worst, ss_cold in
-the fast range, from 5.43% to 5.23%. The phase margin is still 8 to 14
+the fast range, from 5.43% to 5.23% (5.04% once the output capacitance
+was read with the right sign, note 21). The phase margin is still 8 to 14
 degrees above the transistors' and the -180 degree frequency higher, so a
 mode of the circuit near 40 to 60 MHz is still missing from the model. The
 difference is recorded beside the transistors' figures at every run, and

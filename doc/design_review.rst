@@ -255,7 +255,7 @@ The reviewer ran short ngspice jobs on the schematic at tt and worked the rest
 by hand. Its six findings are given below with one finding of the review of
 the plan for this work (P3). Figures named in the last column come from the
 model bench (benches/model.py) in run S1 of the datasheet (``make signoff``
-on commit b964066 on 2026-12-25).
+on commit 6287e9f on 2026-12-25).
 
 .. list-table::
    :header-rows: 1

@@ -1047,7 +1047,7 @@ off the output stage's burst near 6 us, shown in doc/powerup_burst.png.
 11. Model against transistors
 =============================
 
-``make model-plots JOBS=2`` was run on commit b964066 on 2026-12-25. It runs
+``make model-plots JOBS=2`` was run on commit 6287e9f on 2026-12-25. It runs
 ``signoff sim -j 2 benches/recorded.toml model --corner tt``, which takes both
 ranges from the model rows, and draws doc/model_gm.png and doc/model_step.png
 with doc/plot_model.py from the two run folders. The model's figures at every

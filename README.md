@@ -33,7 +33,7 @@ them into the top cell.
 
 The figures below are the worst over the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 85 C), with the corner where
-each occurs. They were made by `make signoff` on commit b964066 on 2026-12-25, which runs
+each occurs. They were made by `make signoff` on commit 6287e9f on 2026-12-25, which runs
 `signoff run` on both configurations. In that run the input core, `input_pairs`, is its layout
 extracted with capacitance (marked extracted core), and the other blocks are their schematics.
 Trim rows are over 20 fixed-seed mismatch samples at tt. The overlap and strap rows of the drawn
@@ -61,7 +61,7 @@ the trim procedure as a production step, the further figures and the model.
 | Offset after trim, low power, held code | reported | | 2.20 mV worst | extracted core |
 | Offset after trim, 0.15 V and VDD - 0.15 V | reported | 7.18 mV and 3.59 mV worst | | extracted core |
 | Drift of the trimmed offset to -40 C and 85 C (stretch) | at most 1.0 mV | 0.331 mV worst | | extracted core |
-| Model against transistor bandwidth | at most 15% | 5.23% (ss_cold) | 0.456% (ff_cold) | model, extracted core |
+| Model against transistor bandwidth | at most 15% | 5.04% (ss_cold) | 0.432% (ff_cold) | model, extracted core |
 | Model's own bandwidth at 0.9 V (own row) | at least 5 MHz fast, 1 MHz low power | 9.35 MHz (ss_hot) | 2.69 MHz (ss_hot) | model |
 | THD at 1 kHz, 1.2 Vpp (stretch) | at most -70 dBc | -71.3 dBc (ff_hot) | | model |
 | Wilson output resistance (stretch) | reported | 121 to 176 Mohm | | schematic |
