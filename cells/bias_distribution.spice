@@ -106,19 +106,19 @@ XMRN1B RN1  RN1S VSS  VSS  sky130_fd_pr__nfet_01v8_lvt W=4.8 L=0.5 nf=3 ad=1.39 
 * ============================================================================
 * Each switched gate net follows its diode in the fast range through a
 * transmission gate and is tied to its device's source in low power. The
-* gates draw no current, so minimum switches serve.
-XMSP1P RP1S  RANGE  RP1  VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSP1N RP1S  RANGEB RP1  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSP1O RP1S  RANGEB VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSP2P VABPS RANGE  VABP VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSP2N VABPS RANGEB VABP VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSP2O VABPS RANGEB VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSN2P VABNS RANGE  VABN VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSN2N VABNS RANGEB VABN VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSN2O VABNS RANGE  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSN1P RN1S  RANGE  RN1  VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSN1N RN1S  RANGEB RN1  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSN1O RN1S  RANGE  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gates draw no current, so switches of the least allowed size serve.
+XMSP1P RP1S  RANGE  RP1  VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP1N RP1S  RANGEB RP1  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP1O RP1S  RANGEB VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP2P VABPS RANGE  VABP VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP2N VABPS RANGEB VABP VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP2O VABPS RANGEB VDD  VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN2P VABNS RANGE  VABN VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN2N VABNS RANGEB VABN VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN2O VABNS RANGE  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN1P RN1S  RANGE  RN1  VDD  sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN1N RN1S  RANGEB RN1  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN1O RN1S  RANGE  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ============================================================================
 * Trim master

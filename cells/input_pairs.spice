@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * The INP device of each pair drains into the output-side folding node.
 
-.subckt input_pairs VDD VSS INP INN IBN IBP DN1 DN2 DP1 DP2
+.subckt input_pairs VDD VSS INP INN IBN IBP DN1 DN2 DP1 DP2 NS PS
 
 * ============================================================================
 * n pair

@@ -28,14 +28,15 @@ XMONB OUT GNS  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=75 L=0.5 nf=15 ad=21.8 as=2
 * Range switches
 * ============================================================================
 * Three quarters of each output device follow their gate node in the fast
-* range and are held off in low power. The transmission gates' 1 to 2 k
-* against 0.2 pF of gate puts their pole above 400 MHz.
-XMSGPP GPS RANGE  GP  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSGPN GPS RANGEB GP  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSGPO GPS RANGEB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSGNP GNS RANGE  GN  VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSGNN GNS RANGEB GN  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSGNO GNS RANGE  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* range and are held off in low power. The transmission gates keep the W/L
+* of 13 and 7 that gave 1 to 2 k against 0.2 pF of gate, a pole above
+* 400 MHz, now at L = 0.35 um.
+XMSGPP GPS RANGE  GP  VDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.35 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMSGPN GPS RANGEB GP  VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMSGPO GPS RANGEB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSGNP GNS RANGE  GN  VDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.35 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMSGNN GNS RANGEB GN  VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMSGNO GNS RANGE  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ============================================================================
 * Miller capacitors

@@ -7,7 +7,7 @@
 xwilson  VDD VSS IREF RANGE IIN wilson_mirror
 xbias    VDD VSS RANGE RANGEB IIN VBP VBCP VBN VBCN VABP VABN VABPS VABNS VTRIM IBN IBP
 +         TDROP bias_distribution
-xpairs   VDD VSS INP INN IBN IBP DN1 DN2 DP1 DP2 input_pairs
+xpairs   VDD VSS INP INN IBN IBP DN1 DN2 DP1 DP2 NS PS input_pairs
 xsum     VDD VSS RANGE RANGEB DN1 DN2 DP1 DP2 GP GN VBP VBCP VBCN VABP VABN VABPS VABNS
 +         summing_stage
 xout     VDD VSS RANGE RANGEB GP GN OUT DN2 DP2 VABP VABN VABPS VABNS output_stage

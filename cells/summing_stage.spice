@@ -58,9 +58,9 @@ XMB2B DP2 NLS  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=2 nf=3 ad=4.35 as=4.35
 * ============================================================================
 * Range switch of the mirror
 * ============================================================================
-XMSNLP NLS RANGE  NL  VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSNLN NLS RANGEB NL  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSNLO NLS RANGE  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSNLP NLS RANGE  NL  VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSNLN NLS RANGEB NL  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSNLO NLS RANGE  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ============================================================================
 * Estimated wire loads
