@@ -11,12 +11,12 @@ vfb   out   inn   0
 * ============================================================================
 * Saved nodes and device margins
 * ============================================================================
-* The input core is read at its nets alone (its ports and the tails' common
-* sources NS and PS), because its devices are renumbered once it is extracted.
-* Extraction keeps the schematic's net names, so v(xdut.xpairs.ns) holds.
+* The input core is read at its ports alone, because its devices are
+* renumbered once it is extracted. The replica tails of gm_steering are left
+* out, because they are held at the edge of saturation by design.
 .save v(vdd) v(inp) v(out) v(iref) v(xdut.iin) v(xdut.gp) v(xdut.gn)
 + v(xdut.dn1) v(xdut.dn2) v(xdut.dp1) v(xdut.dp2) v(xdut.vabp) v(xdut.vabn)
-+ v(xdut.xpairs.ns) v(xdut.xpairs.ps)
++ v(xdut.ns) v(xdut.ps)
 + @m.xdut.xwilson.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xwilson.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xwilson.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xwilson.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xwilson.xm3a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xwilson.xm3a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -37,6 +37,8 @@ vfb   out   inn   0
 + @m.xdut.xbias.xmnibp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmnibp.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xbias.xmnbp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmnbp.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xbias.xmnabp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmnabp.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xbias.xmvxa.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbias.xmvxa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xbias.xmvxd.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmvxd.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xbias.xmnbcp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmnbcp.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xbias.xmtr1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmtr1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xbias.xmrbcn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmrbcn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -70,6 +72,28 @@ vfb   out   inn   0
 + @m.xdut.xout.xmabnb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xout.xmabnb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xout.xmona.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xout.xmona.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xout.xmonb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xout.xmonb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xsteer.xmstp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xsteer.xmstp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xsteer.xmstn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsteer.xmstn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xsteer.xmrps.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xsteer.xmrps.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xsteer.xmrpk.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsteer.xmrpk.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xsteer.xmrpr.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xsteer.xmrpr.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xsteer.xmrns.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xsteer.xmrns.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xsteer.xmrnk.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xsteer.xmrnk.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xsteer.xmrnr.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsteer.xmrnr.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xsteer.xmswp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xsteer.xmswp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xsteer.xmswn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xsteer.xmswn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xsteer.xmkpd.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xsteer.xmkpd.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xsteer.xmkpn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xsteer.xmkpn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xsteer.xmkpc.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xsteer.xmkpc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xsteer.xmknd.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer.xmknd.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xsteer.xmknp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer.xmknp.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xsteer.xmcpd.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer.xmcpd.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xsteer.xmcp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer.xmcp1.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xsteer.xmcp2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer.xmcp2.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xsteer.xmtp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer.xmtp1.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xsteer.xmtp3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xsteer.xmtp3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xsteer.xmtn1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer.xmtn1.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xsteer.xmtn3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xsteer.xmtn3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xdut.xwilson.xm3a.msky130_fd_pr__nfet_01v8_lvt[vgs]
 .tran 20n 30u 0 50n
 

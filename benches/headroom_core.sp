@@ -14,7 +14,7 @@ vfb   out   inn   0
 * Saved nodes and device margins
 * ============================================================================
 .save v(vdd) v(inp) v(xdut.dn1) v(xdut.dn2) v(xdut.dp1) v(xdut.dp2)
-+ v(xdut.xpairs.ns) v(xdut.xpairs.ps)
++ v(xdut.ns) v(xdut.ps)
 + @m.xdut.xpairs.xmn1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xpairs.xmn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xpairs.xmn2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xpairs.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8[vds]     @m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8[vdsat]

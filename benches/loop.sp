@@ -1,13 +1,15 @@
 loop: loop gain of the unity-gain follower
 * ----------------------------------------------------------------------------
-* loop.sp  loop gain by two injections at 0.9 V
+* loop.sp  loop gain by two injections
 * ----------------------------------------------------------------------------
+* The input sits at vcm, or at 0.15 V from VSS (rail = 1) or from VDD
+* (rail = 2).
 * The loop is opened between OUT and INN by a 0 V source, with a current
 * source at the INN side. Both injections run on the one operating point.
 .include cells/railbuffer.spice
 .include benches/fixture.spice
-.param lowpower=0 tsign=0 tmag=0 vinj=1 iinj=0 vcm=0.9
-vin   in    0     {vcm}
+.param lowpower=0 tsign=0 tmag=0 vinj=1 iinj=0 vcm=0.9 rail=0
+vin   in    0     {rail == 1 ? 0.15 : rail == 2 ? vdd-0.15 : vcm}
 vi    x     out   dc 0 ac {vinj}
 ii    0     x     dc 0 ac {iinj}
 vfb   x     inn   0

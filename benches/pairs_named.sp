@@ -3,7 +3,9 @@ pairs_named: input-pair tails probed by name
 * pairs_named.sp  tails by balance and by name, schematic core only
 * ----------------------------------------------------------------------------
 * It also reads the tail devices by name, so it serves only while the core is
-* a schematic. The pairs bench takes the tails by balance alone.
+* a schematic. The pairs bench takes the tails by balance alone; this deck
+* prints both, so the balance (pair from the summing stage, switch and copy
+* from gm_steering) can be compared with the tail device itself.
 .include cells/railbuffer.spice
 .include benches/fixture.spice
 .param lowpower=0 tsign=0 tmag=0
@@ -22,6 +24,12 @@ vfb   out   inn   0
 + @m.xdut.xsum.xmb2b.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xsteer.xmcp1.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xsteer.xmcp2.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xsteer.xmswn.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xsteer.xmswp.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xsteer.xmkpn.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xsteer.xmknp.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xpairs.xmpt.msky130_fd_pr__pfet_01v8_lvt[id]
 .tran 20n 64u 0 50n
@@ -29,37 +37,34 @@ vfb   out   inn   0
 .control
 run
 
-* tails by current balance
-let ntail = (@m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id]) - (@m.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[id])
-let ptail = (@m.xdut.xsum.xmb1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb2a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb2b.msky130_fd_pr__nfet_01v8_lvt[id]) - (@m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id])
+* tails by current balance, as in the pairs bench
+let npair = (@m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xsteer.xmcp1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xsteer.xmcp2.msky130_fd_pr__pfet_01v8[id]) - (@m.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[id])
+let ppair = (@m.xdut.xsum.xmb1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb2a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb2b.msky130_fd_pr__nfet_01v8_lvt[id]) - (@m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id])
+let nswitch = abs(@m.xdut.xsteer.xmswn.msky130_fd_pr__nfet_01v8_lvt[id])
+let pswitch = abs(@m.xdut.xsteer.xmswp.msky130_fd_pr__pfet_01v8_lvt[id])
+let ntail = npair + nswitch - abs(@m.xdut.xsteer.xmkpn.msky130_fd_pr__nfet_01v8_lvt[id])
+let ptail = ppair + pswitch - abs(@m.xdut.xsteer.xmknp.msky130_fd_pr__pfet_01v8[id])
 
-* plateaus
-meas tran p_alone avg ptail from=6u to=8u
+* the tail devices by name
+let nnamed = abs(@m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8[id])
+let pnamed = abs(@m.xdut.xpairs.xmpt.msky130_fd_pr__pfet_01v8_lvt[id])
+
+* mid-supply plateau
 meas tran n_mid avg ntail from=34u to=36u
 meas tran p_mid avg ptail from=34u to=36u
-meas tran n_alone avg ntail from=62u to=64u
-let n_share = 100*n_mid/n_alone
-let p_share = 100*p_mid/p_alone
-let overlap_pct = (n_share + p_share)/2 - abs(n_share - p_share)/2
-let ntail_ua = 1e6*n_alone
-let ptail_ua = 1e6*p_alone
-
-* window edges on the ramps
-let nrel = ntail/n_alone
-let prel = ptail/p_alone
-meas tran window_low_v find v(inp) when nrel=0.9 rise=1 from=8u to=28u
-meas tran window_high_v find v(inp) when prel=0.9 fall=1 from=36u to=56u
-
-* the same plateaus read on the tail devices
-let nnamed = @m.xdut.xpairs.xmnt.msky130_fd_pr__nfet_01v8[id]
-let pnamed = @m.xdut.xpairs.xmpt.msky130_fd_pr__pfet_01v8_lvt[id]
-meas tran pn_alone avg pnamed from=6u to=8u
+meas tran nsw_mid avg nswitch from=34u to=36u
+meas tran psw_mid avg pswitch from=34u to=36u
 meas tran nn_mid avg nnamed from=34u to=36u
 meas tran pn_mid avg pnamed from=34u to=36u
-meas tran nn_alone avg nnamed from=62u to=64u
-let named_n_share = 100*nn_mid/nn_alone
-let named_p_share = 100*pn_mid/pn_alone
+let n_share = 100*(n_mid - nsw_mid)/n_mid
+let p_share = 100*(p_mid - psw_mid)/p_mid
+let overlap_pct = (n_share + p_share)/2 - abs(n_share - p_share)/2
+let named_n_share = 100*(nn_mid - nsw_mid)/nn_mid
+let named_p_share = 100*(pn_mid - psw_mid)/pn_mid
 let named_overlap_pct = (named_n_share + named_p_share)/2 - abs(named_n_share - named_p_share)/2
+let n_balance_error_pct = 100*(n_mid - nn_mid)/nn_mid
+let p_balance_error_pct = 100*(p_mid - pn_mid)/pn_mid
 print overlap_pct named_overlap_pct n_share named_n_share p_share named_p_share
+print n_balance_error_pct p_balance_error_pct
 .endc
 .end

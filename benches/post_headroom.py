@@ -18,18 +18,22 @@ RAW = "headroom.raw"
 # Plateaus of the deck's input
 # ============================================================================
 # Near a rail the output device on that side leaves saturation by design, so
-# it is not held there. The input core is judged by its nets alone, and only
+# it is not held there. The constant-gm switch of the pair that still
+# conducts is off there, with its drain a few Ut from its source, and the
+# mirror output that it feeds carries only its standing current into the
+# other pair's common source, which its own switch holds a few Ut from the
+# rail; neither is held. The input core is judged by its nets alone, and only
 # where its pair conducts: the n pair at idle and near VDD, the p pair at idle
 # and near VSS.
 PLATEAUS = (
     ("idle", 9.9e-6, (), ("n", "p")),
-    ("near_vss", 19.9e-6, ("xout.xmona", "xout.xmonb"), ("p",)),
-    ("near_vdd", 29.9e-6, ("xout.xmopa", "xout.xmopb"), ("n",)),
+    ("near_vss", 19.9e-6, ("xout.xmona", "xout.xmonb", "xsteer.xmswp", "xsteer.xmkpn"), ("p",)),
+    ("near_vdd", 29.9e-6, ("xout.xmopa", "xout.xmopb", "xsteer.xmswn", "xsteer.xmknp"), ("n",)),
 )
 
 NODES = ("time", "v(vdd)", "v(inp)", "v(iref)", "v(xdut.iin)", "v(xdut.gp)", "v(xdut.gn)",
          "v(xdut.dn1)", "v(xdut.dn2)", "v(xdut.dp1)", "v(xdut.dp2)",
-         "v(xdut.vabp)", "v(xdut.vabn)", "v(xdut.xpairs.ns)", "v(xdut.xpairs.ps)")
+         "v(xdut.vabp)", "v(xdut.vabn)", "v(xdut.ns)", "v(xdut.ps)")
 
 DEVICE = re.compile(r"^v\(@m\.xdut\.(.+)\.msky130_fd_pr__\w+\[(vds|vdsat|vgs)\]\)$")
 
@@ -49,8 +53,8 @@ def devices(vectors):
 def core_figures(node, pairs):
     """Room across the tails and the pairs, from the core's nets."""
     vdd = node("vdd")
-    ns = node("xdut.xpairs.ns")
-    ps = node("xdut.xpairs.ps")
+    ns = node("xdut.ns")
+    ps = node("xdut.ps")
     values = {}
     if "n" in pairs:
         values["core_tail_n_mv"] = ns
@@ -101,8 +105,8 @@ def headroom_figures(vectors):
         for name, value in values.items():
             figures[name] = min(figures.get(name, value), value)
         if plateau == "idle":
-            figures["pair_vgs_n_mv"] = node("inp") - node("xdut.xpairs.ns")
-            figures["pair_vsg_p_mv"] = node("xdut.xpairs.ps") - node("inp")
+            figures["pair_vgs_n_mv"] = node("inp") - node("xdut.ns")
+            figures["pair_vsg_p_mv"] = node("xdut.ps") - node("inp")
         if tightest is None or margin < tightest[0]:
             tightest = (margin, device, plateau)
     return {name: value * 1e3 for name, value in figures.items()}, tightest

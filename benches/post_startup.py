@@ -1,17 +1,23 @@
 # ----------------------------------------------------------------------------
-# post_startup.py  branch current start-up settling from startup.raw
+# post_startup.py  start-up settling and end state from startup.raw
 # ----------------------------------------------------------------------------
+import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from railbuffer import post  # noqa: E402
-from railbuffer.measure import startup_settling, value_at  # noqa: E402
+from railbuffer.measure import (changed_branches, end_current_error,  # noqa: E402
+                                final_value, startup_settling)
+from railbuffer.rawfile import read_raw  # noqa: E402
 
 RAW = "startup.raw"
+IDLE_RAW = "idle.raw"
 
 # 1 uV under 1.62 V: at the 1.62 V corners the ramp ends on the level itself,
 # and the solved supply node can settle a few pV short of it.
@@ -22,29 +28,61 @@ def is_drain_current(name):
     return name.startswith("i(@m") and name.endswith("[id])")
 
 
-def startup_figures(vectors):
+def idle_point(idle, name):
+    if name not in idle:
+        raise ValueError(f"{IDLE_RAW}: vector {name} missing")
+    values = np.asarray(idle[name])
+    if values.size != 1:
+        raise ValueError(f"{IDLE_RAW}: {name} holds {values.size} points, one expected")
+    if np.iscomplexobj(values):
+        raise ValueError(f"{IDLE_RAW}: {name} is complex")
+    return float(values[0])
+
+
+def startup_figures(vectors, idle):
     for name in ("time", "v(vdd)", "i(vdd)"):
         if name not in vectors:
             raise ValueError(f"{RAW}: vector {name} missing")
     currents = {name: values for name, values in vectors.items() if is_drain_current(name)}
     if not currents:
         raise ValueError(f"{RAW}: no MOSFET drain currents (is .option savecurrents set?)")
-    settle, slowest, count = startup_settling(vectors["time"], vectors["v(vdd)"], currents,
-                                             level=SUPPLY_LEVEL)
-    # The final supply current is printed beside the settling time, so that a
-    # mismatch run whose samples all settle before 1.62 V still shows a spread.
     t = vectors["time"]
-    final = abs(value_at(t, vectors["i(vdd)"], t[-1]))
-    return {"settle_us": settle * 1e6, "branches": count, "final_iq_ua": final * 1e6}, slowest
+
+    # Settling
+    settle, slowest, count = startup_settling(t, vectors["v(vdd)"], currents, level=SUPPLY_LEVEL)
+
+    # End state against idle
+    idle_currents = {name: idle_point(idle, name) for name in currents}
+    unsaved = sorted(name for name in idle if is_drain_current(name) and name not in currents)
+    if unsaved:
+        raise ValueError(f"{RAW}: drain currents saved at idle only: {', '.join(unsaved[:5])}")
+    end_currents = {name: final_value(t, values) for name, values in currents.items()}
+    changed = changed_branches(end_currents, idle_currents)
+    end_supply = final_value(t, vectors["i(vdd)"])
+    idle_supply = idle_point(idle, "i(vdd)")
+    error = end_current_error(end_supply, idle_supply)
+
+    figures = {"settle_us": settle * 1e6, "branches": count,
+               "final_iq_ua": abs(end_supply) * 1e6, "idle_iq_ua": abs(idle_supply) * 1e6,
+               "end_current_pct": error * 100, "end_branch_changes": len(changed)}
+    return figures, slowest, changed
 
 
-def startup_notes(vectors):
-    figures, slowest = startup_figures(vectors)
-    return figures, [f"slowest: {slowest or 'none'}"]
+def startup_notes(vectors, idle):
+    figures, slowest, changed = startup_figures(vectors, idle)
+    return figures, [f"slowest: {slowest or 'none'}",
+                     f"counted at one state only: {' '.join(changed) or 'none'}"]
+
+
+def read_idle():
+    idle, plotname = read_raw(Path(os.environ["SIGNOFF_DIR"]) / IDLE_RAW)
+    if plotname != "Operating Point":
+        raise ValueError(f"{IDLE_RAW}: plot {plotname!r}, an operating point expected")
+    return idle
 
 
 def main():
-    return post.run("post_startup", RAW, startup_notes)
+    return post.run("post_startup", RAW, lambda vectors: startup_notes(vectors, read_idle()))
 
 
 if __name__ == "__main__":

@@ -37,6 +37,12 @@ vfb   out   inn   0
 + @m.xdut.xsum.xmb2b.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xsteer.xmcp1.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xsteer.xmcp2.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xsteer.xmswn.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xsteer.xmswp.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xsteer.xmkpn.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xsteer.xmknp.msky130_fd_pr__pfet_01v8[id]
 .tran 10n 12u
 
 .control
@@ -88,9 +94,9 @@ let b_out = abs(@m.xdut.xout.xmopa.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xo
 meas tran f_out avg b_out from=10u to=12u
 let b_unit = abs(@m.xdut.xtrim.xunit4_00.msky130_fd_pr__nfet_01v8[id])
 meas tran f_unit avg b_unit from=10u to=12u
-let b_ntail = abs(@m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[id])
+let b_ntail = abs(@m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsteer.xmcp1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsteer.xmcp2.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xsteer.xmswn.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsteer.xmkpn.msky130_fd_pr__nfet_01v8_lvt[id])
 meas tran f_ntail avg b_ntail from=10u to=12u
-let b_ptail = abs(@m.xdut.xsum.xmb1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb1b.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xsum.xmb2a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb2b.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id])
+let b_ptail = abs(@m.xdut.xsum.xmb1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb1b.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xsum.xmb2a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb2b.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xsteer.xmswp.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xdut.xsteer.xmknp.msky130_fd_pr__pfet_01v8[id])
 meas tran f_ptail avg b_ptail from=10u to=12u
 
 * low power
@@ -127,9 +133,9 @@ let b_out = abs(@m.xdut.xout.xmopa.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xo
 meas tran l_out avg b_out from=10u to=12u
 let b_unit = abs(@m.xdut.xtrim.xunit4_00.msky130_fd_pr__nfet_01v8[id])
 meas tran l_unit avg b_unit from=10u to=12u
-let b_ntail = abs(@m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[id])
+let b_ntail = abs(@m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsteer.xmcp1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xsteer.xmcp2.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xsteer.xmswn.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsteer.xmkpn.msky130_fd_pr__nfet_01v8_lvt[id])
 meas tran l_ntail avg b_ntail from=10u to=12u
-let b_ptail = abs(@m.xdut.xsum.xmb1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb1b.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xsum.xmb2a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb2b.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id])
+let b_ptail = abs(@m.xdut.xsum.xmb1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb1b.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xsum.xmb2a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xsum.xmb2b.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[id]) - abs(@m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xdut.xsteer.xmswp.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xdut.xsteer.xmknp.msky130_fd_pr__pfet_01v8[id])
 meas tran l_ptail avg b_ptail from=10u to=12u
 
 * ============================================================================
@@ -138,7 +144,9 @@ meas tran l_ptail avg b_ptail from=10u to=12u
 * The Wilson output (master) is exact by construction and is printed only.
 * The class-AB quiescent current is set by translinear loops, not mirrored,
 * so it counts in the range ratio but not in the copy error. The trim unit
-* follows the pairs' gm rather than the bias current, so it is printed only.
+* follows the pairs' gm rather than the bias current, and the PMOS cascode
+* bias branch (xmnbcp) carries 1.25 times the output PMOS's
+* Vsg over a resistor, so both are printed only.
 setplot tran1
 let copy_error_pct = 0
 let ratio_error_pct = 0
@@ -286,17 +294,6 @@ let nbcp_fast_ua = 1e6*tran1.f_nbcp
 let nbcp_low_ua = 1e6*tran2.l_nbcp
 let nbcp_ratio = tran1.f_nbcp/tran2.l_nbcp
 print nbcp_fast_ua nbcp_low_ua nbcp_ratio
-let e = 100*abs(nbcp_fast_ua/5 - 1)
-if e > copy_error_pct
-  let copy_error_pct = e
-end
-let e = 100*abs(nbcp_ratio/4 - 1)
-if e > ratio_error_pct
-  let ratio_error_pct = e
-end
-if e > mirror_ratio_error_pct
-  let mirror_ratio_error_pct = e
-end
 let ms1_fast_ua = 1e6*tran1.f_ms1
 let ms1_low_ua = 1e6*tran2.l_ms1
 let ms1_ratio = tran1.f_ms1/tran2.l_ms1

@@ -6,7 +6,7 @@
 * current, so RANGE switches their resistors to 3.8 times the fast value.
 
 .subckt bias_distribution VDD VSS RANGE RANGEB IIN VBP VBCP VBN VBCN VABP VABN VABPS VABNS
-+ VTRIM IBN IBP TDROP
++ VTRIM IBN IBP TDROP RP1 RN1
 
 * ============================================================================
 * PMOS master and its copies
@@ -40,21 +40,36 @@ XMNIBP IBP  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=24 L=4 nf=6 ad=6.96 as=6.96
 XMNBP  VBP  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 * 5 uA out of the VABP replica stack
 XMNABP VABP VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
-* 5 uA out of the PMOS cascode bias
-XMNBCP VBCP VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 
 * ============================================================================
 * Summing-stage source bias
 * ============================================================================
 * a third of a summing PMOS source at a third of its current
-XMPBP  VBP  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=20 L=2 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPBP  VBP  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=40 L=2 nf=8 ad=11.6 as=11.6 pd=81.2 ps=81.2
+
+* ============================================================================
+* Folding drop from the output PMOS's Vsg
+* ============================================================================
+* The room above GP is the output PMOS's Vsg, so the folding drop is made a
+* fixed fraction of it. A copy of the class-AB PMOS twin, at the twin's
+* density, holds node VX one output Vsg below VDD, and VX over XRVX sets the
+* drop's current. Only resistor ratios remain, so the drop follows the
+* transistors at either passive corner.
+* 100 k, always in series
+XRVXA  VDD  VXM   VSS  sky130_fd_pr__res_high_po W=0.35 L=100
+* 300 k, in series in low power only, so the current falls by four with RANGE
+XRVXB  VXM  VX    VSS  sky130_fd_pr__res_high_po W=0.35 L=300
+XMSVX  VXM  RANGE VX   VDD  sky130_fd_pr__pfet_01v8 W=8 L=0.35 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMVXA  VXD  VABP  VX   VDD  sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMVXB  VXD  VABPS VX   VDD  sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
+XMVXD  VXD  VXD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 
 * ============================================================================
 * PMOS cascode bias
 * ============================================================================
 * Replica of the cascode at its density over a resistor, so that the folding
-* nodes sit I*R below VDD: 40 k fast and 153 k in low power, 0.2 V and 0.19 V
-* at tt. The low-passive corners take 14% off, which still leaves 150 mV.
+* nodes sit I*R below VDD. The current is 1.25 times VX's, so the drop is
+* half the output PMOS's Vsg in the fast range and 0.48 of it in low power.
 XRBCPA VDD  BCPM  VSS  sky130_fd_pr__res_high_po W=0.35 L=113
 * 40 k, always in series
 XRBCPB BCPM BCPS  VSS  sky130_fd_pr__res_high_po W=0.35 L=40
@@ -62,7 +77,8 @@ XRBCPB BCPM BCPS  VSS  sky130_fd_pr__res_high_po W=0.35 L=40
 XMSBCP BCPM RANGE VDD  VDD  sky130_fd_pr__pfet_01v8 W=8 L=0.35 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * the cascodes' density with the n pair off (15 uA), where the folding
 * nodes sit nearest their rail
-XMRBCP VBCP VBCP BCPS VDD  sky130_fd_pr__pfet_01v8_lvt W=65 L=1 nf=13 ad=18.9 as=18.9 pd=138 ps=138
+XMRBCP VBCP VBCP BCPS VDD  sky130_fd_pr__pfet_01v8_lvt W=130 L=1 nf=26 ad=37.7 as=37.7 pd=276 ps=276
+XMNBCP VBCP VXD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=10 L=4 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
 
 * ============================================================================
 * NMOS cascode bias

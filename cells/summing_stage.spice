@@ -8,19 +8,20 @@
 * ============================================================================
 * PMOS sources
 * ============================================================================
-* 15 uA each, n-pair current included; W/L 30 keeps them saturated with
-* 0.2 V across them, in low power at 85 C too
-XMS1  DN1 VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=60 L=2 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMS2  DN2 VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=60 L=2 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* 15 uA each, n-pair current included; W/L 60 at L = 2 gives a Vdsat of
+* about 0.10 V at ff, 85 C, so the folding drop of 0.15 V or more keeps them
+* 50 mV in saturation
+XMS1  DN1 VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=2 nf=24 ad=34.8 as=34.8 pd=241 ps=241
+XMS2  DN2 VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=2 nf=24 ad=34.8 as=34.8 pd=241 ps=241
 
 * ============================================================================
 * PMOS cascodes
 * ============================================================================
 * L=1 against DIBL, since the left and right drains differ by up to 0.3 V;
-* W/L 200 keeps Vdsat near 80 mV at 10 uA, which is most of the room left
-* under V(GP) at ff, 85 C and 1.62 V
-XMC1  PL  VBCP DN1 VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=1 nf=40 ad=58 as=58 pd=423 ps=423
-XMC2  GP  VBCP DN2 VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=1 nf=40 ad=58 as=58 pd=423 ps=423
+* W/L 400 keeps Vdsat near 70 mV at 15 uA, which with the folding drop is
+* all of the room left under V(GP) at ff, 85 C and 1.62 V
+XMC1  PL  VBCP DN1 VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=1 nf=80 ad=116 as=116 pd=846 ps=846
+XMC2  GP  VBCP DN2 VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=1 nf=80 ad=116 as=116 pd=846 ps=846
 
 * ============================================================================
 * Floating current source
@@ -41,19 +42,20 @@ XMNC2 GN  VBCN DP2 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9
 * ============================================================================
 * NMOS mirror
 * ============================================================================
-* W/L 10: 20 uA with the p pair alone still leaves 0.2 V of Vds, and NL
-* stays near V(GN), so that PL sits near V(GP) and both cascodes see the same
-* drain voltage; lvt for the floating source's headroom. Three quarters are
-* turned off in low power like the class-AB devices, because V(GN) no longer
-* falls with RANGE, and a whole mirror at a quarter of its current left the
-* floating source 47 mV across it. The quarter left on is drawn at L=4 with
-* 3.2 times a quarter's area, because its mismatch alone sets the mirror's
-* share of the offset in low power. W=8 trades the floating source's room
-* at ss_cold against the p side's room at ff_hot, both near a rail.
-XMB1A DP1 NL   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
-XMB1B DP1 NLS  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=2 nf=3 ad=4.35 as=4.35 pd=31.7 ps=31.7
-XMB2A DP2 NL   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
-XMB2B DP2 NLS  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=2 nf=3 ad=4.35 as=4.35 pd=31.7 ps=31.7
+* W/L 11.5 in the fast range (parts A and B): NL stays near V(GN), so that PL
+* sits near V(GP) and both cascodes see the same drain voltage; lvt for the
+* floating source's headroom. Part B is turned off in low power like the
+* class-AB devices, because V(GN) no longer falls with RANGE, and a whole
+* mirror at a quarter of its current left the floating source 47 mV across
+* it. Part A, left on, is drawn at L=4, because its mismatch alone sets the
+* mirror's share of the offset in low power. Part A's W/L of 3 sets the
+* floating source's room at ss, -40 C in low power (widths of 16 and 11 for
+* A and B left it 7 mV short); part B's W/L of 8.5 gives the p side's current
+* near VSS (up to 31 uA) its room in the fast range.
+XMB1A DP1 NL   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=4 nf=3 ad=3.48 as=3.48 pd=25.9 ps=25.9
+XMB1B DP1 NLS  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=17 L=2 nf=4 ad=4.93 as=4.93 pd=36.3 ps=36.3
+XMB2A DP2 NL   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=4 nf=3 ad=3.48 as=3.48 pd=25.9 ps=25.9
+XMB2B DP2 NLS  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=17 L=2 nf=4 ad=4.93 as=4.93 pd=36.3 ps=36.3
 
 * ============================================================================
 * Range switch of the mirror

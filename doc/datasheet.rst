@@ -868,7 +868,9 @@ The step response of the transistors and of the model at tt is shown below
 The drawn core is input_pairs, built by layout/input_pairs.tcl from the
 kit's Magic device generators (``make layout``) and signed off extracted with
 capacitance in signoff/input_pairs.toml, with no DRC error and an LVS match
-in run S1. Each pair is a two-row common-centroid quad (ABBA over BAAB) of
+in run S1. Antenna rules are not run, and density rules are not run on the
+core: signoff runs them only on cells marked density = true, and the core is
+not. Each pair is a two-row common-centroid quad (ABBA over BAAB) of
 two-finger units with a dummy at every row end, and each tail mirror is
 interdigitated with its reference diode. The p pair lies in its own n-well
 tied to its common source PS. The cell measures 88 um by 78 um.
@@ -889,5 +891,7 @@ The IP has no logic. RANGE and TRIM5 to TRIM0 are static pins driven from
 the chip's trim register, and each is inverted inside the block that uses it
 by a transistor pair of that block. There is therefore no RTL, no logic
 testbench, no logic fault and no OpenROAD flow for this IP. The constant-gm
-input stage for the crossover region of the two pairs is later work and is
-not part of this release.
+input stage for the crossover region of the two pairs is described in
+doc/input_stage.rst; the figures of the sections above come from run S1,
+made before it was built, and are that run's history until the datasheet is
+regenerated from a sign-off run of the current circuit.

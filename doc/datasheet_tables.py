@@ -27,18 +27,22 @@ def figures_of_rows():
 
 
 def where(text):
-    """(corner, range, sample) of a values.csv place such as 'tt lowpower=1 sample 3'.
+    """(corner, range, sample, other parameters) of a values.csv place.
 
+    A place reads like 'tt lowpower=1 sample 3' or 'tt irefcase=1 lowpower=0'.
     A statistic over the samples, such as 'tt, sigma of 20 samples', gives the
-    sample 'sigma'.
+    sample 'sigma'. Parameters other than lowpower come back as a sorted tuple
+    of 'name=value', so that a row run with the common mode at a rail is kept
+    apart from the row of the same figure at idle.
     """
     fields = text.replace(",", " ").split()
     if not fields or fields[0] not in CORNERS:
         raise ValueError(f"unknown place {text!r}")
     if fields[1:2] == ["sigma"]:
-        return fields[0], None, "sigma"
+        return fields[0], None, "sigma", ()
     lowpower = None
     sample = None
+    other = []
     rest = fields[1:]
     while rest:
         field = rest.pop(0)
@@ -47,9 +51,11 @@ def where(text):
             lowpower = int(match.group(1))
         elif field == "sample" and rest and rest[0].isdigit():
             sample = int(rest.pop(0))
+        elif re.fullmatch(r"[a-z]\w*=[-+\w.]+", field):
+            other.append(field)
         else:
             raise ValueError(f"unknown place {text!r}")
-    return fields[0], lowpower, sample
+    return fields[0], lowpower, sample, tuple(sorted(other))
 
 
 def load(values):
@@ -59,8 +65,8 @@ def load(values):
         for record in csv.DictReader(handle):
             if record["row"] not in rows:
                 continue
-            corner, lowpower, sample = where(record["where"])
-            key = (rows[record["row"]], corner, lowpower, sample)
+            corner, lowpower, sample, other = where(record["where"])
+            key = (rows[record["row"]], corner, lowpower, sample, other)
             table[key] = float(record["value"])
     if not table:
         raise ValueError(f"{values}: no row of the configuration")
@@ -72,20 +78,21 @@ def load(values):
 # ============================================================================
 
 def value(table, figure, corner, lowpower, digits=3):
-    for key in ((figure, corner, lowpower, None), (figure, corner, None, None)):
+    for key in ((figure, corner, lowpower, None, ()), (figure, corner, None, None, ())):
         if key in table:
             return f"{table[key]:.{digits}g}"
     return "--"
 
 
 def sampled(table, figure, lowpower, pick):
-    values = [entry for (name, corner, low, sample), entry in table.items()
-              if name == figure and isinstance(sample, int) and low in (lowpower, None)]
+    values = [entry for (name, corner, low, sample, other), entry in table.items()
+              if name == figure and isinstance(sample, int) and low in (lowpower, None)
+              and not other]
     return f"{pick(values):.3g}" if values else "--"
 
 
 def sigma(table, figure):
-    key = (figure, "tt", None, "sigma")
+    key = (figure, "tt", None, "sigma", ())
     return f"{table[key]:.3g}" if key in table else "--"
 
 

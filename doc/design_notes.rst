@@ -591,3 +591,74 @@ The sign is now that of the source's current, which gives 0.165 pF at tt in
 the fast range. Every capacitance that the model holds at zero is now printed
 with the value read (the floating control's own capacitance and the p-side
 folding node, both slightly negative at 10 MHz).
+
+22. Copies into the folding nodes collapsed the class-AB output
+===============================================================
+
+The first steering cell fed copies of both switch currents into all four
+folding nodes. Near a rail the copies also flowed through the floating
+class-AB control, whose added current squeezed GP and GN together, and the
+output current near the rails collapsed; the copies through the PMOS
+cascodes also raised V(DN) and closed the room above GP (follower error
+10.4 mV at ff_hot with copies of 2.5). The cell now copies only the p switch
+current, 1.5 times into each PMOS folding node, and passes half of each copy
+through each class-AB replica twin, so the control's current stays at its
+design value. The near-VSS copies were dropped (doc/input_stage.rst,
+section 1.4).
+
+23. Steering diodes at picoamperes
+==================================
+
+With both switches off, each steering diode carried only the switch's
+leakage, a few pA, and after the supply ramp it took milliseconds to reach
+its final state, which the start-up bench read as a branch that never
+settles. A standing current from the tail's own line through each diode
+keeps every mirror out of cutoff. At 1% of a tail the copy diode still took
+23.6 us in low power at ss, -40 C with the reference arriving 5 us late
+(its gate carries the gates of the copies and twins); at 3% the slowest case
+settles in 11.9 us.
+
+24. Switch reference on a cliff
+===============================
+
+Each switch reference pulled a quarter-size replica of its tail toward
+triode with 0.9 of its current, taken from the other tail's line. Once the
+pulling current exceeds the replica's saturated current, node A jumps to the
+far side and the switch conducts at mid-supply. At ff, -40 C in low power
+the two lines differ by 7%: VREFN rose to 1.04 V and the n switch took 2.2 of
+2.6 uA at VDD/2, an overlap of 18%, which no row saw because the locked
+overlap row reads only the fast range. The pulling device now sits on the
+replica's own line through a 1:1 mirror, at a width ratio that leaves at
+least 11% to the cliff after drain-induced barrier lowering, and the rows
+overlap_low and overlap_mismatch hold the figure in low power and under
+mismatch.
+
+25. Steered current short by the reference's share
+==================================================
+
+With the reference moved off the cliff, a switch that carries the whole tail
+holds it at the replica's share, 0.78 to 0.89 of its saturated current, so
+the steered current fell and gm_flatness rose to 1.50 at ff_hot (the p pair
+near VSS had less current than planned). The steering ratio kn was raised
+from 1.8 through 2.0 and 2.2 to 2.4, which gave 1.37, 1.34 and 1.31 there.
+
+26. NMOS mirror split against the floating source
+=================================================
+
+The NMOS mirror of the summing stage was resplit to give the p side more
+room near VSS at ff_hot, with widths of 16 um and 11 um for the parts kept
+and turned off in low power. That split left the floating class-AB source
+7 mV short of saturation at ss, -40 C in low power, so part A stays at
+W/L 3 (L = 4). Part B, on in the fast range only, was widened from W/L 6.5
+to 8.5 when kn rose to 2.4, which had left the mirror 50.2 mV in saturation
+at tt and 6.4 mV at ff_hot near VSS (61.5 mV and 15.8 mV after).
+
+27. AC currents of devices in ngspice
+=====================================
+
+The first gm bench read the pairs' small-signal currents as @m[id] in an AC
+analysis. ngspice gives the operating-point value there, not the AC current,
+so the bench read no gm at all. The gm bench now keeps the follower closed at
+DC, drives 1 V AC inside the loop and reads the open-loop gain at 100 kHz,
+which lies on the Miller integrator's slope and so is proportional to the
+input gm.

@@ -347,3 +347,269 @@ on commit 6287e9f on 2026-12-25).
      - model_settle_us beside transistor_settle_us. The model settles 0 to
        14% later than the transistors over the five corners in both ranges
        (largest at ff_hot, fast range).
+
+5. Review of the first product cut
+==================================
+
+The first product cut, which met every locked row at the five corners with
+the core extracted, was read as at a design review: the circuit and its
+benches, the drawn core, and the documents against the sign-off run. Its
+findings are given below with the row or run that covers each. Figures named
+"run 12" come from doc/runs.rst, section 12, on the schematic of every
+block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 30 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - 21 RANGE switches were drawn at L = 0.15 um, below the specification's
+       0.35 um, and no check read the device list.
+     - Every RANGE switch is drawn at L = 0.35 um, the output-stage
+       transmission gates wider (4.5 um and 2.5 um).
+     - tests/test_device_list.py in ``make test``, which reads every
+       subcircuit in cells/ and fails on a model not on the specification's
+       list or an L below 0.35 um, with a planted netlist in tests/cases for
+       each slip.
+   * - C2
+     - high
+     - The UGB near VSS was below 5 MHz at 10 pF (4.58 MHz at tt, 3.73 MHz at
+       ss_hot in the fast range) and no row looked off 0.9 V.
+     - The constant-gm input stage (doc/input_stage.rst).
+     - Rows ugb_near_vss_fast, ugb_near_vdd_fast, ugb_near_vss_low and
+       ugb_near_vdd_low; in run 12 the least are 9.58 MHz and 8.78 MHz fast
+       and 2.97 MHz and 2.65 MHz in low power.
+   * - C3
+     - medium
+     - The start-up figure took each branch's final value from the end of the
+       same ramp and dropped branches ending below 10 nA, so a block that
+       never starts or a second state passed; IREF always ramped with VDD.
+     - The end state is held against the quiescent bench at the same corner
+       and range, and the counted branches against those at idle; IREF is
+       also present before the supply, and arrives 5 us after it crosses
+       1.62 V.
+     - Rows startup_end_current, startup_end_branches, startup_iref_early and
+       startup_iref_late with their end-state twins, at the five corners in
+       both ranges.
+   * - C4
+     - high
+     - The loop gain flattens at -5 to -10 dB between the UGB and a pole pair
+       near 40 to 60 MHz: gain margin 7.6 dB at tt, and 27.5 deg at 47 pF.
+     - Not fixed here; the compensation is later work.
+     - Covered by later work (loop margins). The loop bench prints the gain
+       margin (gm_db) at every run; no row holds it yet.
+   * - L1
+     - high
+     - The drain tracks of both rows of each quad run in the same order, so
+       the extracted couplings of DN1 and DN2 (and DP1 and DP2) differ by up
+       to 11%.
+     - Not fixed here; the core's redraw is later work.
+     - Covered by later work (core redraw).
+   * - L2
+     - high
+     - The strap check reads source metal1 area over width, averaged per
+       device, and misses extra vias, wide straps, joined sources and drains.
+     - Not fixed here; the check that reads the strap is changed only to find
+       the labelled common nodes NS and PS.
+     - Covered by later work (core redraw, per-finger strap resistance).
+   * - L3
+     - medium
+     - The strap tests draw one single-gate finger per device with a straight
+       strap only.
+     - Not fixed here.
+     - Covered by later work (core redraw).
+   * - L4
+     - medium
+     - Guard rings are tied to metal only at the row ends, about 2.2 kohm
+       from the middle of a tail row.
+     - Not fixed here.
+     - Covered by later work (core redraw).
+   * - L5
+     - medium
+     - The tail rows face away from their pairs, so NS and PS run 33 um and
+       36 um of metal3 beside IBN and IBP.
+     - Not fixed here.
+     - Covered by later work (core redraw).
+   * - D1
+     - high
+     - The input core's saturation is held on no layout run, and its
+       schematic-core miss at ff_hot had no line in signoff/pending.
+     - The p pair near VSS runs at the edge of saturation by design
+       (doc/input_stage.rst, section 2.3) and is judged by the
+       follower-error, gm_flatness and near-rail UGB rows.
+     - The line core_saturation in signoff/pending with the figure of
+       ``make schematic-core`` (doc/runs.rst, section 12).
+   * - D2
+     - medium
+     - Figures in the documents no longer held for the circuit, and rows
+       cited runs made before later changes of the cells.
+     - Not fixed here beyond the documents this work touches; each section
+       of doc/runs.rst names the commit that made it.
+     - Covered by later work (documents).
+   * - D3
+     - medium
+     - The documents said that the core passes DRC without saying that
+       antenna rules are not run and density rules are not run on it, and
+       the README said that the crossing misses make the verdict OPEN.
+     - Both are stated plainly in the README and the datasheet; the README
+       says that signoff judges only the listed rows at the crossings.
+     - README, section "Sign-off"; the datasheet's layout section.
+   * - D4
+     - medium
+     - Six library modules open with a summarising docstring, ruled titles
+       differ between files, and the review table strings facts with
+       semicolons.
+     - Not fixed here.
+     - Covered by later work (documents).
+
+6. Review of the second-stage plan
+==================================
+
+The plan for this stage was read against the specification by one reviewer
+who worked each case by hand. Its findings and the row or run that covers
+each are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 30 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Q1
+     - high
+     - At ff, 85 C, 1.62 V the PMOS source and cascode above GP need about
+       0.35 V, while the output PMOS's Vsg gives 0.27 to 0.32 V; below the p
+       pair at 0.15 V the room is about 0.28 V against 0.35 V.
+     - The folding drop follows the output PMOS's Vsg through a transistor
+       replica; the p pair near VSS runs at the edge of saturation by design.
+     - Row headroom_saturation, still missed at ff_hot (14.7 mV fast and
+       26.7 mV in low power in run 12), with three attempts on the new
+       structure in doc/attempts/headroom_saturation.rst and a line in
+       signoff/pending; follower_error_fast and follower_error_low (0.87 mV
+       and 0.82 mV at most in run 12) and make crossings (doc/runs.rst,
+       section 13).
+   * - Q2
+     - high
+     - Near a rail the doubled tail in one device of a pair exceeds a 15 uA
+       summing source during the locked step, cutting a folded branch off.
+     - Near VDD each PMOS folding node gets 1.5 times the p switch current.
+       Near VSS the NMOS mirror would need about 50 uA, which the room below
+       DP does not allow, so the static case there stays open.
+     - Rows settle_near_vss_fast, settle_near_vdd_fast, settle_near_vss_low
+       and settle_near_vdd_low with the full trim code of either sign (at
+       most 0.21 us fast and 0.84 us in low power in run 12); the near-VSS
+       static case as the line fold_near_vss in signoff/pending.
+   * - Q3
+     - high
+     - With the switches inside the core the overlap bench would read 50% by
+       design, and the core's devices cannot be told apart on extraction.
+     - Switches and steering mirrors sit in gm_steering, outside the core;
+       the overlap is each tail's share in its own pair.
+     - Row overlap on the extracted core in both configurations, and the
+       project's rows overlap_low and overlap_mismatch.
+   * - Q4
+     - medium
+     - A 1:1 hand-over spreads gm by about 1.27 on the pairs' slope factors,
+       and unequal ratios make the steering loop a positive loop.
+     - kp = 0.8 and kn = 2.4, set from the slope factors and the reference's
+       share, then on the gm bench.
+     - Row gm_flatness (1.31 at most in run 12); the start-up rows with the
+       supply ramp in both ranges and IREF early and late.
+   * - Q5
+     - medium
+     - Raising the output-stage gm for 22 pF needs about twice the output
+       current, which in low power passes 100 uA.
+     - Not fixed here.
+     - Covered by later work (loop margins and compensation).
+
+7. Review of the constant-gm design plan
+=======================================
+
+The design section for this stage (doc/input_stage.rst), with the structure
+chosen above GP, was read before any sizing by one reviewer who had only the
+specification and that plan and who worked concrete cases by hand. The plan
+was fixed after its findings, and the built design differs from the plan as
+the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 30 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - Copies of the steered current through the PMOS cascodes raise V(DN)
+       and close the headroom above GP near the rails.
+     - Copies come only from the p switch (1.5 times into each PMOS folding
+       node), and the class-AB replica twins carry half of each copy. With
+       copies of 2.5 from both switches the follower error was 10.4 mV at
+       ff_hot.
+     - follower_error_fast and follower_error_low at the five corners;
+       headroom_saturation; doc/design_notes.rst, note 22.
+   * - S2
+     - medium
+     - The gm over Id ratios hold only in weak inversion, and the doubled
+       pair moves toward moderate inversion, so ratios from hand estimates
+       will not flatten gm.
+     - The ratios were set on the gm bench (kp = 0.8, kn = 2.4).
+     - Row gm_flatness at the five corners in both ranges.
+   * - S3
+     - medium
+     - The trim range depends on the stage's gm, which the steering moves.
+     - The trim range rows were rerun on the steered stage.
+     - Rows trim_range and trim_range_low (at least 9.07 mV and 8.94 mV in
+       run 12, against 8 mV).
+   * - S4
+     - medium
+     - The switch references sit on a cliff: the 0.9 pulling current comes
+       from another line, and mismatch could push a reference past it.
+     - The pulling current now comes from the replica's own line, at least
+       11% from the cliff at every corner in both ranges.
+     - Rows overlap, overlap_low and overlap_mismatch (twenty samples at tt
+       in both ranges); doc/design_notes.rst, note 24.
+   * - S5
+     - medium
+     - The divider from the replica's Vsg loads its node and does not scale
+       with RANGE.
+     - The Vsg is turned into a current through a resistor that RANGE
+       scales by four, and mirrored into the cascode bias replica.
+     - Rows headroom_folding and headroom_saturation; make crossings.
+   * - S6
+     - medium
+     - Steering diodes near zero current settle slowly after the supply
+       ramp.
+     - A standing current of about 3% of a tail through each diode.
+     - The start-up rows, IREF late included (11.9 us at most in run 12);
+       doc/design_notes.rst, note 23.
+   * - S7
+     - low
+     - The NMOS folding drop is still I*R, so it moves with the passives.
+     - Not changed; the NMOS side meets the locked corners.
+     - headroom_folding and make crossings (doc/runs.rst, section 13).
+   * - S8
+     - low
+     - The folding node's pole from the W/L 400 cascode (about 1.4 pF, near
+       28 MHz) is not in the budget.
+     - Not changed here.
+     - pm_fast and pm_low (at least 63.1 and 69.1 deg in run 12); the loop
+       margins are later work.
+   * - S9
+     - low
+     - Mismatch of the copies adds offset and noise near the rails, and the
+       THD with mismatch is not run.
+     - Not changed here.
+     - Not covered: no mismatch run near the rails and no THD run with
+       mismatch was made.

@@ -188,7 +188,7 @@ set risers {
     VSS {0 0}  NS {1 1}  DN1 {2 {}}  DN2 {{} 2}  INN {3 {}}  INP {{} 3}
     IBN {4 {}} PS {5 5}  DP1 {6 {}}  DP2 {{} 6}  IBP {7 {}}  VDD {8 8}
 }
-set ports {VDD VSS INP INN IBN IBP DN1 DN2 DP1 DP2}
+set ports {VDD VSS INP INN IBN IBP DN1 DN2 DP1 DP2 NS PS}
 set tracks [lsort -unique $tracks]
 set outer [expr {3.5 * [lindex $geom(ntail) 4] + 2.0}]
 

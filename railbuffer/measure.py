@@ -281,7 +281,7 @@ def startup_settling(t, vdd, currents, level=1.62, share=0.1, floor=10e-9):
     branches = {}
     for name, values in currents.items():
         values = _signal(name, values, t)
-        final = _time_mean(t, values, t[-1] - 0.01 * span, t[-1])
+        final = final_value(t, values)
         if abs(final) >= floor:
             branches[name] = (values, final)
     if not branches:
@@ -300,6 +300,56 @@ def startup_settling(t, vdd, currents, level=1.62, share=0.1, floor=10e-9):
         if leave > worst_leave:
             worst_name, worst_leave = name, leave
     return float(worst_leave - start), worst_name, len(branches)
+
+
+def final_value(t, values, share=0.01):
+    """Time mean of values over the last share of the record.
+
+    Trapezoidal integration can leave a capacitor current alternating in sign
+    from one step to the next once the step is constant, so an end value is
+    taken as a mean and never at a single point.
+    """
+    t = _time(t)
+    values = _signal("signal", values, t)
+    share = _scalar("share", share, positive=True)
+    if share > 1:
+        raise ValueError(f"share {share:g} exceeds the record")
+    return float(_time_mean(t, values, t[-1] - share * (t[-1] - t[0]), t[-1]))
+
+
+def end_current_error(end, idle):
+    """Supply current at the end of a ramp less the idle one, over the idle one.
+
+    Both keep the sign of the source current, so a reversed current reads far
+    below -1 instead of passing as an equal magnitude.
+    """
+    end = _scalar("end current", end)
+    idle = _scalar("idle current", idle)
+    if idle == 0:
+        raise ValueError("idle current is zero")
+    return (end - idle) / idle
+
+
+def changed_branches(end, idle, floor=10e-9):
+    """Names counted as branches in one state and not the other, sorted.
+
+    end and idle map the same current names to their values, and a current
+    counts as a branch where its magnitude is at least floor, as in
+    startup_settling.
+    """
+    floor = _scalar("floor", floor, positive=True)
+    if not end or not idle:
+        raise ValueError("no currents given")
+    if set(end) != set(idle):
+        missing = sorted(set(end) ^ set(idle))
+        raise ValueError(f"currents in one state only: {', '.join(missing[:5])}")
+    changed = []
+    for name in sorted(end):
+        at_end = abs(_scalar(f"{name} at the end", end[name])) >= floor
+        at_idle = abs(_scalar(f"{name} at idle", idle[name])) >= floor
+        if at_end != at_idle:
+            changed.append(name)
+    return changed
 
 
 # ----------------------------------------------------------------------------

@@ -8,7 +8,8 @@ its first via.  Its length is taken as area over width, where the width is
 that of the metal1 over the source diffusion, so a jog or a stub counts.  A
 device's strap length is the mean over its fingers, and each matched pair
 reports the difference of its two devices' means in um.  Shorted dummies are
-skipped.  Any missing layer, label or device raises ValueError.
+skipped.  Every net of a matched device, the common sources included, is found
+by its label, so any missing layer, label or device raises ValueError.
 """
 
 import math
@@ -29,12 +30,12 @@ LAYERS = {
 REQUIRED = ("diff", "poly", "licon", "li", "mcon", "met1")
 TEXTS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
-# (kind, gate, drain, source); None is a net that carries no label
+# (kind, gate, drain, source)
 PAIRS = {
-    "n_pair": (("nmos", "INN", "DN1", None), ("nmos", "INP", "DN2", None)),
-    "p_pair": (("pmos", "INN", "DP1", None), ("pmos", "INP", "DP2", None)),
-    "n_tail": (("nmos", "IBN", None, "VSS"), ("nmos", "IBN", "IBN", "VSS")),
-    "p_tail": (("pmos", "IBP", None, "VDD"), ("pmos", "IBP", "IBP", "VDD")),
+    "n_pair": (("nmos", "INN", "DN1", "NS"),  ("nmos", "INP", "DN2", "NS")),
+    "p_pair": (("pmos", "INN", "DP1", "PS"),  ("pmos", "INP", "DP2", "PS")),
+    "n_tail": (("nmos", "IBN", "NS",  "VSS"), ("nmos", "IBN", "IBN", "VSS")),
+    "p_tail": (("pmos", "IBP", "PS",  "VDD"), ("pmos", "IBP", "IBP", "VDD")),
 }
 
 
@@ -154,14 +155,13 @@ def device_strap(found, device):
     lengths = []
     for finger_kind, gate_name, gate_key, straps in found:
         names = sorted(name or "" for name, _, _ in straps)
-        if finger_kind != kind or gate_name != gate or names != sorted([drain or "", source or ""]):
+        if finger_kind != kind or gate_name != gate or names != sorted([drain, source]):
             continue
         if gate_key is not None and all(key == gate_key for _, _, key in straps):
             continue
         lengths.extend(length for name, length, _ in straps if name == source)
     if not lengths:
-        raise ValueError(f"no {kind} with gate {gate}, drain {drain or 'unlabelled'} "
-                         f"and source {source or 'unlabelled'} in the layout")
+        raise ValueError(f"no {kind} with gate {gate}, drain {drain} and source {source} in the layout")
     if not all(length > 0 for length in lengths):
         raise ValueError(f"a source of the {kind} with gate {gate} has no metal1 strap")
     return sum(lengths) / len(lengths)

@@ -18,7 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from railbuffer.measure import (crossing_time, crossover, gain_margin,  # noqa: E402
+from railbuffer.measure import (changed_branches, crossing_time, crossover,  # noqa: E402
+                                end_current_error, final_value, gain_margin,
                                 startup_settling, step_settling, tian_loop_gain)
 from railbuffer.rawfile import read_raw  # noqa: E402
 
@@ -349,16 +350,72 @@ def test_startup_slowest_branch_in_both_orders():
         assert count == 2
 
 
-def test_post_startup_end_to_end(tmp_path):
+IDLE = {"i(@m.xfast[id])": 20e-6, "i(@m.xslow[id])": -5e-6, "i(@m.xleak[id])": 1e-12,
+        "i(vdd)": -1e-3}
+
+
+def startup_run(folder, idle=None, plotname="Operating Point"):
+    """startup.raw from startup_record and idle.raw holding one point a vector."""
     t, vdd, currents = startup_record()
-    vectors = {"time": t[::10], "v(vdd)": vdd[::10], "i(vdd)": np.full(len(t[::10]), 1e-3)}
+    vectors = {"time": t[::10], "v(vdd)": vdd[::10], "i(vdd)": np.full(len(t[::10]), -1e-3)}
     vectors.update({name: values[::10] for name, values in currents.items()})
-    write_raw(tmp_path / "startup.raw", "Transient Analysis", vectors)
+    write_raw(folder / "startup.raw", "Transient Analysis", vectors)
+    idle = dict(IDLE if idle is None else idle)
+    write_raw(folder / "idle.raw", plotname, {name: [value] for name, value in idle.items()})
+
+
+def test_post_startup_end_to_end(tmp_path):
+    startup_run(tmp_path)
     done = run_post("post_startup", tmp_path)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == pytest.approx({"settle_us": 10 * math.log(5), "branches": 2,
-                                                  "final_iq_ua": 1000}, rel=0.01)
-    assert "slowest: i(@m.xslow[id])" in done.stdout.splitlines()
+    result = figures(done.stdout)
+    assert result.pop("end_current_pct") == pytest.approx(0, abs=1e-9)
+    assert result == pytest.approx({"settle_us": 10 * math.log(5), "branches": 2, "final_iq_ua": 1000,
+                                    "idle_iq_ua": 1000, "end_branch_changes": 0}, rel=0.01)
+    lines = done.stdout.splitlines()
+    assert "slowest: i(@m.xslow[id])" in lines
+    assert "counted at one state only: none" in lines
+
+
+@pytest.mark.parametrize("idle_supply, expected", [(-0.98e-3, 100 / 49), (-1.02e-3, -100 / 51)])
+def test_post_startup_end_current_against_idle(tmp_path, idle_supply, expected):
+    startup_run(tmp_path, dict(IDLE, **{"i(vdd)": idle_supply}))
+    done = run_post("post_startup", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["end_current_pct"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_post_startup_names_branches_of_another_state(tmp_path):
+    # xslow off and xleak on at idle: the ramp ended elsewhere
+    startup_run(tmp_path, dict(IDLE, **{"i(@m.xslow[id])": 2e-9, "i(@m.xleak[id])": -50e-9}))
+    done = run_post("post_startup", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["end_branch_changes"] == 2
+    assert "counted at one state only: i(@m.xleak[id]) i(@m.xslow[id])" in done.stdout.splitlines()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_idle", "idle.raw: cannot read"),
+    ("transient", "an operating point expected"),
+    ("unsaved", "i(@m.xslow[id]) missing"),
+    ("idle_only", "saved at idle only: i(@m.xextra[id])"),
+    ("nan", "idle current must be finite")])
+def test_post_startup_fails_on_idle_record(tmp_path, case, message):
+    idle, plotname = dict(IDLE), "Operating Point"
+    if case == "transient":
+        plotname = "Transient Analysis"
+    elif case == "unsaved":
+        del idle["i(@m.xslow[id])"]
+    elif case == "idle_only":
+        idle["i(@m.xextra[id])"] = 1e-6
+    elif case == "nan":
+        idle["i(vdd)"] = float("nan")
+    startup_run(tmp_path, idle, plotname)
+    if case == "no_idle":
+        (tmp_path / "idle.raw").unlink()
+    done = run_post("post_startup", tmp_path)
+    assert done.returncode != 0
+    assert message in done.stderr
 
 
 @pytest.mark.parametrize("case", ["never_settles", "no_supply", "all_below_floor", "nan"])
@@ -377,9 +434,9 @@ def test_startup_fails(case):
 
 
 def test_post_startup_fails_without_supply_current(tmp_path):
-    t, vdd, currents = startup_record()
-    vectors = {"time": t[::10], "v(vdd)": vdd[::10]}
-    vectors.update({name: values[::10] for name, values in currents.items()})
+    startup_run(tmp_path)
+    vectors, _ = read_raw(tmp_path / "startup.raw")
+    del vectors["i(vdd)"]
     write_raw(tmp_path / "startup.raw", "Transient Analysis", vectors)
     done = run_post("post_startup", tmp_path)
     assert done.returncode != 0
@@ -387,10 +444,90 @@ def test_post_startup_fails_without_supply_current(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# End state after start-up
+# ============================================================================
+
+def test_final_value_of_a_ramp():
+    t = np.linspace(0.0, 1e-3, 1001)
+    assert final_value(t, 2.0 * t) == pytest.approx(2 * 0.995e-3, rel=1e-9)
+    assert final_value(t, 2.0 * t, share=0.1) == pytest.approx(2 * 0.95e-3, rel=1e-9)
+
+
+def test_final_value_averages_out_trapezoidal_ringing():
+    t = np.linspace(0.0, 1.0, 10001)
+    ringing = 5e-6 + 1e-6 * (-1.0) ** np.arange(t.size)
+    assert abs(ringing[-1] - 5e-6) == pytest.approx(1e-6)
+    assert final_value(t, ringing) == pytest.approx(5e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "time_backwards", "missing", "no_share", "wide_share"])
+def test_final_value_fails(case):
+    t = np.linspace(0.0, 1e-3, 1001)
+    values, share = 2.0 * t, 0.01
+    if case == "nan":
+        values[-3] = np.nan
+    elif case == "short":
+        values = values[:-1]
+    elif case == "time_backwards":
+        t[-2], t[-1] = t[-1], t[-2]
+    elif case == "missing":
+        values = None
+    elif case == "no_share":
+        share = 0
+    elif case == "wide_share":
+        share = 2
+    with pytest.raises(ValueError):
+        final_value(t, values, share)
+
+
+def test_end_current_error_in_both_orders():
+    assert end_current_error(-1.02e-3, -1e-3) == pytest.approx(0.02, rel=1e-9)
+    assert end_current_error(-1e-3, -1.02e-3) == pytest.approx(-0.02 / 1.02, rel=1e-9)
+    assert end_current_error(-2e-3, -1e-3) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_end_current_error_keeps_the_sign():
+    assert end_current_error(1e-3, -1e-3) == pytest.approx(-2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("end, idle", [(-1e-3, 0.0), (float("nan"), -1e-3), (-1e-3, None),
+                                       ("1e-3 uA", -1e-3)])
+def test_end_current_error_fails(end, idle):
+    with pytest.raises(ValueError):
+        end_current_error(end, idle)
+
+
+def test_changed_branches_by_magnitude():
+    end = {"a": 20e-9, "b": 5e-9, "c": -1e-6, "d": -10e-9, "e": 3e-9}
+    idle = {"a": -20e-9, "b": 15e-9, "c": 2e-9, "d": 10e-9, "e": -4e-9}
+    assert changed_branches(end, idle) == ["b", "c"]
+    assert changed_branches(idle, end) == ["b", "c"]
+    assert changed_branches(end, idle, floor=3.5e-9) == ["c", "e"]
+
+
+@pytest.mark.parametrize("case", ["missing", "extra", "nan", "empty", "garbled"])
+def test_changed_branches_fails(case):
+    end = {"a": 20e-9, "b": 5e-9}
+    idle = {"a": 20e-9, "b": 5e-9}
+    if case == "missing":
+        del idle["b"]
+    elif case == "extra":
+        end["c"] = 1e-6
+    elif case == "nan":
+        end["a"] = float("nan")
+    elif case == "empty":
+        end, idle = {}, {}
+    elif case == "garbled":
+        idle["b"] = "5n"
+    with pytest.raises(ValueError):
+        changed_branches(end, idle)
+
+
+# ----------------------------------------------------------------------------
 # Input core margins from its nets
 # ============================================================================
 
-CORE_NETS = {"vdd": 1.8, "xdut.xpairs.ns": 0.4, "xdut.xpairs.ps": 1.1,
+CORE_NETS = {"vdd": 1.8, "xdut.ns": 0.4, "xdut.ps": 1.1,
              "xdut.dn1": 1.62, "xdut.dn2": 1.6, "xdut.dp1": 0.2, "xdut.dp2": 0.25}
 
 
@@ -438,12 +575,12 @@ def test_headroom_figures_read_the_core_at_its_nets():
 def test_headroom_figures_fail(case):
     vectors = headroom_record()
     if case == "no_ns":
-        del vectors["v(xdut.xpairs.ns)"]
+        del vectors["v(xdut.ns)"]
     elif case == "core_by_name":
         stem = "v(@m.xdut.xpairs.xmn1.msky130_fd_pr__nfet_01v8_lvt"
         vectors[f"{stem}[vds])"] = vectors[f"{stem}[vdsat])"] = vectors["v(vdd)"]
     elif case == "nan":
-        vectors["v(xdut.xpairs.ps)"][300] = np.nan
+        vectors["v(xdut.ps)"][300] = np.nan
     with pytest.raises(ValueError):
         bench_script("post_headroom").headroom_figures(vectors)
 

@@ -15,6 +15,7 @@ if str(ROOT) not in sys.path:
 from railbuffer import straps  # noqa: E402
 
 N_PAIR = {"n_pair": straps.PAIRS["n_pair"]}
+COMMON = ("NS", "PS")
 FULL = [device + (3.0,) for pair in straps.PAIRS.values() for device in pair]
 
 
@@ -22,10 +23,11 @@ FULL = [device + (3.0,) for pair in straps.PAIRS.values() for device in pair]
 # Layout drawing
 # ============================================================================
 
-def draw(path, devices, skip=None):
+def draw(path, devices, skip=None, common_label=True):
     """One finger per device, side by side, with its source strap run down.
 
-    The unlabelled sources are joined on metal2 below the row.
+    As in the drawn stage, a common source (NS, PS) is joined on metal2 below
+    the row and carries its label there only, away from every strap.
     """
     layout = db.Layout()
     layout.dbu = 0.001
@@ -35,9 +37,8 @@ def draw(path, devices, skip=None):
         if name != skip:
             top.shapes(layout.layer(*straps.LAYERS[name])).insert(db.DBox(x0, y0, x1, y1))
 
-    def label(text, x, y):
-        if text:
-            top.shapes(layout.layer(*straps.TEXTS["met1"])).insert(db.DText(text, x, y))
+    def label(text, x, y, layer="met1"):
+        top.shapes(layout.layer(*straps.TEXTS[layer])).insert(db.DText(text, x, y))
 
     def stack(x, y, cut="licon"):
         box(cut, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
@@ -62,11 +63,21 @@ def draw(path, devices, skip=None):
 
         stack(x + 1.2, 1.0)
         box("met1", x + 1.05, -strap, x + 1.35, 2.0)
-        label(source, x + 1.2, 1.0)
         box("via1", x + 1.125, -strap + 0.05, x + 1.275, -strap + 0.2)
-        box("met2", x + 1.05, -strap if source else -12.0, x + 1.35, -strap + 0.25)
+        if source in COMMON:
+            box("met2", x + 1.05, -12.0, x + 1.35, -strap + 0.25)
+        else:
+            box("met2", x + 1.05, -strap, x + 1.35, -strap + 0.25)
+            label(source, x + 1.2, 1.0)
 
-    box("met2", -1.0, -12.0, len(devices) * 5.0, -11.5)
+    # common source buses
+    for net in COMMON:
+        xs = [index * 5.0 for index, device in enumerate(devices) if device[3] == net]
+        if xs:
+            box("met2", xs[0] + 1.05, -12.0, xs[-1] + 1.35, -11.5)
+            if common_label:
+                label(net, xs[-1] + 1.2, -11.75, "met2")
+
     layout.write(str(path))
     return path
 
@@ -105,6 +116,11 @@ def test_missing_layer_fails(tmp_path, layer):
         straps.measure(draw(tmp_path / "layer.gds", pair(3.0, 3.0), skip=layer), N_PAIR)
 
 
+def test_unlabelled_common_source_fails(tmp_path):
+    with pytest.raises(ValueError, match="source NS"):
+        straps.measure(draw(tmp_path / "unlabelled.gds", pair(3.0, 3.0), common_label=False), N_PAIR)
+
+
 def test_missing_device_fails(tmp_path):
     with pytest.raises(ValueError, match="INP"):
         straps.measure(draw(tmp_path / "single.gds", pair(3.0, 3.0)[:1]), N_PAIR)
@@ -127,10 +143,10 @@ def test_unreadable_file_fails(tmp_path):
 # ============================================================================
 
 NETLIST = """* extracted
-.subckt input_pairs VDD VSS INP INN IBN IBP DN1 DN2 DP1 DP2
-X0 DN1 INN ns VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
-X1 DN2 INP ns VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
-C0 ns VSS 1f
+.subckt input_pairs VDD VSS INP INN IBN IBP DN1 DN2 DP1 DP2 NS PS
+X0 DN1 INN NS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+X1 DN2 INP NS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+C0 NS VSS 1f
 .ends
 """
 
@@ -142,7 +158,7 @@ def test_netlist_count_matches(tmp_path):
 
 
 def test_netlist_count_differs(tmp_path):
-    (tmp_path / "cells.spice").write_text(NETLIST.replace("C0", "X2 DN1 INN ns VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5\nC0"))
+    (tmp_path / "cells.spice").write_text(NETLIST.replace("C0", "X2 DN1 INN NS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5\nC0"))
     layout = draw(tmp_path / "equal.gds", pair(3.0, 3.0))
     with pytest.raises(ValueError, match="3 transistors"):
         straps.check_netlist(layout, tmp_path / "cells.spice")

@@ -89,10 +89,44 @@ and the same command at ss_cold, and with the ranges bench at the five corners.
    low power (-22 mV at W = 10 um, 2 mV at W = 9 um). W = 8 um keeps 62.8 mV
    at the four other corners. Kept.
 
-3. Status
-=========
+3. Status of the first structure
+================================
 
-The row stays in signoff/pending with the figures above, and so do the
-crossing misses. A fix needs a change of structure rather than of size: a
-folding drop that follows the transistors' Vgs rather than a res_high_po
-value, and a p pair whose threshold does not fall as far at ff_hot.
+The opening figures and sections 1 and 2 are the history of the first
+structure, whose folding drop was I*R, up to commit 72e24f8. A fix needed a
+change of structure rather than of size: a folding drop that follows the
+transistors' Vgs rather than a res_high_po value, and a p pair whose
+threshold does not fall as far at ff_hot.
+
+4. Second structure: folding drop from the output PMOS's Vsg
+============================================================
+
+The folding drop now follows the output PMOS's Vsg through a transistor
+replica and a ratio of resistors, and the constant-gm stage adds steered
+current near each rail (doc/input_stage.rst, sections 1.4 and 2.2). The six
+attempts above do not count toward this structure. The attempts on it, with
+the least margin at ff_hot (schematic of every block, input at 0.15 V):
+
+1. Copies of 2.5 times both switch currents into all four folding nodes,
+   with wider PMOS sources and cascodes. The copies through the PMOS
+   cascodes raised V(DN) by about 0.1 V at ff_hot and closed the room above
+   GP; the follower error rose to 10.4 mV there. Dropped.
+2. Class-AB replica twins carrying half of each copy, copies from both
+   switches. Follower error 3.06 mV at ff_hot; the NMOS mirror would carry
+   about 50 uA near VSS and ran in triode. Dropped.
+3. Copies of 1.5 times the p switch current into the PMOS folding nodes
+   only, the cascode bias replica's current 1.25 times the replica Vsg's,
+   and the NMOS mirror resplit. 14.1 mV fast and 24.4 mV in low power, on
+   xsum.xmb2a and xsum.xmc1 near VSS; the fold window (150 mV or more) and
+   the PMOS cascode's window are about 6 mV apart at ff_hot near VSS.
+4. With kn raised to 2.4 for gm_flatness (doc/design_notes.rst, note 25) and
+   the NMOS mirror's fast-range part widened from W/L 6.5 to 8.5: 15.8 mV
+   fast and 17.2 mV in low power, on xsum.xmc1 and xsum.xmb2a near VSS, with
+   57 mV or more at the other four corners (doc/runs.rst, section 12).
+
+At ff_hot near VSS the p pair's source PS sits about 0.31 V above VSS, and
+the p pair, the NMOS mirror and the fold row share it; above GP the output
+PMOS's Vsg of about 0.29 V holds the PMOS source, its cascode and the fold
+row. Both budgets are a few tens of millivolts short of two devices at 50 mV
+of margin each at that corner. The row stays in signoff/pending with the
+figures of the sign-off run that the datasheet cites.

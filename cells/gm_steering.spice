@@ -1,0 +1,118 @@
+* ----------------------------------------------------------------------------
+* gm_steering.spice  constant-gm current switches and steering mirrors
+* ----------------------------------------------------------------------------
+
+.subckt gm_steering VDD VSS NS PS IBN IBP DN1 DN2 RP1 VABP RN1 VABN
+
+* ============================================================================
+* p switch reference
+* ============================================================================
+* A quarter of the p tail on its own line, pulled toward triode by a smaller
+* device of the same line, so node AP sits a few kT/q below VDD, where the
+* tail starts to lose current. The smaller device's drain sits about 1.3 V
+* further from its source, and drain-induced barrier lowering raises its
+* current, so with a width ratio of 0.73 (0.8 on the n side) the ratio read
+* at the five corners in both ranges is 0.78 to 0.89, at least 11% from the
+* ratio of one where the reference jumps. The switch then holds the tail at
+* that share of its current. Taking that current from the other line left the
+* reference on that cliff: at ff, -40 C in low power the two lines differ by
+* 7% and the n reference jumped to 1.04 V.
+XMRPT  AP    IBP   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=10 L=4 nf=2 ad=2.9 as=2.9 pd=22.58 ps=22.58
+* the switch's density at a quarter of the tail
+XMRPS  VREFP VREFP AP    AP   sky130_fd_pr__pfet_01v8_lvt W=18 L=1 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32
+* 0.73 of the replica tail's width, same type, length and line
+XMRPR  RPM   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=7.3 L=4 nf=2 ad=2.117 as=2.117 pd=17.18 ps=17.18
+* 1:1 sink into VREFP, L = 4 for matching at 0.6 uA in low power
+XMRPM  RPM   RPM   VSS   VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=18.58 ps=18.58
+XMRPK  VREFP RPM   VSS   VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=18.58 ps=18.58
+
+* ============================================================================
+* n switch reference
+* ============================================================================
+* the mirror image of the p reference, on the n tail's line
+XMRNT  AN    IBN   VSS   VSS  sky130_fd_pr__nfet_01v8 W=10 L=4 nf=2 ad=2.9 as=2.9 pd=22.58 ps=22.58
+* the switch's density at a quarter of the tail
+XMRNS  VREFN VREFN AN    VSS  sky130_fd_pr__nfet_01v8_lvt W=18 L=0.5 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32
+* 0.8 of the replica tail's width, same type, length and line
+XMRNR  RNM   IBN   VSS   VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=18.58 ps=18.58
+* 1:1 source into VREFN, L = 4 for matching at 0.6 uA in low power
+XMRNM  RNM   RNM   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=2.32 as=2.32 pd=18.58 ps=18.58
+XMRNK  VREFN RNM   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=2.32 as=2.32 pd=18.58 ps=18.58
+
+* ============================================================================
+* Standing currents
+* ============================================================================
+* About 3% of a tail through each steering diode, so that the mirrors never
+* sit in cutoff. A diode at a few pA took milliseconds to settle after the
+* supply ramp, and at 1% the copy diode still took 23.6 us in low power at
+* ss, -40 C with the reference arriving late.
+XMSTP  SWP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=1.3 L=4 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMSTN  SWN   IBN   VSS   VSS  sky130_fd_pr__nfet_01v8 W=1.3 L=4 ad=0.377 as=0.377 pd=3.18 ps=3.18
+
+* ============================================================================
+* Switches
+* ============================================================================
+* two pair devices wide, n-well on PS like the p pair
+XMSWP  SWP   VREFP PS    PS   sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=16 ad=23.2 as=23.2 pd=161 ps=161
+XMSWN  SWN   VREFN NS    VSS  sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=16 ad=23.2 as=23.2 pd=161 ps=161
+
+* ============================================================================
+* p switch current into NS
+* ============================================================================
+* diode at the switch's full current, lvt so that SWP stays low and the
+* switch keeps its drain room with PS near VDD - 0.3 V
+XMKPD  SWP   SWP   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* kp = 0.8: the n pair near VDD gets (1 + 0.8 x 0.8) times its tail, about
+* the p pair's gm over Id against the n pair's. More raised the gm near VDD
+* above the mid-supply figure at tt.
+XMKPN  NS    SWP   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* 1:1 into the copy diode below
+XMKPC  CPD   SWP   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+
+* ============================================================================
+* n switch current into PS
+* ============================================================================
+* diode at the switch's full current, same type and length as its copy;
+* SWN sits about 0.5 V below VDD, far above the n switch's source
+XMKND  SWN   SWN   VDD   VDD  sky130_fd_pr__pfet_01v8  W=80 L=1 nf=16 ad=23.2 as=23.2 pd=161 ps=161
+* kn = 2.4: the p pair near VSS gets (1 + 2.4 x 0.8) times its tail, for the
+* n pair's gm over Id against the p pair's and for the p pair's loss of
+* gm per current at 0.15 V, where it sits at the edge of saturation at ff,
+* 85 C (1.8 and 2.0 left gm_flatness at 1.50 and 1.37 there).
+XMKNP  PS    SWN   VDD   VDD  sky130_fd_pr__pfet_01v8  W=192 L=1 nf=32 ad=55.7 as=55.7 pd=386 ps=386
+
+* ============================================================================
+* Copies into the summing nodes
+* ============================================================================
+* 1.5 times the p switch current into DN1 and DN2, so that near VDD a PMOS
+* folded branch keeps its idle current with the whole n pair current in one
+* device.
+* 1:1 diode of the p switch current, then 1.5 into each summing node
+XMCPD  CPD   CPD   VDD   VDD  sky130_fd_pr__pfet_01v8  W=80 L=1 nf=16 ad=23.2 as=23.2 pd=161 ps=161
+XMCP1  DN1   CPD   VDD   VDD  sky130_fd_pr__pfet_01v8  W=120 L=1 nf=24 ad=34.8 as=34.8 pd=242 ps=242
+XMCP2  DN2   CPD   VDD   VDD  sky130_fd_pr__pfet_01v8  W=120 L=1 nf=24 ad=34.8 as=34.8 pd=242 ps=242
+
+* ============================================================================
+* Class-AB twins follow the copies
+* ============================================================================
+* The copies also flow through the floating class-AB control, so half of
+* them is passed through each replica twin. Without it the control's added
+* current squeezed GP and GN together and the output current collapsed near
+* the rails.
+* 0.75 of the p switch current, half of each copy: PMOS part from CPD,
+* NMOS part from SWP
+XMTP1  RP1   CPD   VDD   VDD  sky130_fd_pr__pfet_01v8  W=60 L=1 nf=12 ad=17.4 as=17.4 pd=121 ps=121
+XMTP3  VABP  SWP   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt W=15 L=1 nf=3 ad=4.35 as=4.35 pd=31.7 ps=31.7
+XMTN1  VABN  CPD   VDD   VDD  sky130_fd_pr__pfet_01v8  W=60 L=1 nf=12 ad=17.4 as=17.4 pd=121 ps=121
+XMTN3  RN1   SWP   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt W=15 L=1 nf=3 ad=4.35 as=4.35 pd=31.7 ps=31.7
+
+* ============================================================================
+* Estimated wire loads
+* ============================================================================
+CW1 SWP   VSS 10f
+CW2 SWN   VSS 10f
+CW3 CPD   VSS 10f
+CW4 VREFP VSS 5f
+CW5 VREFN VSS 5f
+
+.ends gm_steering

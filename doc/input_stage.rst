@@ -1,0 +1,253 @@
+==============================================
+Constant-gm input stage and near-rail headroom
+==============================================
+
+This section holds the design of the constant-gm input stage and of the
+headroom above GP, with the budgets that set their sizes. The plan was written
+before any sizing and read by one reviewer (doc/design_review.rst, section
+"Review of the second-stage plan"); the text below is the plan as fixed after
+that review and after the first runs. Figures named "run 12" come from
+doc/runs.rst, section 12, on the schematic of every block; sign-off figures
+with the core extracted are in the datasheet.
+
+1 Constant-gm steering
+======================
+
+1.1 Principle
+-------------
+
+Both pairs run in weak inversion, so each pair's gm is its gm over Id times
+its current. With a tail current It in each pair, the stage's gm at
+mid-supply is (Gn + Gp) It, where Gn and Gp are the n and p pairs' gm over Id
+(about 24 and 20 per volt). Two current switches keep the sum near constant.
+
+- Near VDD a p switch (lvt PMOS, source PS) takes the p tail's current as the
+  common mode rises, and an NMOS mirror of ratio kp sinks kp times the switch
+  current from NS, so the n pair carries It (1 + kp r).
+- Near VSS an n switch (lvt NMOS, source NS) takes the n tail's current, and a
+  PMOS mirror of ratio kn sources kn times it into PS, so the p pair carries
+  It (1 + kn r).
+
+Here r is the share of its saturated current that a tail still delivers when
+its switch carries all of it (section 1.2). With a 1:1 hand-over the gm would
+spread by about 1.27 on the pairs' slope factors alone, so the ratios are set
+from the pairs' gm over Id: kp r near Gp / Gn and kn r near Gn / Gp, then
+adjusted on the gm bench. The built ratios are kp = 0.8 and kn = 2.4. kn sits
+above Gn / Gp because near VSS the doubled p pair runs toward moderate
+inversion and, at ff, 85 C, at the edge of saturation, so its gm per current
+falls: kn = 1.8 and 2.0 left the gm_flatness row at 1.50 and 1.37 at ff_hot,
+2.2 at 1.34, and 2.4 at 1.31.
+
+1.2 Switch references
+---------------------
+
+Each switch is two pair devices wide, so that with the whole tail in it its
+density equals a pair device's at half the tail. Its gate is biased from a
+replica of the pair's turn-off:
+
+- a quarter of the tail (the tail's type, length and gate line) is pulled
+  toward triode by a smaller device of the same type, length and line,
+  through a 1:1 mirror, so node A sits a few kT/q from the rail, where the
+  tail starts to lose current,
+- a replica switch at the switch's density, as a diode from node A, gives the
+  reference VREFP = V(A) - Vsg (VREFN = V(A) + Vgs on the n side).
+
+When the switch carries the whole tail it holds the common source at V(A), so
+the real tail is never pushed further toward triode than the replica, and it
+delivers the share r of its current there.
+
+The plan drew the pulling current from the other tail's line at 0.9 of the
+quarter. The first runs showed that reference on a cliff (finding 4 of the
+review): once the pulling current exceeds the replica's saturated current,
+node A jumps to the far side and the switch conducts at mid-supply. At ff,
+-40 C in low power the two lines differ by 7%, VREFN rose to 1.04 V and the n
+switch took 2.2 of 2.6 uA at VDD/2. The pulling device now sits on the
+replica's own line. Its drain is about 1.3 V further from its source than the
+replica's, and drain-induced barrier lowering raises its current, so its
+width ratio is 0.73 on the p side and 0.8 on the n side and the read ratio r
+is 0.78 to 0.89 at the five corners in both ranges, at least 11% from the
+ratio of one. Rows overlap_low and overlap_mismatch hold the same overlap
+figure in low power and over twenty mismatch samples in both ranges at
+typical.
+
+In weak inversion the switch's share of a tail is s = x / (1 + x) with
+x = exp((VCM - VREF) / (n Ut)), so the hand-over runs from 10% to 90% of the
+tail over 4.4 n Ut (0.11 V at -40 C, 0.18 V at 85 C). The pairs bench prints
+the hand-over edges, where a pair holds 90% of its own tail (run 12).
+
+1.3 Steering loop
+-----------------
+
+The path PS, p switch, NMOS mirror, NS, n switch, PMOS mirror and back to PS
+is a positive loop of gain kp sp kn sn, where sp and sn are the incremental
+switch shares. With both switches fully on and the tails at their share r,
+the loop gain would be kp kn r^2, about 1.3. At full supply the two
+hand-overs lie apart (the pairs bench's window edges, run 12), where sp sn is
+below 1e-3, so the loop gain stays far below one at every common mode. Only
+during the supply ramp can both switches conduct together. The start-up rows
+therefore hold the end state of three ramps against the quiescent bench at
+the same corner and range: supply and reference together, the reference
+present before the supply, and the reference arriving 5 us after the supply
+crosses 1.62 V, each in both ranges (rows startup_end_current,
+startup_end_branches and their iref_early and iref_late twins). Every one
+ends within 2% of the quiescent supply current with the same set of counted
+branches, so no second state was found.
+
+About 3% of a tail flows as a standing current through each steering diode,
+so that no mirror sits in cutoff. At a few pA a diode took milliseconds to
+settle after the ramp, and at 1% the copy diode still took 23.6 us in low
+power at ss, -40 C with the reference arriving late; at 3% the slowest case
+settles in 11.9 us.
+
+1.4 Folded branches near a rail
+-------------------------------
+
+Near VDD the n pair carries It (1 + kp r), and during a large step one device
+can carry all of it. A summing source of 15 uA with a branch idle at 10 uA
+would then be cut off. The steering cell feeds each PMOS summing node DN1 and
+DN2 a copy of 1.5 times the p switch current, so that each PMOS folded branch
+keeps its idle current with the whole n pair current in one device.
+
+The plan also fed copies of both switches to both sides. The review (finding
+1) and the first runs showed that copies through the PMOS cascodes raise
+V(DN) and close the room above GP, and that the copies also flow through the
+floating class-AB control, whose added current squeezed GP and GN together
+and collapsed the output current near the rails. The built cell therefore
+copies only the p switch, and passes half of each copy through each class-AB
+replica twin (RP1 and RN1 of the bias cell), so the control's current stays
+at its design value.
+
+Near VSS the p pair carries It (1 + kn r), about 31 uA fast, and the NMOS
+side of the summing stage is a mirror slaved to the left branch, not a pair
+of sources. Keeping its right branch at its idle current with the whole p
+pair current in one device would need the mirror to carry about 50 uA, which
+the room below DP at ff, 85 C does not allow (section 2.3). The NMOS side near
+VSS is therefore judged by the near-VSS step rows (settle_near_vss_fast and
+settle_near_vss_low, a 0.5 V step into 0.15 V with the full trim code of
+either sign), which hold with wide margins in run 12, and its static margin
+is reported as a miss in signoff/pending.
+
+1.5 Low-power range
+-------------------
+
+Tails and summing sources fall by four with RANGE, and so do the replicas of
+section 1.2, which follow the same bias lines. Densities then fall by four,
+so the references move by n Ut ln 4 (about 0.05 V), which moves both
+hand-overs by the same amount and changes no ratio. The read ratio r rises by
+about 0.05 in low power, which the margin of section 1.2 includes.
+
+2 Headroom above GP
+===================
+
+2.1 Budget at ff, 85 C, 1.62 V
+------------------------------
+
+The PMOS source and cascode lie between VDD and GP, and the room is the
+output PMOS's Vsg, 0.338 V at idle at ff_hot and about 0.29 V with the input
+at 0.15 V, where the output NMOS near its rail pushes GN and GP up. The
+folding drop D = VDD - V(DN) must hold three limits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Limit
+     - Condition
+     - At ff_hot
+   * - headroom_folding (own row)
+     - D of at least 150 mV
+     - D >= 0.150 V
+   * - PMOS source in saturation by 50 mV
+     - D >= Vdsat(source) + 0.05 V
+     - D >= 0.152 V with W/L 60 at L = 2 (Vdsat 0.102 V)
+   * - PMOS cascode in saturation by 50 mV near VSS
+     - D <= Vsg(out) - Vdsat(cascode) - 0.05 V
+     - D <= 0.171 V with lvt W/L 400 at L = 1 (Vdsat 0.069 V)
+
+The window at ff_hot is about 20 mV wide, where the first product cut's drop
+of I*R (185 mV at ff_hot, 213 mV with high passives) lies above it. Even with
+the widest devices the window cannot take the res_high_po spread of plus or
+minus 14%, so the drop must follow a transistor voltage.
+
+2.2 Structure built
+-------------------
+
+The room above GP is itself a transistor voltage, the output PMOS's Vsg. The
+folding drop is therefore made a fixed fraction of that voltage:
+
+- a copy of the class-AB PMOS twin, at the twin's density and split like it
+  into a quarter and three quarters that RANGE turns off, holds node VX one
+  output Vsg below VDD,
+- VX over a res_high_po of 100 k in the fast range (400 k in low power) sets a
+  current, which an NMOS mirror copies 1.25 times into the PMOS cascode's
+  bias replica,
+- the replica sits below a res_high_po of 40 k (153 k in low power), so that
+  D = 1.25 Vsg(out) R2 / R1, half the output PMOS's Vsg in the fast range and
+  0.48 of it in low power. Only a ratio of resistors remains, so the drop
+  follows the transistors at either passive corner.
+
+The plan divided the replica's Vsg with two resistors instead. The review
+(finding 5) showed that the divider loads node RD and does not scale with
+RANGE, so the Vsg is now turned into a current.
+
+The summing sources are W/L 60 at L = 2 and the cascodes lvt W/L 400 at
+L = 1. A level shift between the summing-stage output and GP was rejected:
+at ss_cold the output pair's Vsg plus Vgs is already 1.31 V of the 1.62 V
+supply, and the class-AB control needs 0.3 V between the gates. An output
+PMOS with more Vsg at ff_hot fails the same sum at ss_cold.
+
+With the copies of section 1.4 the least saturation margin outside the core
+is 57 mV or more at four corners in both ranges (run 12). At ff_hot it is
+14.7 mV fast and 26.7 mV in low power, on the PMOS cascode xsum.xmc1 and the
+NMOS mirror xsum.xmb2a with the input at 0.15 V, where the fold window of
+section 2.1 and the room below DP of section 2.3 are both short by a few
+millivolts. The row stays in signoff/pending with its attempts in
+doc/attempts/headroom_saturation.rst.
+
+2.3 Below the p pair near VSS
+-----------------------------
+
+With the input at 0.15 V and the doubled tail, PS sits at 0.15 V plus the p
+pair's Vsg, about 0.31 V at ff_hot, while the NMOS mirror needs its Vdsat
+plus 50 mV and the fold row holds DP at least 150 mV above VSS. The p pair
+then keeps about 0.12 V across itself, at the edge of saturation (Vds equal
+to the model's Vdsat at ff_hot), by design. Its margin is reported by the
+core headroom bench and not held, and the pair near VSS is judged by the
+follower-error, gm-flatness and near-rail UGB rows, which all hold on the
+schematic (run 12). The NMOS side keeps its I*R drop.
+
+3 Rows and runs
+===============
+
+The table below lists the rows that judge this stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Bench
+   * - gm_flatness
+     - largest over least input gm, 0.15 V to VDD - 0.15 V, at most 1.35
+     - gm bench, loop closed at DC with the AC drive inside it, both ranges
+   * - ugb at 0.15 V and VDD - 0.15 V
+     - at least 5 MHz fast, 1 MHz in low power
+     - loop bench with its common mode set per run
+   * - near-rail steps
+     - 0.5 V step into 0.15 V and into VDD - 0.15 V, settled to 1 mV within
+       1 us fast and 4 us in low power, full trim code of either sign
+     - step bench with its end points and trim set per run
+   * - overlap, overlap_low, overlap_mismatch
+     - each tail's share in its own pair at VDD/2, at least 90%
+     - pairs bench, pair currents from the summing stage and switch currents
+       from gm_steering
+   * - start-up
+     - within 20 us, end supply current within 2% of the quiescent bench,
+       same branches as at idle, with IREF early and late
+     - start-up bench
+   * - follower error, headroom
+     - 3 mV and 50 mV at the five corners and at the four crossings
+     - follower and headroom benches, `make crossings`
+
+The THD stretch row on the model (1.2 Vpp about 0.9 V, crossing both
+hand-overs) must stay at or below -71.3 dBc, and the THD on transistors was
+run before and after the stage (doc/runs.rst, section 14).

@@ -16,14 +16,16 @@ them into the top cell.
  IREF ──► wilson_mirror ──► bias_distribution ──┬──► input_pairs ──► summing_stage ──► output_stage ──► OUT
             ▲ RANGE           ▲ RANGE           ├──► summing_stage       ▲    ▲              │
                                                 ├──► output_stage        │    └── trim_dac ◄─┼── TRIM5..0
-                                                └──► trim_dac         INP, INN   Cm1, Cm2 ◄──┘
+                                                ├──► trim_dac         INP, INN   Cm1, Cm2 ◄──┘
+                                                └──► gm_steering ◄──► NS, PS of input_pairs; DN1, DN2
 ```
 
 | Cell | Contents |
 |---|---|
 | wilson_mirror | improved four-transistor lvt NMOS Wilson mirror, M2 and M3 switched from four units to one by RANGE |
-| bias_distribution | lvt PMOS master, NMOS line, source and cascode bias with RANGE-switched resistors, class-AB replica stacks, trim master, core references |
+| bias_distribution | lvt PMOS master, NMOS line, source bias, PMOS cascode bias from the output PMOS's Vsg and NMOS cascode bias from RANGE-switched resistors, class-AB replica stacks, trim master, core references |
 | input_pairs | nfet_01v8_lvt and pfet_01v8_lvt pairs in weak inversion, L = 4 um tail mirrors, p pair in its own n-well |
+| gm_steering | constant-gm current switches on the pairs' common sources NS and PS, their references from replicas of each tail's turn-off, the steering mirrors (kp = 0.8 into NS, kn = 2.4 into PS) and copies of the p switch current into the PMOS folding nodes (`doc/input_stage.rst`) |
 | summing_stage | folded cascode with PMOS sources, PMOS and NMOS cascodes, NMOS mirror and floating current source, the mirror and source split into a quarter and a RANGE-switched rest |
 | output_stage | floating class-AB control and lvt output devices, each a quarter and a RANGE-switched rest so that every device keeps its density in both ranges, cascoded Miller capacitors of 1.5 pF each |
 | trim_dac | 31 unit sinks on VTRIM in 16-8-4-2-1 groups, sign steering into DN1 or DN2, off bits dumped to VDD |
@@ -38,7 +40,8 @@ each occurs. They were made by `make signoff` on commit 6287e9f on 2026-12-25, w
 extracted with capacitance (marked extracted core), and the other blocks are their schematics.
 Trim rows are over 20 fixed-seed mismatch samples at tt. The overlap and strap rows of the drawn
 core alone come from signoff/input_pairs.toml in the same run, which passes DRC, LVS and pex with
-no error. The datasheet, `doc/datasheet.rst`, gives every figure at every corner in both ranges,
+no error. Antenna rules are not run, and density rules are not run on the core: signoff runs them
+only on cells marked density = true, and the core is not. The datasheet, `doc/datasheet.rst`, gives every figure at every corner in both ranges,
 the trim procedure as a production step, the further figures and the model.
 
 | Row | Limit | Fast range | Low-power range | Source |
@@ -96,8 +99,9 @@ it. With a 1 Mohm source the formula overstates by up to a factor of 2.1 (datash
 The same benches were run outside CI at the crossings of slow transistors with low passives and
 fast transistors with high passives (`make crossings`, `doc/runs.rst` section 8). The low-power
 follower error exceeds 3 mV at ff, 85 C, 1.62 V with high passives, which stands in
-`signoff/pending`, so `make signoff` ends SIGNOFF OPEN for the whole buffer, with
-headroom_saturation at ff_hot the one row missed.
+`signoff/pending`. signoff does not run the crossings and judges none of their figures: `make
+signoff` ends SIGNOFF OPEN for the whole buffer because headroom_saturation, a row of the five
+corners, misses at ff_hot and stands in `signoff/pending`.
 
 The Verilog-A model (`model/railbuffer.va`, datasheet section 9) takes every parameter from block
 runs at the same corner and range, made by the model testbench `benches/model.py`, and is compared
