@@ -616,7 +616,8 @@ settles. A standing current from the tail's own line through each diode
 keeps every mirror out of cutoff. At 1% of a tail the copy diode still took
 23.6 us in low power at ss, -40 C with the reference arriving 5 us late
 (its gate carries the gates of the copies and twins); at 3% the slowest case
-settles in 11.9 us.
+settled in 11.9 us on the schematic and in 10.9 us in the sign-off run of
+commit 4f049a7 (doc/runs.rst, section 12).
 
 24. Switch reference on a cliff
 ===============================
@@ -662,3 +663,16 @@ so the bench read no gm at all. The gm bench now keeps the follower closed at
 DC, drives 1 V AC inside the loop and reads the open-loop gain at 100 kHz,
 which lies on the Miller integrator's slope and so is proportional to the
 input gm.
+
+28. Phase margin at the crossing of slow transistors with low capacitors
+========================================================================
+
+The PMOS summing sources and cascodes were doubled in width for the room
+above GP, and the copies of the p switch current add their drains to the
+same nodes, so the PMOS folding nodes carry about twice the capacitance of
+the first product cut. Their pole falls with it. At the five locked corners
+the phase margin stays at 61.4 deg or more, but at ss, -40 C with low
+passives, where the low capacitors raise the UGB to 16 MHz, it fell from
+61.2 deg to 50.5 deg on the schematic (doc/runs.rst, section 13). Not fixed:
+it stands with the crossing misses in signoff/pending, for the compensation
+work that holds the loop margins.

@@ -355,8 +355,8 @@ The first product cut, which met every locked row at the five corners with
 the core extracted, was read as at a design review: the circuit and its
 benches, the drawn core, and the documents against the sign-off run. Its
 findings are given below with the row or run that covers each. Figures named
-"run 12" come from doc/runs.rst, section 12, on the schematic of every
-block.
+"run 12" come from doc/runs.rst, section 12, the sign-off run of commit
+4f049a7 with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -383,8 +383,8 @@ block.
        ss_hot in the fast range) and no row looked off 0.9 V.
      - The constant-gm input stage (doc/input_stage.rst).
      - Rows ugb_near_vss_fast, ugb_near_vdd_fast, ugb_near_vss_low and
-       ugb_near_vdd_low; in run 12 the least are 9.58 MHz and 8.78 MHz fast
-       and 2.97 MHz and 2.65 MHz in low power.
+       ugb_near_vdd_low; in run 12 the least are 9.59 MHz and 8.80 MHz fast
+       and 2.94 MHz and 2.66 MHz in low power.
    * - C3
      - medium
      - The start-up figure took each branch's final value from the end of the
@@ -491,11 +491,11 @@ each are given below.
        pair at 0.15 V the room is about 0.28 V against 0.35 V.
      - The folding drop follows the output PMOS's Vsg through a transistor
        replica; the p pair near VSS runs at the edge of saturation by design.
-     - Row headroom_saturation, still missed at ff_hot (14.7 mV fast and
-       26.7 mV in low power in run 12), with three attempts on the new
+     - Row headroom_saturation, still missed at ff_hot (15.8 mV fast and
+       17.0 mV in low power in run 12), with three attempts on the new
        structure in doc/attempts/headroom_saturation.rst and a line in
-       signoff/pending; follower_error_fast and follower_error_low (0.87 mV
-       and 0.82 mV at most in run 12) and make crossings (doc/runs.rst,
+       signoff/pending; follower_error_fast and follower_error_low (0.69 mV
+       and 0.85 mV at most in run 12) and make crossings (doc/runs.rst,
        section 13).
    * - Q2
      - high
@@ -570,7 +570,7 @@ the table says.
      - medium
      - The trim range depends on the stage's gm, which the steering moves.
      - The trim range rows were rerun on the steered stage.
-     - Rows trim_range and trim_range_low (at least 9.07 mV and 8.94 mV in
+     - Rows trim_range and trim_range_low (at least 8.86 mV and 8.71 mV in
        run 12, against 8 mV).
    * - S4
      - medium
@@ -592,7 +592,7 @@ the table says.
      - Steering diodes near zero current settle slowly after the supply
        ramp.
      - A standing current of about 3% of a tail through each diode.
-     - The start-up rows, IREF late included (11.9 us at most in run 12);
+     - The start-up rows, IREF late included (10.9 us at most in run 12);
        doc/design_notes.rst, note 23.
    * - S7
      - low
@@ -604,7 +604,7 @@ the table says.
      - The folding node's pole from the W/L 400 cascode (about 1.4 pF, near
        28 MHz) is not in the budget.
      - Not changed here.
-     - pm_fast and pm_low (at least 63.1 and 69.1 deg in run 12); the loop
+     - pm_fast and pm_low (at least 61.4 and 68.7 deg in run 12); the loop
        margins are later work.
    * - S9
      - low

@@ -7,8 +7,9 @@ headroom above GP, with the budgets that set their sizes. The plan was written
 before any sizing and read by one reviewer (doc/design_review.rst, section
 "Review of the second-stage plan"); the text below is the plan as fixed after
 that review and after the first runs. Figures named "run 12" come from
-doc/runs.rst, section 12, on the schematic of every block; sign-off figures
-with the core extracted are in the datasheet.
+doc/runs.rst, section 12, the sign-off run of commit 4f049a7 with the core
+extracted; the trials named in between were run on the schematic of every
+block.
 
 1 Constant-gm steering
 ======================
@@ -36,7 +37,7 @@ adjusted on the gm bench. The built ratios are kp = 0.8 and kn = 2.4. kn sits
 above Gn / Gp because near VSS the doubled p pair runs toward moderate
 inversion and, at ff, 85 C, at the edge of saturation, so its gm per current
 falls: kn = 1.8 and 2.0 left the gm_flatness row at 1.50 and 1.37 at ff_hot,
-2.2 at 1.34, and 2.4 at 1.31.
+2.2 at 1.34, and 2.4 at 1.31 on the schematic (1.31 in run 12).
 
 1.2 Switch references
 ---------------------
@@ -97,7 +98,7 @@ About 3% of a tail flows as a standing current through each steering diode,
 so that no mirror sits in cutoff. At a few pA a diode took milliseconds to
 settle after the ramp, and at 1% the copy diode still took 23.6 us in low
 power at ss, -40 C with the reference arriving late; at 3% the slowest case
-settles in 11.9 us.
+settles in 10.9 us (run 12).
 
 1.4 Folded branches near a rail
 -------------------------------
@@ -196,8 +197,8 @@ supply, and the class-AB control needs 0.3 V between the gates. An output
 PMOS with more Vsg at ff_hot fails the same sum at ss_cold.
 
 With the copies of section 1.4 the least saturation margin outside the core
-is 57 mV or more at four corners in both ranges (run 12). At ff_hot it is
-14.7 mV fast and 26.7 mV in low power, on the PMOS cascode xsum.xmc1 and the
+is 58.1 mV or more at four corners in both ranges (run 12). At ff_hot it is
+15.8 mV fast and 17.0 mV in low power, on the PMOS cascode xsum.xmc1 and the
 NMOS mirror xsum.xmb2a with the input at 0.15 V, where the fold window of
 section 2.1 and the room below DP of section 2.3 are both short by a few
 millivolts. The row stays in signoff/pending with its attempts in
@@ -213,7 +214,7 @@ then keeps about 0.12 V across itself, at the edge of saturation (Vds equal
 to the model's Vdsat at ff_hot), by design. Its margin is reported by the
 core headroom bench and not held, and the pair near VSS is judged by the
 follower-error, gm-flatness and near-rail UGB rows, which all hold on the
-schematic (run 12). The NMOS side keeps its I*R drop.
+core extracted (run 12). The NMOS side keeps its I*R drop.
 
 3 Rows and runs
 ===============

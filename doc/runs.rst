@@ -10,7 +10,9 @@ ad871cc, and pairs_named was added by it. Sections 5 and 6 were made on commit
 dc38a42 on 2026-12-25, whose circuits are those of commit 46a8c0f. Section 7
 checks the drawn core alone, and sections 8 to 11 were made with the drawn
 core extracted and the other blocks on their schematics, on the commits named
-there.
+there. Sections 1 to 11 are the history of the circuits of their commits,
+made before the constant-gm input stage was built; sections 12 to 14 were
+made on commit 4f049a7, which built it.
 
 1. Loop gain around 0.9 V at ss_cold
 ====================================
@@ -1093,3 +1095,270 @@ over 16 (model).
 
 The two agree within 1.6 dB at every corner but ff_hot in low power, where
 the model reads 6.2 dB worse. The stretch row holds the fast range alone.
+
+12. Constant-gm input stage, sign-off run
+=========================================
+
+``make signoff`` was run on commit 4f049a7 on 2026-12-25 (15 min real,
+95 min of user time on eight cores), with the input core extracted from its
+layout and the other blocks on their schematics. signoff/input_pairs.toml
+passed (DRC, LVS, pex, overlap, strap row, long_strap caught), and
+signoff/railbuffer.toml ended SIGNOFF OPEN with 51 of 52 rows met, the miss
+being headroom_saturation at ff_hot, and both faults (range_polarity,
+miller_triple) caught. The rows of the constant-gm stage and its margins
+are given below as the worst over the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Fast range
+     - Low-power range
+   * - gm_flatness
+     - at most 1.35
+     - 1.309 (ff_hot)
+     - 1.314 (ff_hot)
+   * - ugb_near_vss (MHz)
+     - at least 5 / 1
+     - 9.59 (ss_hot)
+     - 2.94 (ff_hot)
+   * - ugb_near_vdd (MHz)
+     - at least 5 / 1
+     - 8.80 (ss_hot)
+     - 2.66 (ss_hot)
+   * - settle_near_vss (us)
+     - at most 1 / 4
+     - 0.190 (ss_hot)
+     - 0.803 (ss_cold)
+   * - settle_near_vdd (us)
+     - at most 1 / 4
+     - 0.213 (ff_hot)
+     - 0.839 (ss_hot)
+   * - overlap, overlap_low (%)
+     - at least 90
+     - 99.43 (ss_cold)
+     - 99.98 (ss_cold)
+   * - overlap_mismatch (%), twenty samples at tt
+     - at least 90
+     - 99.997 in both ranges
+     -
+   * - startup_iref_late (us)
+     - at most 20
+     - 10.9 (ss_hot, low power) over both ranges
+     -
+   * - startup end current against idle, all three ramps (%)
+     - within 2
+     - 0.0044 at most
+     -
+   * - follower_error (mV)
+     - at most 3
+     - 0.694 (ff_hot)
+     - 0.846 (ff_hot)
+   * - headroom_saturation (mV)
+     - at least 50
+     - **15.8** (ff_hot), 59.3 or more elsewhere
+     - **17.0** (ff_hot), 58.1 or more elsewhere
+   * - pm (deg)
+     - at least 55
+     - 61.4 (ss_cold)
+     - 68.7 (ss_cold)
+   * - iq at tt (uA)
+     - at most 400 / 100
+     - 246.9
+     - 71.0
+   * - trim_range (mV)
+     - at least 8
+     - 8.86 (ff_cold)
+     - 8.71 (ff_cold)
+   * - thd_model (dBc), stretch
+     - at most -70
+     - -73.2 (ff_hot)
+     -
+
+The tightest device of headroom_saturation is the NMOS mirror xsum.xmb2a
+near VSS at every corner but two: the PMOS cascode xsum.xmc1 at ff_hot in
+the fast range and xbias.xmnabp near VDD at ss_cold in the fast range.
+
+The pairs bench of the same run prints the hand-over edges (where a pair
+holds 90% of its own tail) and the switch currents with the input 0.15 V
+from each rail, in the fast range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - n edge (V)
+     - p edge (V)
+     - n switch at 0.15 V (uA)
+     - p switch at VDD - 0.15 V (uA)
+     - n and p tails alone (uA)
+   * - tt
+     - 0.606
+     - 1.314
+     - 8.65
+     - 9.18
+     - 10.51, 10.62
+   * - ss_cold
+     - 0.645
+     - 0.936
+     - 7.91
+     - 8.52
+     - 10.21, 10.13
+   * - ss_hot
+     - 0.608
+     - 1.127
+     - 8.45
+     - 8.79
+     - 10.35, 10.42
+   * - ff_cold
+     - 0.611
+     - 1.479
+     - 8.85
+     - 9.61
+     - 10.71, 10.87
+   * - ff_hot
+     - 0.564
+     - 1.318
+     - 8.76
+     - 5.54
+     - 10.45, 10.65
+
+A switch carrying a whole tail holds it at the reference's share, 0.78 to
+0.88 of its current here. At ff_hot the p switch takes only 5.5 uA at
+VDD - 0.15 V (0.50 of 2.84 uA in low power), because the p pair there still
+conducts with its tail near triode; gm_flatness holds there all the same.
+
+``make schematic-core JOBS=2`` on the same commit reads the input core by
+device name on its schematic. pairs_named gives the same overlap from the
+tail devices as from the balance of the summing stage and gm_steering (the
+two differ by less than 1e-4% at tt and ss_cold), 99.53% at worst
+(ss_cold). The core's least saturation margin (row core_saturation of
+benches/schematic_core.toml, outside CI) is 106.8 mV or more at four
+corners and at ff_hot 4.1 mV fast and -21.9 mV in low power, on the p pair
+(xmp1, xmp2) with the input at 0.15 V, against -25.5 mV and -46.5 mV before
+the constant-gm stage. It stands in signoff/pending as
+core_saturation_schematic.
+
+13. Range crossings with the constant-gm stage
+==============================================
+
+``make crossings JOBS=4`` was run on commit 4f049a7 on 2026-12-25, with the
+input core extracted. The figures at the four crossings are given below, the
+worst of both ranges where a row has two. Misses are in bold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_lowrc
+     - ss_hot_lowrc
+     - ff_hot_highrc
+     - ff_cold_highrc
+   * - follower error fast / low (mV)
+     - at most 3
+     - 0.089 / 0.071
+     - 0.254 / 0.230
+     - 1.23 / 1.83
+     - 0.090 / 0.084
+   * - headroom_saturation fast / low (mV)
+     - at least 50
+     - **49.99 / 48.7**
+     - **6.9 / 4.5**
+     - **19.8 / 33.8**
+     - 118.8 / 115.3
+   * - headroom_folding (mV)
+     - at least 150
+     - **148.8**
+     - 158.3
+     - 154.2
+     - 214.9
+   * - pm_fast / pm_low (deg)
+     - at least 55
+     - **49.6** / 64.2
+     - 61.8 / 68.5
+     - 70.9 / 75.6
+     - 71.3 / 74.9
+   * - ugb_fast / ugb_low (MHz)
+     - at least 5 / 1
+     - 16.0 / 4.00
+     - 12.4 / 3.42
+     - 9.71 / 2.81
+     - 12.8 / 3.84
+   * - ugb near VSS fast / low (MHz)
+     - at least 5 / 1
+     - 15.2 / 4.52
+     - 12.0 / 3.81
+     - 6.56 / 1.67
+     - 12.2 / 3.83
+   * - ugb near VDD fast / low (MHz)
+     - at least 5 / 1
+     - 14.5 / 4.40
+     - 11.1 / 3.37
+     - 9.44 / 2.84
+     - 12.9 / 4.17
+   * - overlap / overlap_low (%)
+     - at least 90
+     - 99.46 / 99.98
+     - 99.92 / 99.99
+     - 99.97 / 100
+     - 100 / 100
+   * - trim_range / trim_range_low (mV)
+     - at least 8
+     - **7.95 / 7.69**
+     - 9.35 / 9.43
+     - 12.78 / 12.99
+     - 11.35 / 11.20
+   * - iq_fast / iq_low (uA)
+     - at most 400 / 100
+     - 222.9 / 65.5
+     - 241.1 / 69.8
+     - 252.0 / 71.7
+     - 253.1 / 72.4
+   * - start-up, IREF late (us)
+     - at most 20
+     - 9.94
+     - 10.9
+     - 10.8
+     - 10.8
+
+The follower error now holds 3 mV at all four crossings (the low-power
+4.82 mV at ff_hot_highrc of section 8 is 1.83 mV), and headroom_saturation
+there rose from -77.8 mV to 19.8 mV, because the PMOS folding drop follows
+the output PMOS's Vsg instead of a resistor. Every start-up end state
+matches idle. The misses are:
+
+- headroom_saturation at ss_hot_lowrc (6.9 mV fast, 4.5 mV in low power,
+  the NMOS mirror xsum.xmb2a near VSS), ff_hot_highrc (19.8 mV and 33.8 mV,
+  the PMOS cascode xsum.xmc1 near VSS) and ss_cold_lowrc (49.99 mV and
+  48.7 mV, xsum.xmb2a). The NMOS folding drop is still I*R (finding S7), so
+  with low passives the NMOS folding node sits nearer VSS while the steered
+  p pair current near VSS (kn = 2.4) raises the mirror's Vdsat.
+- headroom_folding at ss_cold_lowrc, 148.8 mV in low power, the NMOS
+  folding node for the same reason.
+- pm_fast at ss_cold_lowrc, 49.6 deg (48.8 deg with the input at
+  VDD - 0.15 V). Run on the schematic of every block, the same crossing gave
+  61.2 deg on commit da4244a and 50.5 deg on commit 4f049a7, with the
+  -180 degree frequency falling from 37.4 MHz to 31.6 MHz: the PMOS sources
+  and cascodes, doubled in width for the room above GP, and the copies of
+  the p switch current double the capacitance of the PMOS folding nodes,
+  whose pole then falls toward the UGB of 16 MHz that low capacitors give
+  at ss, -40 C. The five locked corners keep 61.4 deg or more.
+- trim_range at ss_cold_lowrc, 7.95 mV fast and 7.69 mV in low power,
+  against 8.21 mV and 8.11 mV in section 8. Its cause was not analysed
+  beyond this run; the five locked corners keep 8.71 mV or more.
+
+All of them stand in signoff/pending under crossing_misses. signoff does not
+run the crossings.
+
+14. THD on transistors with the constant-gm stage
+=================================================
+
+``make thd-transistors JOBS=2`` was run on commit 4f049a7 on 2026-12-25 with
+the input core extracted: 1 kHz, 1.2 Vpp about 0.9 V, crossing both
+hand-overs. The worst is -71.98 dBc at ff_hot in the fast range
+(-75.7 dBc in low power there), against -71.9 dBc before the stage
+(section 9); every other corner gives -79.4 dBc or better. The model's
+stretch row in the sign-off run of section 12 gives -73.2 dBc at ff_hot,
+below the -71.3 dBc that it gave before the stage.

@@ -105,7 +105,8 @@ The folding drop now follows the output PMOS's Vsg through a transistor
 replica and a ratio of resistors, and the constant-gm stage adds steered
 current near each rail (doc/input_stage.rst, sections 1.4 and 2.2). The six
 attempts above do not count toward this structure. The attempts on it, with
-the least margin at ff_hot (schematic of every block, input at 0.15 V):
+the least margin at ff_hot (input at 0.15 V; attempts 1 to 3 on the
+schematic of every block):
 
 1. Copies of 2.5 times both switch currents into all four folding nodes,
    with wider PMOS sources and cascodes. The copies through the PMOS
@@ -121,8 +122,9 @@ the least margin at ff_hot (schematic of every block, input at 0.15 V):
    the PMOS cascode's window are about 6 mV apart at ff_hot near VSS.
 4. With kn raised to 2.4 for gm_flatness (doc/design_notes.rst, note 25) and
    the NMOS mirror's fast-range part widened from W/L 6.5 to 8.5: 15.8 mV
-   fast and 17.2 mV in low power, on xsum.xmc1 and xsum.xmb2a near VSS, with
-   57 mV or more at the other four corners (doc/runs.rst, section 12).
+   fast and 17.0 mV in low power, on xsum.xmc1 and xsum.xmb2a near VSS, with
+   58.1 mV or more at the other four corners, in the sign-off run of commit
+   4f049a7 with the core extracted (doc/runs.rst, section 12).
 
 At ff_hot near VSS the p pair's source PS sits about 0.31 V above VSS, and
 the p pair, the NMOS mirror and the fold row share it; above GP the output

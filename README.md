@@ -36,7 +36,10 @@ them into the top cell.
 The figures below are the worst over the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 85 C), with the corner where
 each occurs. They were made by `make signoff` on commit 6287e9f on 2026-12-25, which runs
-`signoff run` on both configurations. In that run the input core, `input_pairs`, is its layout
+`signoff run` on both configurations, before the constant-gm input stage was built; they are that
+run's history for the circuit of that commit. The rows of the constant-gm stage and the figures of
+the current circuit are in `doc/runs.rst` (sections 12 to 14); the datasheet has not yet been
+regenerated from a sign-off run of the current circuit. In the run of 6287e9f the input core, `input_pairs`, is its layout
 extracted with capacitance (marked extracted core), and the other blocks are their schematics.
 Trim rows are over 20 fixed-seed mismatch samples at tt. The overlap and strap rows of the drawn
 core alone come from signoff/input_pairs.toml in the same run, which passes DRC, LVS and pex with
