@@ -125,6 +125,17 @@ schematic of every block):
    fast and 17.0 mV in low power, on xsum.xmc1 and xsum.xmb2a near VSS, with
    58.1 mV or more at the other four corners, in the sign-off run of commit
    4f049a7 with the core extracted (doc/runs.rst, section 12).
+5. The NMOS folding drop from the output NMOS's Vgs, the mirror image of the
+   PMOS side (a copy of the class-AB NMOS twin, 100 k or 400 k to VSS, and a
+   PMOS copy of k times that current into the NMOS cascode bias replica),
+   tried on the schematic of every block at the five corners and the four
+   crossings of commit 4f049a7 for the crossing misses of doc/runs.rst,
+   section 13. With k = 1.25 every case but ff_hot kept 68.9 mV or more
+   (ss_hot_lowrc 92.1 mV), but the NMOS folding node rose by about 40 mV at
+   ff_hot near VSS and gm_flatness went to 1.67 there; with k = 1.0 gm held
+   (1.33) but ss_hot fell to 40.6 mV; k = 0.875 failed both. The output
+   NMOS's Vgs does not move across the corners as the room that the p pair
+   and the NMOS mirror share does. Not kept: the NMOS drop stays I*R.
 
 At ff_hot near VSS the p pair's source PS sits about 0.31 V above VSS, and
 the p pair, the NMOS mirror and the fold row share it; above GP the output
