@@ -673,6 +673,10 @@ same nodes, so the PMOS folding nodes carry about twice the capacitance of
 the first product cut. Their pole falls with it. At the five locked corners
 the phase margin stays at 61.4 deg or more, but at ss, -40 C with low
 passives, where the low capacitors raise the UGB to 16 MHz, it fell from
-61.2 deg to 50.5 deg on the schematic (doc/runs.rst, section 13). Not fixed:
-it stands with the crossing misses in signoff/pending, for the compensation
-work that holds the loop margins.
+61.2 deg to 50.5 deg on the schematic (doc/runs.rst, section 13). Cascodes
+of W/L 200 again, with their bias replica at W = 65 um to keep the density,
+gave 57.7 deg there on the schematic, but the saturation margin at ff_hot
+fell to 1.6 mV in the fast range and the folding drop at ff_hot_highrc to
+149.96 mV, so the W/L 400 cascodes stay. The miss stands with the crossing
+misses in signoff/pending, for the compensation work that holds the loop
+margins.

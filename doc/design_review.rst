@@ -597,7 +597,9 @@ the table says.
    * - S7
      - low
      - The NMOS folding drop is still I*R, so it moves with the passives.
-     - Not changed; the NMOS side meets the locked corners.
+     - Not changed; the NMOS side meets the locked corners. A drop from the
+       output NMOS's Vgs was tried and dropped (attempt 5 of
+       doc/attempts/headroom_saturation.rst).
      - headroom_folding and make crossings (doc/runs.rst, section 13).
    * - S8
      - low
