@@ -29,14 +29,17 @@ def is_drain_current(name):
 
 
 def idle_point(idle, name):
-    if name not in idle:
-        raise ValueError(f"{IDLE_RAW}: vector {name} missing")
+    """End value of a vector of the idle transient."""
+    for needed in ("time", name):
+        if needed not in idle:
+            raise ValueError(f"{IDLE_RAW}: vector {needed} missing")
     values = np.asarray(idle[name])
-    if values.size != 1:
-        raise ValueError(f"{IDLE_RAW}: {name} holds {values.size} points, one expected")
     if np.iscomplexobj(values):
         raise ValueError(f"{IDLE_RAW}: {name} is complex")
-    return float(values[0])
+    try:
+        return final_value(idle["time"], values)
+    except ValueError as error:
+        raise ValueError(f"{IDLE_RAW}: {name}: {error}") from error
 
 
 def startup_figures(vectors, idle):
@@ -76,8 +79,8 @@ def startup_notes(vectors, idle):
 
 def read_idle():
     idle, plotname = read_raw(Path(os.environ["SIGNOFF_DIR"]) / IDLE_RAW)
-    if plotname != "Operating Point":
-        raise ValueError(f"{IDLE_RAW}: plot {plotname!r}, an operating point expected")
+    if plotname != "Transient Analysis":
+        raise ValueError(f"{IDLE_RAW}: plot {plotname!r}, a transient expected")
     return idle
 
 

@@ -680,3 +680,21 @@ fell to 1.6 mV in the fast range and the folding drop at ff_hot_highrc to
 149.96 mV, so the W/L 400 cascodes stay. The miss stands with the crossing
 misses in signoff/pending, for the compensation work that holds the loop
 margins.
+
+29. Bench faults found on the way
+=================================
+
+The ranges bench counted the PMOS cascode bias branch as a Wilson-fed copy
+of 5 uA, while that branch now carries 1.25 times the output PMOS's Vsg over
+a resistor; current_accuracy read 49.9% at ff_cold. The branch is now printed
+only, like the trim unit, and the tails in that bench are taken by the same
+balance as in the pairs bench, switches and copies included.
+
+The first start-up bench took its idle state from an operating point. An
+operating point that is not stable would then stand as idle and the end
+state would be compared with it. The idle state is now a transient from the
+operating point with every source at its final value, as in the quiescent
+bench, run before the ramp on the same mismatch sample; at tt and ss, -40 C
+it gives the quiescent bench's supply current to the digits printed
+(246.84 uA and 220.49 uA fast, 70.906 uA and 64.412 uA in low power on the
+schematic).

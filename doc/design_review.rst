@@ -459,7 +459,7 @@ findings are given below with the row or run that covers each. Figures named
        the README said that the crossing misses make the verdict OPEN.
      - Both are stated plainly in the README and the datasheet; the README
        says that signoff judges only the listed rows at the crossings.
-     - README, section "Sign-off"; the datasheet's layout section.
+     - README, section 2 (Results); the datasheet's layout section.
    * - D4
      - medium
      - Six library modules open with a summarising docstring, ruled titles

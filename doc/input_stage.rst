@@ -204,6 +204,15 @@ section 2.1 and the room below DP of section 2.3 are both short by a few
 millivolts. The row stays in signoff/pending with its attempts in
 doc/attempts/headroom_saturation.rst.
 
+The headroom bench holds every saturated device outside the core but a few
+that are off or at the edge by design, each named in the bench: the output
+device on the side of the rail near that rail, the replica tails of
+section 1.2, and, near each rail, the switch of the pair that still conducts
+with the mirror output that it feeds. That mirror output carries only the
+standing current of section 1.3 into the other pair's common source, which
+that pair's own switch holds a few kT/q from the rail (xsteer.xmswp and
+xsteer.xmkpn near VSS, xsteer.xmswn and xsteer.xmknp near VDD).
+
 2.3 Below the p pair near VSS
 -----------------------------
 

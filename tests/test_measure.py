@@ -354,14 +354,16 @@ IDLE = {"i(@m.xfast[id])": 20e-6, "i(@m.xslow[id])": -5e-6, "i(@m.xleak[id])": 1
         "i(vdd)": -1e-3}
 
 
-def startup_run(folder, idle=None, plotname="Operating Point"):
-    """startup.raw from startup_record and idle.raw holding one point a vector."""
+def startup_run(folder, idle=None, plotname="Transient Analysis"):
+    """startup.raw from startup_record and idle.raw, a transient holding each idle value."""
     t, vdd, currents = startup_record()
     vectors = {"time": t[::10], "v(vdd)": vdd[::10], "i(vdd)": np.full(len(t[::10]), -1e-3)}
     vectors.update({name: values[::10] for name, values in currents.items()})
     write_raw(folder / "startup.raw", "Transient Analysis", vectors)
     idle = dict(IDLE if idle is None else idle)
-    write_raw(folder / "idle.raw", plotname, {name: [value] for name, value in idle.items()})
+    steady = {"time": np.linspace(0, 60e-6, 301)}
+    steady.update({name: np.full(301, value) for name, value in idle.items()})
+    write_raw(folder / "idle.raw", plotname, steady)
 
 
 def test_post_startup_end_to_end(tmp_path):
@@ -396,14 +398,14 @@ def test_post_startup_names_branches_of_another_state(tmp_path):
 
 @pytest.mark.parametrize("case, message", [
     ("no_idle", "idle.raw: cannot read"),
-    ("transient", "an operating point expected"),
+    ("operating_point", "a transient expected"),
     ("unsaved", "i(@m.xslow[id]) missing"),
     ("idle_only", "saved at idle only: i(@m.xextra[id])"),
-    ("nan", "idle current must be finite")])
+    ("nan", "idle.raw: i(vdd): signal holds non-finite values")])
 def test_post_startup_fails_on_idle_record(tmp_path, case, message):
-    idle, plotname = dict(IDLE), "Operating Point"
-    if case == "transient":
-        plotname = "Transient Analysis"
+    idle, plotname = dict(IDLE), "Transient Analysis"
+    if case == "operating_point":
+        plotname = "Operating Point"
     elif case == "unsaved":
         del idle["i(@m.xslow[id])"]
     elif case == "idle_only":
