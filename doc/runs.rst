@@ -1362,3 +1362,12 @@ hand-overs. The worst is -71.98 dBc at ff_hot in the fast range
 (section 9); every other corner gives -79.4 dBc or better. The model's
 stretch row in the sign-off run of section 12 gives -73.2 dBc at ff_hot,
 below the -71.3 dBc that it gave before the stage.
+
+After this run the start-up bench took its idle state from a transient
+instead of an operating point (doc/design_notes.rst, note 29). Its rows were
+rerun on commit fda723e with
+``signoff sim signoff/railbuffer.toml startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
+(core extracted): the figures in the table above are unchanged to the digits
+shown (IREF late 10.9 us at ss_hot in low power, end current within 0.0044%,
+no branch counted in one state only), and the mismatch samples at every
+corner start within 2.14 us.
