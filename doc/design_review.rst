@@ -502,7 +502,8 @@ each are given below.
      - Near a rail the doubled tail in one device of a pair exceeds a 15 uA
        summing source during the locked step, cutting a folded branch off.
      - Near VDD each PMOS folding node gets 1.5 times the p switch current.
-       Near VSS the NMOS mirror would need about 50 uA, which the room below
+       Near VSS the NMOS mirror would have to carry the whole p pair
+       current (about 31 uA) on top of its idle current, which the room below
        DP does not allow, so the static case there stays open.
      - Rows settle_near_vss_fast, settle_near_vdd_fast, settle_near_vss_low
        and settle_near_vdd_low with the full trim code of either sign (at

@@ -121,8 +121,10 @@ at its design value.
 Near VSS the p pair carries It (1 + kn r), about 31 uA fast, and the NMOS
 side of the summing stage is a mirror slaved to the left branch, not a pair
 of sources. Keeping its right branch at its idle current with the whole p
-pair current in one device would need the mirror to carry about 50 uA, which
-the room below DP at ff, 85 C does not allow (section 2.3). The NMOS side near
+pair current in one device would need the mirror to carry that whole current
+on top of its idle current (an attempt with copies from both switches ran it
+at about 50 uA, in triode), which the room below DP at ff, 85 C does not
+allow (section 2.3). The NMOS side near
 VSS is therefore judged by the near-VSS step rows (settle_near_vss_fast and
 settle_near_vss_low, a 0.5 V step into 0.15 V with the full trim code of
 either sign), which hold with wide margins in run 12, and its static margin
