@@ -73,7 +73,7 @@ XMKPC  CPD   SWP   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4 ad=5.8 a
 * n switch current into PS
 * ============================================================================
 * diode at the switch's full current, same type and length as its copy;
-* SWN sits about 0.5 V below VDD, far above the n switch's source
+* SWN sits one PMOS Vsg below VDD, far above the n switch's source
 XMKND  SWN   SWN   VDD   VDD  sky130_fd_pr__pfet_01v8  W=80 L=1 nf=16 ad=23.2 as=23.2 pd=161 ps=161
 * kn = 2.4: the p pair near VSS gets (1 + 2.4 x 0.8) times its tail, for the
 * n pair's gm over Id against the p pair's and for the p pair's loss of
