@@ -59,29 +59,44 @@ foreach dev [array names spec] {
 # ============================================================================
 # Tracks
 # ============================================================================
-# Each channel holds horizontal metal2 tracks at a 0.8 um pitch, counted
-# outwards from the row's guard ring.
+# Each channel holds horizontal metal2 tracks, counted outwards from the
+# row's guard ring. A track runs between its outermost vias and then on to
+# its net's risers.
 
-set tracks {}
+set track(first) 0.6
+set track(pitch) 0.8
+set tracks [dict create]
 
-proc track_y {dev y side index} {
+proc reach {dev count} {
     lassign $::geom($dev) pitch ring
-    return [snap5 [expr {$y + $side * ($ring + 0.6 + 0.8 * $index)}]]
+    return [expr {$ring + $::track(first) + $::track(pitch) * ($count - 1)}]
 }
 
 proc channel {dev y side nets} {
     set found {}
-    set index 0
+    set index 1
     foreach net $nets {
-        dict set found $net [track_y $dev $y $side $index]
+        dict set found $net [snap5 [expr {$y + $side * [reach $dev $index]}]]
         incr index
     }
     return $found
 }
 
-proc strap {x y0 y1} {
+proc land {net y x} {
+    set key [list $net $y]
+    set span [list $x $x]
+    if {[dict exists $::tracks $key]} {
+        lassign [dict get $::tracks $key] x0 x1
+        set span [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+    }
+    dict set ::tracks $key $span
+}
+
+proc strap {x y0 channel net} {
+    set y1 [dict get $channel $net]
     rect m1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1
     contact via1 $x $y1 0.26
+    land $net $y1 $x
 }
 
 # ============================================================================
@@ -96,46 +111,87 @@ proc strap {x y0 y1} {
 proc row {dev y side units strips gates} {
     lassign $::geom($dev) pitch ring bottom gate step length
     set count [llength $units]
-    set x [expr {-($count - 1) * $step / 2.0}]
+    set edge  [expr {$count * $step / 2.0}]
+    set x     [expr {$step / 2.0 - $edge}]
     set orient [expr {$side > 0 ? 0 : "v"}]
+    set pad   [expr {$pitch / 2.0 + $length / 2.0 - 0.02}]
+    set gy    [expr {$y + $side * $gate}]
+    set start [expr {$y + $side * $bottom}]
+    set ringy [expr {$y + $side * ($ring - 0.085)}]
+    set under [expr {$y - $side * ($ring - 0.085)}]
+    set rail  [lindex $units 0]
+    set ::half($dev) [expr {$edge + 0.085}]
+
     foreach unit $units {
         getcell $::cell($dev) $orient child 0 0 parent [snap5 $x]um [snap5 $y]um
-        set pad [expr {$pitch / 2.0 + $length / 2.0 - 0.02}]
-        set gy  [expr {$y + $side * $gate}]
         rect m1 [expr {$x - $pad}] [expr {$gy - 0.115}] [expr {$x + $pad}] [expr {$gy + 0.115}]
-        set start [expr {$y + $side * $bottom}]
-        set ringy [expr {$y + $side * ($ring - 0.085)}]
+        set left  [expr {$x - $step / 2.0}]
+        set right [expr {$x + $step / 2.0}]
         if {[llength $unit] == 1} {
-            foreach dx [list -$pitch 0 $pitch] {
-                strap [expr {$x + $dx}] $start [dict get $strips $unit]
-            }
-            rect m1 [expr {$x - 0.115}] $gy [expr {$x + 0.115}] [expr {$ringy + $side * 0.145}]
-            rect mcon [expr {$x - 0.085}] [expr {$ringy - 0.085}] [expr {$x + 0.085}] [expr {$ringy + 0.085}]
-            set under [expr {$y - $side * ($ring - 0.085)}]
-            rect mcon [expr {$x - 0.085}] [expr {$under - 0.085}] [expr {$x + 0.085}] [expr {$under + 0.085}]
+            rect m1 [expr {$x - 0.115}] $gy [expr {$x + 0.115}] $ringy
+            set unit  [list $unit $unit $unit]
+            set sides [list $left $right]
         } else {
-            lassign $unit gatenet drain source
-            strap [expr {$x - 0.3 * $side}] $gy [dict get $gates $gatenet]
-            strap [expr {$x - $pitch}] $start [dict get $strips $drain]
-            strap $x $start [dict get $strips $source]
-            strap [expr {$x + $pitch}] $start [dict get $strips $drain]
+            set gx [expr {$x - 0.3 * $side}]
+            strap $gx $gy $gates [lindex $unit 0]
+            set sides [list $left [expr {$gx - 0.26}] [expr {$gx + 0.26}] $right]
+        }
+        lassign $unit gatenet drain source
+        strap [expr {$x - $pitch}] $start $strips $drain
+        strap $x $start $strips $source
+        strap [expr {$x + $pitch}] $start $strips $drain
+
+        # ring, gate side and under a source on the ring's net
+        foreach {x0 x1} $sides {
+            rect m1 $x0 [expr {$ringy - 0.115}] $x1 [expr {$ringy + 0.115}]
+            rect mcon [expr {$x0 + 0.06}] [expr {$ringy - 0.085}] [expr {$x1 - 0.06}] [expr {$ringy + 0.085}]
+        }
+        if {$source eq $rail} {
+            rect mcon [expr {$x - 0.085}] [expr {$under - 0.085}] [expr {$x + 0.085}] [expr {$under + 0.085}]
         }
         set x [expr {$x + $step}]
     }
-    set half [expr {$count * $step / 2.0 + 0.5}]
-    foreach channel [list $strips $gates] {
-        dict for {net ty} $channel {
-            lappend ::tracks [list $net $ty [expr {-$half}] $half]
-        }
+
+    # ring bars
+    # Each vertical side of the ring, shared by two units, is covered in
+    # metal1 and taken to the dummies' track, because the ring itself is
+    # local interconnect.
+    for {set index 0} {$index <= $count} {incr index} {
+        set x [expr {$index * $step - $edge}]
+        rect mcon [expr {$x - 0.085}] [expr {$y - $ring}] [expr {$x + 0.085}] [expr {$y + $ring}]
+        strap $x [expr {$y + $side * ($ring + 0.06)}] $strips $rail
     }
+}
+
+# A quad is two rows, ABBA over BAAB, sharing their gate tracks. The upper
+# row's strip tracks take the two drains in swapped order, so that the quad
+# maps onto itself, A onto B, when turned about its centre. The outermost
+# strip track spans the whole quad as a shield. Returns the upper row's y.
+
+proc quad {dev y a b dummy strips gates} {
+    set da [lindex $a 1]
+    set db [lindex $b 1]
+    set mirrored [lmap net $strips {expr {$net eq $da ? $db : ($net eq $db ? $da : $net)}}]
+    set inner [channel $dev $y 1 $gates]
+    set lower [channel $dev $y -1 $strips]
+    row $dev $y 1 [list $dummy $a $b $b $a $dummy] $lower $inner
+    set y [expr {$y + [reach $dev [llength $gates]] + $::track(first) + [lindex $::geom($dev) 1]}]
+    set upper [channel $dev $y 1 $mirrored]
+    row $dev $y -1 [list $dummy $b $a $a $b $dummy] $upper $inner
+    set shield [lindex $strips end]
+    foreach channel [list $lower $upper] {
+        land $shield [dict get $channel $shield] -$::half($dev)
+        land $shield [dict get $channel $shield] $::half($dev)
+    }
+    return $y
 }
 
 # ============================================================================
 # Floorplan
 # ============================================================================
-# From the bottom: n tail, n pair, p pair, p tail. Each pair is a two-row
-# quad (ABBA over BAAB) and each tail interdigitates its mirror with the
-# reference diode; every row ends in dummies.
+# From the bottom: n tail, n pair, p pair, p tail. Each tail turns its
+# strips towards its pair, and keeps a rail track between its reference
+# track and its output track.
 
 set n1 {INN DN1 NS}
 set n2 {INP DN2 NS}
@@ -146,81 +202,89 @@ set nr {IBN IBN VSS}
 set pt {IBP PS  VDD}
 set pr {IBP IBP VDD}
 
+set ntail {IBN VSS NS}
+set npair {NS DN1 DN2 VSS}
+set ppair {PS DP1 DP2 VDD}
+set ptail {IBP VDD PS}
+set gates {INN INP}
+
 # n tail
 set y 0
-row ntail $y 1 [list VSS $nr $nt $nr $nt $nr VSS] \
-    [channel ntail $y -1 {VSS NS IBN}] [channel ntail $y 1 {IBN}]
-set y [expr {[track_y ntail $y 1 0] + 0.8 + [lindex $geom(npair) 1] + 0.6 + 2.4}]
+row ntail $y -1 [list VSS $nr $nt $nr $nt $nr VSS] \
+    [channel ntail $y 1 $ntail] [channel ntail $y -1 {IBN}]
+set y [expr {$y + [reach ntail [llength $ntail]] + $track(pitch) + [reach npair [llength $npair]]}]
 
 # n pair
-set gap [expr {2 * [lindex $geom(npair) 1] + 2.0}]
-set inner [channel npair $y 1 {INN INP}]
-row npair $y 1 [list VSS $n1 $n2 $n2 $n1 VSS] [channel npair $y -1 {NS DN1 DN2 VSS}] $inner
-set y [expr {$y + $gap}]
-row npair $y -1 [list VSS $n2 $n1 $n1 $n2 VSS] [channel npair $y 1 {NS DN1 DN2 VSS}] $inner
-set y [expr {[track_y npair $y 1 3] + 4.0 + [lindex $geom(ppair) 1] + 0.6 + 1.6}]
+set y [quad npair $y $n1 $n2 VSS $npair $gates]
+set y [expr {$y + [reach npair [llength $npair]] + $track(pitch) + [reach ppair [llength $ppair]]}]
 
 # p pair, in one n-well on PS
 set low $y
-set gap [expr {2 * [lindex $geom(ppair) 1] + 2.0}]
-set inner [channel ppair $y 1 {INN INP}]
-row ppair $y 1 [list PS $p1 $p2 $p2 $p1 PS] [channel ppair $y -1 {PS DP1 DP2}] $inner
-set y [expr {$y + $gap}]
-row ppair $y -1 [list PS $p2 $p1 $p1 $p2 PS] [channel ppair $y 1 {PS DP1 DP2}] $inner
-lassign $geom(ppair) pitch ring bottom gate step
-set edge [expr {2.5 * $step + $pitch + 0.655 + $margin(p)}]
-set well [expr {$ring + $margin(p)}]
+set y [quad ppair $y $p1 $p2 PS $ppair $gates]
+set edge [expr {$half(ppair) + $margin(p)}]
+set well [expr {[lindex $geom(ppair) 1] + $margin(p)}]
 rect nwell -$edge [expr {$low - $well}] $edge [expr {$y + $well}]
-set y [expr {[track_y ppair $y 1 2] + 4.0 + [lindex $geom(ptail) 1] + 0.6}]
+set y [expr {$y + [reach ppair [llength $ppair]] + $track(pitch) + [reach ptail [llength $ptail]]}]
 
 # p tail
-row ptail $y -1 [list VDD $pr $pt $pr $pt $pr VDD] \
-    [channel ptail $y 1 {VDD PS IBP}] [channel ptail $y -1 {IBP}]
+row ptail $y 1 [list VDD $pr $pt $pr $pt $pr VDD] \
+    [channel ptail $y -1 $ptail] [channel ptail $y 1 {IBP}]
 
 # ============================================================================
 # Risers and ports
 # ============================================================================
-# Every net's tracks run out to metal3 risers beside the rows, left, right or
-# both. Sources and rails are taken out on both sides to keep the straps
-# symmetric.
+# Metal3 risers join each net's tracks, in columns counted outwards from the
+# widest pair or the widest tail. The left and right columns of the pairs
+# mirror each other with 1 and 2 swapped, and columns shared by two nets
+# hold them at different heights.
 
+set riser(gap)   1.0
+set riser(pitch) 1.0
+set column(pairs) [expr {max($half(npair), $half(ppair)) + $riser(gap)}]
+set column(tails) [expr {max($half(ntail), $half(ptail)) + $riser(gap)}]
+
+#   net   group   left  right
 set risers {
-    VSS {0 0}  NS {1 1}  DN1 {2 {}}  DN2 {{} 2}  INN {3 {}}  INP {{} 3}
-    IBN {4 {}} PS {5 5}  DP1 {6 {}}  DP2 {{} 6}  IBP {7 {}}  VDD {8 8}
+    NS    pairs   0     0
+    VSS   pairs   1     1
+    DN1   pairs   2     -
+    DN2   pairs   -     2
+    INN   pairs   3     -
+    INP   pairs   -     3
+    PS    pairs   0     0
+    VDD   pairs   1     1
+    DP1   pairs   2     -
+    DP2   pairs   -     2
+    IBN   tails   0     -
+    IBP   tails   0     -
 }
 set ports {VDD VSS INP INN IBN IBP DN1 DN2 DP1 DP2 NS PS}
-set tracks [lsort -unique $tracks]
-set outer [expr {3.5 * [lindex $geom(ntail) 4] + 2.0}]
 
-dict for {net sides} $risers {
-    lassign $sides left right
+foreach {net group left right} $risers {
     set xs {}
-    if {$left != ""}  {lappend xs [expr {-$outer - $left}]}
-    if {$right != ""} {lappend xs [expr {$outer + $right}]}
+    if {$left ne "-"}  {lappend xs [expr {-$column($group) - $left * $riser(pitch)}]}
+    if {$right ne "-"} {lappend xs [expr {$column($group) + $right * $riser(pitch)}]}
     set ys {}
-    foreach entry $tracks {
-        lassign $entry name ty x0 x1
-        if {$name != $net} continue
+    dict for {key span} $tracks {
+        lassign $key name ty
+        if {$name ne $net} continue
+        lassign $span x0 x1
         lappend ys $ty
-        rect m2 [expr {min($x0, [lindex $xs 0])}] [expr {$ty - 0.19}] \
-            [expr {max($x1, [lindex $xs end])}] [expr {$ty + 0.19}]
+        rect m2 [expr {min($x0, [lindex $xs 0]) - 0.2}] [expr {$ty - 0.19}] \
+            [expr {max($x1, [lindex $xs end]) + 0.2}] [expr {$ty + 0.19}]
         foreach x $xs {
             contact via2 $x $ty 0.28
         }
     }
     set ys [lsort -real $ys]
-    set y0 [expr {[lindex $ys 0] - 0.2}]
-    set y1 [expr {max([lindex $ys end] + 0.2, $y0 + 2.0)}]
     foreach x $xs {
-        rect m3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+        rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
     }
-    if {[set index [lsearch $ports $net]] >= 0} {
-        set x [lindex $xs 0]
-        set ty [lindex $ys end]
-        box [snap5 [expr {$x - 0.2}]]um [snap5 [expr {$ty - 0.2}]]um [snap5 [expr {$x + 0.2}]]um [snap5 [expr {$ty + 0.2}]]um
-        label $net c m3
-        port make [expr {$index + 1}]
-    }
+    set x  [lindex $xs 0]
+    set ty [lindex $ys end]
+    box [snap5 [expr {$x - 0.2}]]um [snap5 [expr {$ty - 0.2}]]um [snap5 [expr {$x + 0.2}]]um [snap5 [expr {$ty + 0.2}]]um
+    label $net c m3
+    port make [expr {[lsearch $ports $net] + 1}]
 }
 
 # ============================================================================
