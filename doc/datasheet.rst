@@ -873,14 +873,28 @@ core: signoff runs them only on cells marked density = true, and the core is
 not. Each pair is a two-row common-centroid quad (ABBA over BAAB) of
 two-finger units with a dummy at every row end, and each tail mirror is
 interdigitated with its reference diode. The p pair lies in its own n-well
-tied to its common source PS. The cell measures 88 um by 78 um.
+tied to its common source PS. The figures of this section come from the
+sign-off run of the redrawn core (doc/runs.rst, section 15), made after run
+S1, whose core measured 88 um by 78 um.
 
-LVS cannot see a difference between the source straps of two matched devices,
-so railbuffer/straps.py measures them from the GDS. Row strap_mismatch holds
-the largest difference of the mean strap length within a pair or a tail
-mirror to 0.05 um, and the drawn straps are equal (0 um in run S1). The
-planted fault tests/faults/long_strap.patch lengthens one XMN1 strap by 2 um,
-which LVS still matches and the row catches.
+The two rows of each quad take their drain tracks in swapped order, so each
+quad maps onto itself, A onto B, when turned about its centre, and the riser
+columns left and right mirror each other. Each tail faces its pair, with a
+rail track between its reference track and its output track. Every guard
+ring is strapped in metal1 and tied to its rail, or to PS in the p pair, at
+every unit. The cell measures 69.6 um by 73.1 um.
+
+LVS cannot see a difference between the straps of two matched devices, so
+railbuffer/straps.py measures each strip's own path from the GDS as a
+resistance, from its contacts up to the first conductor that another strip
+shares. Row strap_mismatch holds the largest difference between the
+quantiles of the two devices' path resistances (sources in every pair and
+tail mirror, drains in the pairs) to 27 mohm, the resistance of 0.05 um of
+the narrowest strap drawn, and the drawing reads 0 mohm. The planted fault
+tests/faults/long_strap.patch runs one XMNT source strap 2 um past its track
+and back, which DRC and LVS pass and the row catches at 2409 mohm. Row
+capacitance_balance holds the extracted wiring capacitance of DN1 and DN2,
+DP1 and DP2, and INN and INP within 2%, and the drawing reads 0.18%.
 
 .. image:: input_pairs_layout.png
 

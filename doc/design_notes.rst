@@ -698,3 +698,39 @@ bench, run before the ramp on the same mismatch sample; at tt and ss, -40 C
 it gives the quiescent bench's supply current to the digits printed
 (246.84 uA and 220.49 uA fast, 70.906 uA and 64.412 uA in low power on the
 schematic).
+
+30. Planted strap fault against a resistance check
+==================================================
+
+The first planted fault drew a 2 um metal1 stub past one XMN1 strap's via.
+Once the strap check measured each strip's path as a resistance, the stub
+read 0.066 mohm, a mesh effect, because a dead end carries no current and
+costs nothing in matching. A via landed 2 um past the track with a metal2
+return could not be drawn either, since every compared strap of the redrawn
+core has another net's track within 0.8 um outward and the return shorted
+DP1 to DP2. The fault now runs one XMNT source strap 2 um past its VSS track
+and back beside itself, in the tail's 4.29 um strip pitch, and lands its via
+0.6 um to the side. DRC and LVS pass it and the row reads 2409 mohm.
+
+31. Strap check losing nets and strips
+======================================
+
+Net names read back empty once the KLayout extractor that made them was
+released, so the names are now stored when each strip is probed. A sign
+error in a test left one strap floating, and its finger dropped out of its
+device without a word. The check now fails when a finger on a matched gate
+has sides that belong to no matched device. The known-answer test of a
+4 um strap came out 1.2% below Rsheet L/W, because current spreads over
+each cut and the hand formula counts from the cut centres. The test uses a
+20 um strap, where the mesh lies 0.17% below the formula.
+
+32. Couplings left after the redraw
+===================================
+
+After the tails were turned toward their pairs, NS to IBN and PS to IBP
+still read 3.6 fF. On a lone generated tail unit each NS drain strip couples
+0.82 fF to its own IBN gate, so about 3.3 fF lies inside the two tail units
+and no routing removes it. About 28 fF of PS is the p pair's n-well tied to
+it (231 um2). INN and INP both climb to the p pair, so DN1 to INN reads
+2.31 fF against 2.19 fF for DN2 to INP, while the drain totals agree within
+0.04 fF.

@@ -409,33 +409,54 @@ findings are given below with the row or run that covers each. Figures named
      - The drain tracks of both rows of each quad run in the same order, so
        the extracted couplings of DN1 and DN2 (and DP1 and DP2) differ by up
        to 11%.
-     - Not fixed here; the core's redraw is later work.
-     - Covered by later work (core redraw).
+     - The core was redrawn with the drain tracks of the upper row in
+       swapped order and mirrored riser columns. DN1 and DN2 now read
+       22.55 fF and 22.51 fF, DP1 and DP2 22.04 fF and 22.08 fF (doc/runs.rst,
+       section 15).
+     - Row capacitance_balance in signoff/input_pairs.toml (at most 2%,
+       0.18% drawn), tests/test_capacitance.py.
    * - L2
      - high
      - The strap check reads source metal1 area over width, averaged per
        device, and misses extra vias, wide straps, joined sources and drains.
-     - Not fixed here; the check that reads the strap is changed only to find
-       the labelled common nodes NS and PS.
-     - Covered by later work (core redraw, per-finger strap resistance).
+     - Each strip's own path, through li, metal1 and its vias up to the
+       first conductor shared with another strip, is solved as a resistive
+       mesh. Sources of every pair and tail mirror and drains of the pairs
+       are compared strip by strip. The planted fault became a strap that
+       runs 2 um past its track and back, because a dead-end stub carries no
+       current.
+     - Row strap_mismatch (at most 27 mohm, 0 mohm drawn), fault long_strap
+       caught at 2409 mohm, its DRC and LVS run in doc/runs.rst, section 15.
    * - L3
      - medium
      - The strap tests draw one single-gate finger per device with a straight
        strap only.
-     - Not fixed here.
-     - Covered by later work (core redraw).
+     - The tests build a quad of two-finger nfet_01v8_lvt units from the
+       kit's generator (tests/cases/strap_quad.tcl) with guard rings,
+       metal2 tracks and metal3 risers, and modify copies of it.
+     - tests/test_straps.py: an extra via, a wider strap, a lengthened
+       drain and two sources joined by a bar, each on either device, are
+       caught; the plain quad reads 0; a missing layer or device fails.
    * - L4
      - medium
      - Guard rings are tied to metal only at the row ends, about 2.2 kohm
        from the middle of a tail row.
-     - Not fixed here.
-     - Covered by later work (core redraw).
+     - Every vertical ring side carries a metal1 bar with contacts, taken to
+       the rail's track (PS in the p pair) at every unit, and the gate side
+       of each ring is covered in metal1. By hand from the li sheet
+       resistance the worst point is now about 90 ohm from metal, in the
+       middle of a tail unit's strip side. This was not extracted.
+     - DRC and LVS in signoff/input_pairs.toml; the layout PNG.
    * - L5
      - medium
      - The tail rows face away from their pairs, so NS and PS run 33 um and
        36 um of metal3 beside IBN and IBP.
-     - Not fixed here.
-     - Covered by later work (core redraw).
+     - Each tail faces its pair with a rail track between its reference
+       and output tracks, and the IBN and IBP risers span only their tail
+       row. NS falls from 61.1 fF to 40.0 fF and PS from 102.0 fF to
+       85.2 fF; NS-IBN and PS-IBP fall from 11 fF to 3.6 fF, which is
+       coupling inside the tail devices.
+     - Extracted capacitances of the sign-off run in doc/runs.rst, section 15.
    * - D1
      - high
      - The input core's saturation is held on no layout run, and its

@@ -491,6 +491,10 @@ clean layout, so LVS alone does not see the fault. The extracted wiring rose
 from 416.17 fF to 416.45 fF. The strap check on the same GDS gave
 n_pair_um = 0.4675 against the limit of 0.05 um, with the other pairs at 0.
 
+This is the history of the first core and its first planted fault, a
+dead-end stub that the resistance check of the redrawn core cannot see
+(doc/design_notes.rst, note 30). Section 15 records the present fault.
+
 8. Range crossings on the final circuit
 =======================================
 
@@ -1371,3 +1375,113 @@ rerun on commit fda723e with
 shown (IREF late 10.9 us at ss_hot in low power, end current within 0.0044%,
 no branch counted in one state only), and the mismatch samples at every
 corner start within 2.14 us.
+
+15. Redrawn input core, sign-off run
+====================================
+
+``signoff run`` was run on both configurations on the work tree of commit
+5700e44 on 2026-12-26, whose circuit, layout script, benches and checks are
+those of that commit. signoff/input_pairs.toml ended SIGNOFF PASS in 21 s.
+signoff/railbuffer.toml ended SIGNOFF OPEN in 14 min 37 s real (94 min of
+user time on eight cores) with 51 of 52 rows met and the redrawn core
+extracted, the miss being headroom_saturation at ff_hot (15.8 mV fast,
+unchanged from section 12). Both faults were caught (range_polarity by
+ugb_fast at 2.68 MHz, miller_triple by model_ugb_fast at 3.19 MHz). The rows
+of section 12 whose worst figure moved with the redrawn core are given
+below. Every other row of that table reads the same to the digits shown
+there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Section 12
+     - Redrawn core
+   * - pm (deg), fast / low power, ss_cold
+     - 61.4 / 68.7
+     - 61.6 / 68.8
+   * - ugb_near_vdd (MHz), fast, ss_hot
+     - 8.80
+     - 8.79
+   * - settle_near_vss (us), fast
+     - 0.190 (ss_hot)
+     - 0.201 (ss_hot)
+   * - settle_near_vdd (us), low power, ss_hot
+     - 0.839
+     - 0.840
+   * - startup end current against idle (%), at most
+     - 0.0044
+     - 0.0051 (ss_cold, IREF late, low power)
+
+The checks of the drawn core are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - Figure
+   * - DRC
+     - no violation
+     - no violation (antenna rules not run, density rules not run on the
+       core)
+   * - LVS
+     - match
+     - 8 devices and 12 ports match
+   * - overlap, five corners
+     - at least 90%
+     - 99.43% (ss_cold) to 100%
+   * - strap_mismatch
+     - at most 27 mohm
+     - 0 mohm in every group
+   * - capacitance_balance
+     - at most 2%
+     - 0.18% (DN1/DN2)
+   * - long_strap fault
+     - caught
+     - 2409 mohm (n tail sources)
+
+The extracted wiring capacitance of the first core (commit a49b6e2) and of
+the redrawn one is given below, in fF, as the sum of every capacitor on the
+net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net or coupling
+     - First core
+     - Redrawn core
+   * - DN1 / DN2
+     - 28.32 / 28.84 (1.8%)
+     - 22.55 / 22.51 (0.18%)
+   * - DP1 / DP2
+     - 28.17 / 25.42 (9.8%)
+     - 22.04 / 22.08 (0.17%)
+   * - INN / INP
+     - 22.85 / 22.86
+     - 18.48 / 18.48
+   * - NS
+     - 61.1
+     - 40.0
+   * - PS
+     - 102.0
+     - 85.2
+   * - NS-IBN / PS-IBP
+     - 11.04 / 11.51
+     - 3.61 / 3.63
+   * - DN1-NS / DN2-NS
+     - 12.52 / 8.07
+     - 6.02 / 6.04
+   * - whole cell
+     - 416.2
+     - 383.3
+
+The cell shrank from 88 um by 78 um to 69.6 um by 73.1 um.
+
+The planted fault tests/faults/long_strap.patch was applied to a copy of the
+same tree and checked there with
+``patch -p1 < tests/faults/long_strap.patch && make layout && signoff run signoff/input_pairs.toml --only drc,lvs,pex``.
+DRC found no violation and LVS matched 8 devices and 12 ports, as on the
+clean core, so LVS alone does not see the fault. The extracted wiring rose
+from 383.3 fF to 383.5 fF, and the strap check on that GDS read
+n_tail_source_mohm = 2408.796 with every other group at 0.

@@ -38,12 +38,13 @@ ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 85 C), with t
 each occurs. They were made by `make signoff` on commit 6287e9f on 2026-12-25, which runs
 `signoff run` on both configurations, before the constant-gm input stage was built; they are that
 run's history for the circuit of that commit. The rows of the constant-gm stage and the figures of
-the current circuit are in `doc/runs.rst` (sections 12 to 14); the datasheet has not yet been
+the current circuit are in `doc/runs.rst` (sections 12 to 15); the datasheet has not yet been
 regenerated from a sign-off run of the current circuit. In the run of 6287e9f the input core, `input_pairs`, is its layout
 extracted with capacitance (marked extracted core), and the other blocks are their schematics.
 Trim rows are over 20 fixed-seed mismatch samples at tt. The overlap and strap rows of the drawn
 core alone come from signoff/input_pairs.toml in the same run, which passes DRC, LVS and pex with
-no error. Antenna rules are not run, and density rules are not run on the core: signoff runs them
+no error. The core has since been redrawn and its strap row has become a resistance row. Section 5
+gives the checks of the current drawing. Antenna rules are not run, and density rules are not run on the core: signoff runs them
 only on cells marked density = true, and the core is not. The datasheet, `doc/datasheet.rst`, gives every figure at every corner in both ranges,
 the trim procedure as a production step, the further figures and the model.
 
@@ -165,18 +166,38 @@ listed below.
 Every row ends in a dummy unit whose gate, drain, source and guard ring share one net (VSS, PS or
 VDD), so LVS drops it as a shorted device. The p pair lies in one n-well tied to its common source
 PS, and the p tail keeps VDD as its body. The strips leave each unit on metal1 to metal2 tracks
-beside the row, and metal3 risers join the tracks and carry the ports. The cell measures 88 um by
-78 um.
+beside the row, and metal3 risers join the tracks and carry the ports. The two rows of each quad
+take their drain tracks in swapped order (NS, DN1, DN2 below the lower row and NS, DN2, DN1 above
+the upper one), so each quad maps onto itself, XMN1 onto XMN2 and DN1 onto DN2, when turned about
+its centre, and the riser columns left and right mirror each other. Each tail faces its pair with
+a rail track between its reference and output tracks, so NS and PS climb about 20 um of metal3
+instead of 33 and 36 um. Every guard ring is strapped in metal1 over each vertical side and along
+its gate side, and tied to its rail (or to PS in the p pair) at every unit. The cell measures
+69.6 um by 73.1 um (5089 um2).
 
 ![Layout of input_pairs](doc/input_pairs_layout.png)
 
-LVS cannot see a difference between the source straps of two matched devices, so
-`railbuffer/straps.py` measures them in the GDS. A strap is the metal1 that carries a finger's
-source contacts out to its first via, and its length is taken as area over width. The row
-strap_mismatch holds the largest difference of the mean strap length within a pair or a tail
-mirror to 0.05 um, and the drawn straps are equal. The planted fault
-`tests/faults/long_strap.patch` runs one XMN1 strap 2 um past its track, which LVS still matches
-and the row catches.
+LVS cannot see a difference between the straps of two matched devices, so `railbuffer/straps.py`
+measures them in the GDS. Each source or drain strip's own path, from its contacts through li,
+metal1 and the via onto the first conductor that another strip shares, is solved as a resistive
+mesh with the kit's sheet and contact resistances. Within each pair the sources and the drains
+are compared, and within each tail mirror the sources. The figure is the largest difference
+between the quantiles of the two devices' path resistances, so every strip is compared with its
+counterpart. The row strap_mismatch holds it to 27 mohm, the resistance of 0.05 um of the
+narrowest strap drawn (metal1, 0.23 um). The planted fault `tests/faults/long_strap.patch` runs
+one XMNT source strap 2 um past its track and back, which DRC and LVS pass and the row catches
+at 2409 mohm. The row capacitance_balance (`railbuffer/capacitance.py`) holds the extracted wiring
+capacitance of DN1 and DN2, DP1 and DP2, and INN and INP within 2% of each other. The figures of
+the current drawing are given below (`signoff run signoff/input_pairs.toml` on the redrawn core,
+`doc/runs.rst` section 15).
+
+| Check | Limit | Figure |
+|---|---|---|
+| DRC, LVS | no error, match | no violation, 8 devices and 12 ports match |
+| Overlap at VDD/2, five corners | at least 90% | 99.43% (ss_cold) |
+| Strap path resistance difference | at most 27 mohm | 0 mohm |
+| Wiring capacitance difference | at most 2% | 0.18% (DN1 22.55 fF, DN2 22.51 fF) |
+| Planted long strap | caught | 2409 mohm |
 
 ## 6 Use
 
@@ -187,7 +208,7 @@ scipy, pytest, matplotlib and klayout from PyPI into `build/venv`). Magic draws 
 and OpenVAF compiles the model (`make model`, `build/railbuffer.osdi`) into `build/` first:
 
 ```
-make test       # measurement, trim-procedure and strap-check tests
+make test       # measurement, trim-procedure, strap and capacitance tests
 make signoff    # make layout and model, signoff run on each configuration, then the pending list
 ```
 
