@@ -906,6 +906,6 @@ the chip's trim register, and each is inverted inside the block that uses it
 by a transistor pair of that block. There is therefore no RTL, no logic
 testbench, no logic fault and no OpenROAD flow for this IP. The constant-gm
 input stage for the crossover region of the two pairs is described in
-doc/input_stage.rst; the figures of the sections above come from run S1,
+doc/input_stage.rst. The figures of sections 1 to 9 come from run S1,
 made before it was built, and are that run's history until the datasheet is
 regenerated from a sign-off run of the current circuit.

@@ -1485,3 +1485,41 @@ DRC found no violation and LVS matched 8 devices and 12 ports, as on the
 clean core, so LVS alone does not see the fault. The extracted wiring rose
 from 383.3 fF to 383.5 fF, and the strap check on that GDS read
 n_tail_source_mohm = 2408.796 with every other group at 0.
+
+16. Range crossings on the redrawn core
+=======================================
+
+``make crossings JOBS=8`` was run on the work tree of commit bb87859 on
+2026-12-26 (5 min real, 29 min of user time), with the redrawn input core
+extracted. It runs the benches wilson, ranges, pairs, follower, headroom,
+loop, trimrange, quiescent and startup at the four crossings of section 13.
+The gm bench and the near-rail step bench are not in that list and were not
+run at the crossings. Every figure of the table in section 13 reads the same
+to the digits shown there except the loop's phase margin and bandwidth at
+0.9 V, which are given below. The near-rail bandwidths read as there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss_cold_lowrc
+     - ss_hot_lowrc
+     - ff_hot_highrc
+     - ff_cold_highrc
+   * - pm_fast / pm_low (deg)
+     - **49.9** / 64.4
+     - 62.0 / 68.7
+     - 71.0 / 75.7
+     - 71.4 / 75.0
+   * - ugb_fast / ugb_low (MHz)
+     - 16.0 / 4.00
+     - 12.4 / 3.41
+     - 9.70 / 2.81
+     - 12.8 / 3.83
+
+The misses are those of section 13: headroom_saturation at ss_hot_lowrc
+(6.9 mV fast, 4.5 mV in low power), ff_hot_highrc (19.8 and 33.8 mV) and
+ss_cold_lowrc (49.99 and 48.7 mV), headroom_folding at ss_cold_lowrc
+(148.8 mV), pm_fast at ss_cold_lowrc (49.9 deg) and trim_range and
+trim_range_low at ss_cold_lowrc (7.95 and 7.69 mV). The follower error holds
+1.23 mV fast and 1.83 mV in low power at its worst crossing, ff_hot_highrc.
