@@ -12,8 +12,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS    ?= 2
 
 # crossing corners of benches/crossings.toml and the benches run there
-CROSSING_CORNERS := ss_cold_lowrc ss_hot_lowrc ff_hot_highrc ff_cold_highrc
-CROSSING_BENCHES := wilson ranges pairs follower headroom loop trimrange quiescent startup
+CROSSING_CORNERS := ss_cold_lowrc ss_hot_lowrc ff_hot_highrc ff_cold_highrc \
+                    fs_hot_lowrc fs_hot_highrc sf_cold_highrc
+CROSSING_BENCHES := ranges pairs follower headroom loop gm step trimrange quiescent startup
 
 # corners and benches of the recorded datasheet figures in benches/recorded.toml
 RECORDED_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot

@@ -56,6 +56,8 @@ vfb   out   inn   0
 + @m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xsum.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xsum.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xsum.xmt1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsum.xmt1.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xsum.xmt2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsum.xmt2.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xsum.xmnc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xsum.xmnc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xsum.xmb1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xsum.xmb1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -63,7 +65,6 @@ vfb   out   inn   0
 + @m.xdut.xsum.xmb2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xsum.xmb2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xsum.xmb2b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xsum.xmb2b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xsum.xmfpa.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xsum.xmfpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xsum.xmfna.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xsum.xmfna.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xout.xmabpa.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xout.xmabpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xout.xmabpb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xout.xmabpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xout.xmopa.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xout.xmopa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -71,6 +72,8 @@ vfb   out   inn   0
 + @m.xdut.xout.xmabna.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xout.xmabna.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xout.xmabnb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xout.xmabnb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xout.xmona.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xout.xmona.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xout.xmopa.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout.xmopb.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xout.xmona.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xout.xmonb.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xout.xmonb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xout.xmonb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xsteer.xmstp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xsteer.xmstp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xsteer.xmstn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsteer.xmstn.msky130_fd_pr__nfet_01v8[vdsat]
@@ -90,10 +93,6 @@ vfb   out   inn   0
 + @m.xdut.xsteer.xmcpd.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer.xmcpd.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xsteer.xmcp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer.xmcp1.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xsteer.xmcp2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer.xmcp2.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xsteer.xmtp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer.xmtp1.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xsteer.xmtp3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xsteer.xmtp3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xsteer.xmtn1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer.xmtn1.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xsteer.xmtn3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xsteer.xmtn3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xdut.xwilson.xm3a.msky130_fd_pr__nfet_01v8_lvt[vgs]
 .tran 20n 30u 0 50n
 

@@ -32,7 +32,7 @@ rt0   t0s   trim0 10k
 * as in railbuffer, with ammeters between the pairs and the folding nodes
 xwilson  vdd 0 iref range iin wilson_mirror
 xbias    vdd 0 range rangeb iin vbp vbcp vbn vbcn vabp vabn vabps vabns vtrim ibn ibp
-+         tdrop rp1 rn1 bias_distribution
++         tdrop bias_distribution
 xpairs   vdd 0 inp inn ibn ibp pdn1 pdn2 pdp1 pdp2 ns ps input_pairs
 vdn1  dn1   pdn1  0
 vdn2  dn2   pdn2  0
@@ -43,7 +43,7 @@ xsum     vdd 0 range rangeb dn1 dn2 dp1 dp2 gp gn vbp vbcp vbcn vabp vabn vabps 
 xout     vdd 0 range rangeb gp gn out dn2 dp2 vabp vabn vabps vabns output_stage
 xtrim    vdd 0 vtrim trim5 trim4 trim3 trim2 trim1 trim0 dn1 dn2 trim_dac
 xtmaster vdd 0 range iin tdrop vtrim trim_master
-xsteer   vdd 0 ns ps ibn ibp dn1 dn2 rp1 vabp rn1 vabn gm_steering
+xsteer   vdd 0 ns ps ibn ibp dn1 dn2 gm_steering
 
 * ============================================================================
 * Inputs and output

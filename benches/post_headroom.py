@@ -35,7 +35,10 @@ NODES = ("time", "v(vdd)", "v(inp)", "v(iref)", "v(xdut.iin)", "v(xdut.gp)", "v(
          "v(xdut.dn1)", "v(xdut.dn2)", "v(xdut.dp1)", "v(xdut.dp2)",
          "v(xdut.vabp)", "v(xdut.vabn)", "v(xdut.ns)", "v(xdut.ps)")
 
-DEVICE = re.compile(r"^v\(@m\.xdut\.(.+)\.msky130_fd_pr__\w+\[(vds|vdsat|vgs)\]\)$")
+DEVICE = re.compile(r"^[vi]\(@m\.xdut\.(.+)\.msky130_fd_pr__\w+\[(vds|vdsat|vgs|id)\]\)$")
+
+# output devices, each side split into its quarter and the switched rest
+OUTPUT = {"p": ("xout.xmopa", "xout.xmopb"), "n": ("xout.xmona", "xout.xmonb")}
 
 
 def devices(vectors):
@@ -65,6 +68,19 @@ def core_figures(node, pairs):
     return values
 
 
+def output_currents(found, parameter, plateau):
+    """Drain current of each output device at one plateau, in A."""
+    values = {}
+    for side, names in OUTPUT.items():
+        total = 0.0
+        for name in names:
+            if "id" not in found.get(name, {}):
+                raise ValueError(f"{RAW}: drain current of {name} missing")
+            total += abs(parameter(name, "id"))
+        values[f"iout_{side}_{plateau}_ua"] = total * 1e6
+    return values
+
+
 def headroom_figures(vectors):
     for name in NODES:
         if name not in vectors:
@@ -78,6 +94,7 @@ def headroom_figures(vectors):
     t = vectors["time"]
 
     figures = {}
+    currents = {}
     tightest = None
     for plateau, instant, excluded, pairs in PLATEAUS:
         def node(name):
@@ -104,12 +121,15 @@ def headroom_figures(vectors):
         values.update(core_figures(node, pairs))
         for name, value in values.items():
             figures[name] = min(figures.get(name, value), value)
+        currents.update(output_currents(found, parameter, plateau))
         if plateau == "idle":
             figures["pair_vgs_n_mv"] = node("inp") - node("xdut.ns")
             figures["pair_vsg_p_mv"] = node("xdut.ps") - node("inp")
         if tightest is None or margin < tightest[0]:
             tightest = (margin, device, plateau)
-    return {name: value * 1e3 for name, value in figures.items()}, tightest
+    figures = {name: value * 1e3 for name, value in figures.items()}
+    figures.update(currents)
+    return figures, tightest
 
 
 def saved_devices(deck):

@@ -24,6 +24,7 @@ vfb   out   inn   0
 + @m.xdut.xbias.xmnbcp.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xsum.xmt2.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xout.xmopa.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xout.xmopb.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xtrim.xunit4_00.msky130_fd_pr__nfet_01v8[id]
@@ -90,6 +91,8 @@ let b_ms1 = abs(@m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[id])
 meas tran f_ms1 avg b_ms1 from=10u to=12u
 let b_ms2 = abs(@m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id])
 meas tran f_ms2 avg b_ms2 from=10u to=12u
+let b_mt2 = abs(@m.xdut.xsum.xmt2.msky130_fd_pr__pfet_01v8[id])
+meas tran f_mt2 avg b_mt2 from=10u to=12u
 let b_out = abs(@m.xdut.xout.xmopa.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xout.xmopb.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran f_out avg b_out from=10u to=12u
 let b_unit = abs(@m.xdut.xtrim.xunit4_00.msky130_fd_pr__nfet_01v8[id])
@@ -129,6 +132,8 @@ let b_ms1 = abs(@m.xdut.xsum.xms1.msky130_fd_pr__pfet_01v8[id])
 meas tran l_ms1 avg b_ms1 from=10u to=12u
 let b_ms2 = abs(@m.xdut.xsum.xms2.msky130_fd_pr__pfet_01v8[id])
 meas tran l_ms2 avg b_ms2 from=10u to=12u
+let b_mt2 = abs(@m.xdut.xsum.xmt2.msky130_fd_pr__pfet_01v8[id])
+meas tran l_mt2 avg b_mt2 from=10u to=12u
 let b_out = abs(@m.xdut.xout.xmopa.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xout.xmopb.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran l_out avg b_out from=10u to=12u
 let b_unit = abs(@m.xdut.xtrim.xunit4_00.msky130_fd_pr__nfet_01v8[id])
@@ -318,6 +323,21 @@ if e > copy_error_pct
   let copy_error_pct = e
 end
 let e = 100*abs(ms2_ratio/4 - 1)
+if e > ratio_error_pct
+  let ratio_error_pct = e
+end
+if e > mirror_ratio_error_pct
+  let mirror_ratio_error_pct = e
+end
+let mt2_fast_ua = 1e6*tran1.f_mt2
+let mt2_low_ua = 1e6*tran2.l_mt2
+let mt2_ratio = tran1.f_mt2/tran2.l_mt2
+print mt2_fast_ua mt2_low_ua mt2_ratio
+let e = 100*abs(mt2_fast_ua/10 - 1)
+if e > copy_error_pct
+  let copy_error_pct = e
+end
+let e = 100*abs(mt2_ratio/4 - 1)
 if e > ratio_error_pct
   let ratio_error_pct = e
 end

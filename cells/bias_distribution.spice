@@ -6,7 +6,7 @@
 * current, so RANGE switches their resistors to 3.8 times the fast value.
 
 .subckt bias_distribution VDD VSS RANGE RANGEB IIN VBP VBCP VBN VBCN VABP VABN VABPS VABNS
-+ VTRIM IBN IBP TDROP RP1 RN1
++ VTRIM IBN IBP TDROP
 
 * ============================================================================
 * PMOS master and its copies
@@ -50,11 +50,13 @@ XMPBP  VBP  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=40 L=2 nf=8 ad=11.6 as=11.6
 * ============================================================================
 * Folding drop from the output PMOS's Vsg
 * ============================================================================
-* The room above GP is the output PMOS's Vsg, so the folding drop is made a
-* fixed fraction of it. A copy of the class-AB PMOS twin, at the twin's
-* density, holds node VX one output Vsg below VDD, and VX over XRVX sets the
-* drop's current. Only resistor ratios remain, so the drop follows the
-* transistors at either passive corner.
+* The folding drop is a fixed fraction of the output PMOS's Vsg, so it is
+* least where the fold sources' Vdsat is least dear. A copy of the class-AB
+* PMOS twin, at the twin's density, holds node VX one output Vsg below VDD,
+* and VX over XRVX sets the drop's current. Only resistor ratios remain, so
+* the drop follows the transistors at either passive corner. The copy keeps
+* its n-well on VDD: it is outside the translinear loop, and on its source
+* it would lose 50 mV of the drop at fs, 85 C.
 * 100 k, always in series
 XRVXA  VDD  VXM   VSS  sky130_fd_pr__res_high_po W=0.35 L=100
 * 300 k, in series in low power only, so the current falls by four with RANGE
@@ -68,8 +70,9 @@ XMVXD  VXD  VXD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32
 * PMOS cascode bias
 * ============================================================================
 * Replica of the cascode at its density over a resistor, so that the folding
-* nodes sit I*R below VDD. The current is 1.25 times VX's, so the drop is
-* half the output PMOS's Vsg in the fast range and 0.48 of it in low power.
+* nodes sit I*R below VDD. The current is 1.6 times VX's, so the drop is 0.65
+* of the output PMOS's Vsg in the fast range and 0.62 of it in low power, for
+* 150 mV and the fold sources' Vdsat plus 50 mV at fs, 85 C.
 XRBCPA VDD  BCPM  VSS  sky130_fd_pr__res_high_po W=0.35 L=113
 * 40 k, always in series
 XRBCPB BCPM BCPS  VSS  sky130_fd_pr__res_high_po W=0.35 L=40
@@ -78,7 +81,7 @@ XMSBCP BCPM RANGE VDD  VDD  sky130_fd_pr__pfet_01v8 W=8 L=0.35 nf=2 ad=2.32 as=2
 * the cascodes' density with the n pair off (15 uA), where the folding
 * nodes sit nearest their rail
 XMRBCP VBCP VBCP BCPS VDD  sky130_fd_pr__pfet_01v8_lvt W=130 L=1 nf=26 ad=37.7 as=37.7 pd=276 ps=276
-XMNBCP VBCP VXD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=10 L=4 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+XMNBCP VBCP VXD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=13 L=4 nf=2 ad=3.77 as=3.77 pd=27.2 ps=27.2
 
 * ============================================================================
 * NMOS cascode bias
@@ -107,9 +110,10 @@ XMSBCN BCNM RANGEB VSS VSS  sky130_fd_pr__nfet_01v8 W=4 L=0.35 ad=1.16 as=1.16 p
 * output PMOS over 13, the quarter and the switched rest
 XMRP1A RP1  RP1  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=1.9 L=0.5 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMRP1B RP1  RP1S VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=5.7 L=0.5 nf=3 ad=1.65 as=1.65 pd=13.1 ps=13.1
-* class-AB PMOS twin, W=40 keeps VABP 0.22 V up at ss_cold
-XMRP2A VABP VABP  RP1 VDD  sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMRP2B VABP VABPS RP1 VDD  sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
+* class-AB PMOS twin in its own n-well on its source: on VDD, its body
+* effect left VABP 0.10 V above VSS at sf, -40 C
+XMRP2A VABP VABP  RP1 RP1  sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMRP2B VABP VABPS RP1 RP1  sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
 * class-AB NMOS twin
 XMRN2A VABN VABN  RN1 VSS  sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRN2B VABN VABNS RN1 VSS  sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=3 ad=1.74 as=1.74 pd=13.7 ps=13.7

@@ -2,7 +2,7 @@
 * gm_steering.spice  constant-gm current switches and steering mirrors
 * ----------------------------------------------------------------------------
 
-.subckt gm_steering VDD VSS NS PS IBN IBP DN1 DN2 RP1 VABP RN1 VABN
+.subckt gm_steering VDD VSS NS PS IBN IBP DN1 DN2
 
 * ============================================================================
 * p switch reference
@@ -91,20 +91,6 @@ XMKNP  PS    SWN   VDD   VDD  sky130_fd_pr__pfet_01v8  W=192 L=1 nf=32 ad=55.7 a
 XMCPD  CPD   CPD   VDD   VDD  sky130_fd_pr__pfet_01v8  W=80 L=1 nf=16 ad=23.2 as=23.2 pd=161 ps=161
 XMCP1  DN1   CPD   VDD   VDD  sky130_fd_pr__pfet_01v8  W=120 L=1 nf=24 ad=34.8 as=34.8 pd=242 ps=242
 XMCP2  DN2   CPD   VDD   VDD  sky130_fd_pr__pfet_01v8  W=120 L=1 nf=24 ad=34.8 as=34.8 pd=242 ps=242
-
-* ============================================================================
-* Class-AB twins follow the copies
-* ============================================================================
-* The copies also flow through the floating class-AB control, so half of
-* them is passed through each replica twin. Without it the control's added
-* current squeezed GP and GN together and the output current collapsed near
-* the rails.
-* 0.75 of the p switch current, half of each copy: PMOS part from CPD,
-* NMOS part from SWP
-XMTP1  RP1   CPD   VDD   VDD  sky130_fd_pr__pfet_01v8  W=60 L=1 nf=12 ad=17.4 as=17.4 pd=121 ps=121
-XMTP3  VABP  SWP   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt W=15 L=1 nf=3 ad=4.35 as=4.35 pd=31.7 ps=31.7
-XMTN1  VABN  CPD   VDD   VDD  sky130_fd_pr__pfet_01v8  W=60 L=1 nf=12 ad=17.4 as=17.4 pd=121 ps=121
-XMTN3  RN1   SWP   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt W=15 L=1 nf=3 ad=4.35 as=4.35 pd=31.7 ps=31.7
 
 * ============================================================================
 * Estimated wire loads

@@ -7,9 +7,10 @@
 * ============================================================================
 * Floating class-AB control
 * ============================================================================
-* twins of the replica stacks' class-AB devices, split the same way
-XMABPA GN  VABP  GP  VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMABPB GN  VABPS GP  VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
+* twins of the replica stacks' class-AB devices, split the same way; the
+* PMOS twin sits in its own n-well on its source, like its replica
+XMABPA GN  VABP  GP  GP  sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMABPB GN  VABPS GP  GP  sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
 XMABNA GP  VABN  GN  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMABNB GP  VABNS GN  VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=3 ad=1.74 as=1.74 pd=13.7 ps=13.7
 

@@ -6,7 +6,7 @@
 
 xwilson  VDD VSS IREF RANGE IIN wilson_mirror
 xbias    VDD VSS RANGE RANGEB IIN VBP VBCP VBN VBCN VABP VABN VABPS VABNS VTRIM IBN IBP
-+         TDROP RP1 RN1 bias_distribution
++         TDROP bias_distribution
 xpairs   VDD VSS INP INN IBN IBP DN1 DN2 DP1 DP2 NS PS input_pairs
 xsum     VDD VSS RANGE RANGEB DN1 DN2 DP1 DP2 GP GN VBP VBCP VBCN VABP VABN VABPS VABNS
 +         summing_stage
@@ -15,6 +15,6 @@ xtrim    VDD VSS VTRIM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DN1 DN2 trim_dac
 * Kept last, so that adding them left the mismatch draws of the other blocks
 * unchanged for each seed.
 xtmaster VDD VSS RANGE IIN TDROP VTRIM trim_master
-xsteer   VDD VSS NS PS IBN IBP DN1 DN2 RP1 VABP RN1 VABN gm_steering
+xsteer   VDD VSS NS PS IBN IBP DN1 DN2 gm_steering
 
 .ends railbuffer

@@ -17,20 +17,29 @@ XMS2  DN2 VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=2 nf=24 ad=34.8 as=34.8 p
 * ============================================================================
 * PMOS cascodes
 * ============================================================================
-* L=1 against DIBL, since the left and right drains differ by up to 0.3 V;
-* W/L 400 keeps Vdsat near 70 mV at 15 uA, which with the folding drop is
-* all of the room left under V(GP) at ff, 85 C and 1.62 V
-XMC1  PL  VBCP DN1 VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=1 nf=80 ad=116 as=116 pd=846 ps=846
-XMC2  GP  VBCP DN2 VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=1 nf=80 ad=116 as=116 pd=846 ps=846
+* They drain into the NMOS side, the input side into the mirror's input NL
+* and the output side into GN, so no PMOS cascode sits between VDD and GP.
+* L=1 against DIBL; W/L 400 keeps Vdsat near 70 mV at 15 uA.
+XMC1  NL  VBCP DN1 VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=1 nf=80 ad=116 as=116 pd=846 ps=846
+XMC2  GN  VBCP DN2 VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=1 nf=80 ad=116 as=116 pd=846 ps=846
 
 * ============================================================================
-* Floating current source
+* Top sources of the floating nodes
 * ============================================================================
-* copy of the class-AB pair, so the input side sees the output side's drops
-XMFPA NL  VABP  PL  VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMFPB NL  VABPS PL  VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
-XMFNA PL  VABN  NL  VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFNB PL  VABNS NL  VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=3 ad=1.74 as=1.74 pd=13.7 ps=13.7
+* the class-AB control's current, 10 uA, at the density of the PMOS sources;
+* one device is all that the room above GP takes at fs, 85 C
+XMT1  PL  VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=16 ad=23.2 as=23.2 pd=161 ps=161
+XMT2  GP  VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=2 nf=16 ad=23.2 as=23.2 pd=161 ps=161
+
+* ============================================================================
+* Input-side copy of the control
+* ============================================================================
+* The class-AB PMOS twin at twice its width carries the whole top-source
+* current, so PL sits at V(GP) and both top sources see the same drain
+* voltage. A copy of the NMOS twin as well went into triode once the mirror
+* below NL was widened. N-well on its source, like the twin's.
+XMFPA NL  VABP  PL  PL  sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
+XMFPB NL  VABPS PL  PL  sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=6 ad=17.4 as=17.4 pd=123 ps=123
 
 * ============================================================================
 * NMOS cascodes

@@ -734,3 +734,29 @@ and no routing removes it. About 28 fF of PS is the p pair's n-well tied to
 it (231 um2). INN and INP both climb to the p pair, so DN1 to INN reads
 2.31 fF against 2.19 fF for DN2 to INP, while the drain totals agree within
 0.04 fF.
+
+33. PMOS cascodes under GP at the kit's fs corner
+=================================================
+
+At fs, 85 C, 1.62 V with the input at 0.15 V the output PMOS's Vsg was
+226 mV, 45 mV less than at idle because its drain sits 1.47 V from its
+source and its threshold falls with drain-induced barrier lowering. The
+fold source and the PMOS cascode needed 273 mV under it, and xsum.xmc1 ran
+at -6.1 mV. A denser output PMOS with a wider output NMOS (same Vsg plus Vgs
+at -40 C) gave 56 mV more at twice the density but took 2.7 dB of gain
+margin at ss_cold, from the NMOS's gate capacitance on GN. Dropping the
+output-side cascode left the two fold sources at different drain voltages
+and a 6.5 mV follower error. The PMOS cascodes now drain into NL and GN, and
+top sources feed PL and GP.
+
+34. Input-side copy in triode below a wide mirror
+=================================================
+
+The first trial of the new structure kept the whole floating pair as the
+input-side copy and added NMOS sinks at NL and GN for the control's
+current. The mirror then carried less and sat lower, NL fell below GN, and
+the copy's NMOS twin took all of the top source's current in triode
+(-39 mV at fs, 85 C in low power). The sinks also raised V(DP), since the
+NMOS cascodes ran below their replica's density, and gm flatness went from
+1.35 to 1.54 at ff_hot_highrc. The sinks were dropped, and the copy is the
+PMOS twin alone at twice its width, which holds PL at V(GP) for any NL.

@@ -637,3 +637,119 @@ the table says.
      - Not changed here.
      - Not covered: no mismatch run near the rails and no THD run with
        mismatch was made.
+
+8. Review of the room plan
+==========================
+
+The plan for room over the kit's whole threshold spread (doc/input_stage.rst,
+section 4) was read before any sizing by two reviewers who had only the
+specification, that section and the sizes it names. Each worked the rooms by
+hand and ran single-device operating points and a static model of the
+class-AB stacks at the kit's corners. Their findings overlap, and are merged
+below with the fix in the plan as built and the row or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 30 32
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - With the mirror widened, NL sits 35 to 76 mV below GN at idle, so the
+       input-side copy's NMOS twin takes all of the top source's current
+       and runs in triode (-11 mV at ss, -40 C fast, -68 to -83 mV in low
+       power). Widening that NMOS, as the plan proposed, makes it worse, and
+       PL then falls 160 to 850 mV below GP, which moves the top sources
+       apart by up to 0.19 uA (about 0.7 mV at the input).
+     - The copy is the PMOS twin alone at twice its width, carrying the
+       whole top-source current, so PL holds V(GP) whatever NL does.
+     - ROWS_R1
+   * - R2
+     - high
+     - Tying the drop replica's copy (xbias.xmvxa/b) to its source lowers its
+       Vsg by 51 mV at fs, 85 C, so a drop of 0.6 of it is 129 to 142 mV,
+       under the fold row and the fold sources' Vdsat plus 50 mV (169 mV with
+       50% more current).
+     - The copy keeps its well on VDD, being outside the translinear loop,
+       and the drop is 0.65 of its Vsg (0.62 in low power).
+     - ROWS_R2
+   * - R3
+     - medium
+     - The mirror widened 2.4 times over the trial still has 111 to 118 mV
+       of Vdsat at 40.5 to 48 uA at fs, 85 C, and its gate capacitance on NL
+       moves a pole-zero doublet from 34 to 15 to 20 MHz.
+     - Part A sized on its own; loop rerun at fs, 85 C and ss_cold.
+     - ROWS_R3
+   * - R4
+     - medium
+     - A V(DP) margin set for 150 mV at -40 C, where the mirror's Vdsat is 71
+       to 80 mV, puts V(DP) at 181 to 187 mV at fs, 85 C, above V(PS) less
+       the p pair's Vdsat.
+     - The NMOS drop is a fraction of an NMOS Vgs through a ratio of like
+       resistors, so it falls with temperature and no resistor corner
+       moves it.
+     - ROWS_R4
+   * - R5
+     - medium
+     - The NMOS cascode carries 28 to 31 uA near VDD against 25 uA near
+       VSS, so a replica at the near-VSS density leaves V(DP) 12 mV lower
+       near VDD, under 150 mV at -40 C.
+     - The cascode bias replica runs at the near-VDD density.
+     - ROWS_R5
+   * - R6
+     - medium
+     - In low power the mirror keeps its density (part A alone), while a
+       drop replica of fixed geometry at a quarter of its current loses 22
+       to 31 mV.
+     - Every part of the drop's circuit scales by four with RANGE.
+     - ROWS_R6
+   * - R7
+     - low
+     - The well ties move V(GP) - V(GN) by -3.5 mV at ss and sf, -40 C.
+     - None needed; about 313 mV is left against 300 mV.
+     - ROWS_R7
+
+Both reviewers found the room above GP sound (the top source's Vdsat is
+102 mV, leaving 95 mV at fs, 85 C near VSS), the VABP stack after the well
+ties (216 to 266 mV at sf, -40 C against the sink's 158 mV), the mirror's
+currents (25 uA at idle, 40.5 uA near VSS) and the quiescent cost (20 uA fast,
+5 uA in low power), and found no new self-biased loop for start-up.
+
+The findings of the review of the constant-gm landing and of the third-stage
+plan that this structure answers are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - #
+     - Fix
+     - Covered by
+   * - S1
+     - The PMOS cascodes drain into the NMOS side, and one top source is all
+       that lies between VDD and GP.
+     - ROWS_S1
+   * - S2
+     - Every PMOS twin of the class-AB loop in its own n-well on its source.
+     - ROWS_S2
+   * - S3
+     - The control carries the top source's current alone, so the twins that
+       followed the copies are removed.
+     - ROWS_S3
+   * - S4
+     - The NMOS drop from a fraction of an NMOS Vgs, and every bench at
+       every crossing.
+     - ROWS_S4
+   * - P1
+     - The output pair stays lvt and keeps its size.
+     - ROWS_P1
+   * - P2
+     - The mirror's Vdsat lowered, the drop no longer I*R.
+     - ROWS_P2
+   * - P4
+     - Well ties as S2.
+     - ROWS_S2

@@ -263,3 +263,197 @@ The table below lists the rows that judge this stage.
 The THD stretch row on the model (1.2 Vpp about 0.9 V, crossing both
 hand-overs) must stay at or below -71.3 dBc, and the THD on transistors was
 run before and after the stage (doc/runs.rst, section 14).
+
+4 Room over the kit's whole threshold spread
+============================================
+
+This section is the plan of the third structure, written before its sizing
+and read by two reviewers who got only the specification, this section and
+the sizes it names (doc/design_review.rst, section "Review of the room
+plan"). The text below is the plan as fixed after that review. Figures named
+"HEAD" were measured on commit 464e945 with ``signoff sim
+benches/crossings.toml BENCH --corner C --samples 0`` (schematic of every
+block, input core extracted); figures named "trial" come from the same
+command on working copies with the change named, before any sizing.
+
+4.1 What the kit's own corners move
+-----------------------------------
+
+The kit moves the lvt PMOS threshold further at its fs and sf process corners
+than at ff and ss: fs gives the fastest lvt PMOS and sf the slowest. The
+rooms of the second structure hang on that threshold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Room
+     - Worst case
+     - HEAD
+     - Needed
+   * - above GP: PMOS source and cascode under the output PMOS's Vsg
+     - fs, 85 C, 1.62 V, low passives, input at 0.15 V
+     - VDD - V(GP) = 226 mV; fold 131.9 mV; xsum.xmc1 at -6.1 mV
+     - 150 + 73 + 50 = 273 mV
+   * - VABP stack: two lvt Vsg below VDD over the sink xbias.xmnabp
+     - sf, -40 C, 1.62 V, high passives, input at VDD - 0.15 V
+     - V(VABP) = 101 mV fast, 96 mV low power; sink at -6.7 mV
+     - 100 mV row and the sink's Vdsat (108 mV) plus 50 mV
+   * - under the p pair: V(PS) over the NMOS mirror and the NMOS fold
+     - fs, 85 C, 1.62 V, input at 0.15 V
+     - V(PS) = 280 mV, V(DP) = 190 mV, mirror Vdsat 172 mV at 30.5 uA
+     - V(DP) >= 150 mV (fold row) and >= Vdsat + 50 mV, V(PS) - V(DP)
+       near the p pair's Vdsat (about 0.1 V)
+   * - class-AB control: VDD - Vsg(out) - Vgs(out)
+     - ss and sf, -40 C, 1.62 V
+     - 315.0 / 313.7 mV (ss_cold), 326.9 / 332.4 mV (sf, high passives)
+     - 300 mV row; nothing may raise Vsg plus Vgs there
+
+Near VSS the output PMOS carries less than at idle, because its drain sits
+1.47 V from its source and drain-induced barrier lowering lowers its
+threshold: at fs, 85 C, V(GP) rises by 45 mV from idle to the 0.15 V input.
+That is why the room above GP is least near VSS, and why no size of the
+output PMOS alone can give it back without raising Vsg at -40 C.
+
+4.2 Structure: the PMOS cascodes fold into the NMOS side
+--------------------------------------------------------
+
+The second structure sends each PMOS folded branch through its cascode into
+the top of a floating element: the input side into PL (the floating
+source's copy), the output side into GP (the class-AB control). The
+output-side branch therefore needs the fold source, the cascode and their
+margins under the output PMOS's Vsg. The third structure takes the PMOS
+cascodes out of that room:
+
+- the input-side PMOS cascode xmc1 drains into NL, the NMOS mirror's input
+  node, and the output-side cascode xmc2 into GN. Both nodes sit one NMOS
+  Vgs above VSS (about 0.5 V), so the cascodes have 0.5 to 0.9 V across
+  them;
+- the floating nodes PL and GP are fed by PMOS top sources xmt1 and xmt2 at
+  the control's current (10 uA fast, 2.5 uA in low power), from the same
+  bias line and density as the fold sources. Each is one device between VDD
+  and its node;
+- the input-side copy of the control is the class-AB PMOS twin alone, at
+  twice the twin's width, carrying the whole of xmt1's current from PL into
+  NL. It holds PL at V(GP), so the two top sources see the same drain
+  voltage. The plan first kept the whole floating pair as the copy; its NMOS
+  half went into triode once the mirror below NL was widened (finding R1);
+- the NMOS cascodes carry the PMOS folded current and the control's current
+  together, so the mirror carries XMC + I_T + I_p: 25 uA per side at idle
+  and about 40 uA near VSS at fs, 85 C (15, 10 and 15.5 uA), against 15 and
+  30.5 uA today;
+- the floating control now carries the top source's current alone, whatever
+  the input and the steering copies do. The class-AB twins that followed the
+  copies (xsteer.xmtp1, xmtp3, xmtn1, xmtn3) are removed: the copies now
+  reach the NMOS side through the cascodes and never pass the control, so
+  the control's added current is zero rather than about 0.55 of the p switch
+  current (finding S3);
+- the signal: the n pair's output-side current reaches GN through xmc2 and
+  its input-side current reaches the mirror's input NL through xmc1, so GN
+  still sums the difference of both pairs, and GP follows GN through the
+  control as in any floating class-AB stage.
+
+Budget above GP at fs, 85 C, 1.62 V with the input at 0.15 V (trial,
+schematic of every block): V(GP) sits 248 mV below VDD; the top source xmt2
+(pfet_01v8, W/L 40 at L = 2, Vdsat 103 mV) needs 153 mV, so 95 mV is left.
+A 50% larger folded-branch current, which the loop work may need (finding
+P3), does not reach this room: it flows in the fold sources and cascodes,
+which no longer lie above GP. The top sources keep the control's current.
+
+The folding drop D = VDD - V(DN) keeps following a replica: the copy of the
+class-AB PMOS twin at node VX and the ratio of resistors of section 2.2. The
+room that bounds it is now the fold source's saturation and the row's
+150 mV from below (Vdsat + 50 mV is 153 mV at fs, 85 C, and 169 mV with 50%
+more current), and the n pair's drains near VDD from above (V(DN) - V(NS)
+about 0.35 to 0.41 V at sf, -40 C with the input at VDD - 0.15 V). D is
+raised from half of the replica's Vsg to 0.65 of it (0.62 in low power). The
+copy at VX keeps its n-well on VDD, because it is outside the translinear
+loop and on its source it would lose 51 mV of Vsg at fs, 85 C (finding
+R2).
+
+Trial of the structure without resizing (the mirror widened 1.67 times for
+its added current): follower error 0.14 to 0.40 mV fast (0.69 to 1.95 mV on
+HEAD), phase margin at ss_cold 69.9 deg fast (61.6 deg on HEAD), gain margin
+at ss_cold 7.5 dB fast (6.9 dB), VDD - V(GP) at fs, 85 C near VSS 248 mV,
+V(GP) - V(GN) unchanged (318 mV at ss_cold), V(VABP) at sf, -40 C 121 mV fast
+and 111 mV in low power (the twins' added current is gone). The quiescent
+current rises by 20 uA fast and 5 uA in low power.
+
+Structures weighed and rejected, each with its trial:
+
+- A level shift between the control's top node and the output PMOS's gate
+  takes its shift out of V(GP) - V(GN) at ss and sf, -40 C, where 15 to
+  27 mV are left, or, inside the translinear loop, adds it to the VABP stack.
+- A denser output PMOS with a wider output NMOS (same Vsg plus Vgs at
+  -40 C): twice the density gave 56 mV more above GP at fs, 85 C but cost
+  4 mV of the class-AB room at ss_cold and 2.7 dB of gain margin (the wider
+  NMOS's gate capacitance on GN); three times gave 99 mV and 4.1 dB less.
+- No output-side PMOS cascode: the follower error rose to 6.5 mV (the two
+  fold sources sit at different drain voltages) and the phase margin fell to
+  48.7 deg at ss_cold.
+- A second fold with its own sinks and top sources on both sides: about
+  80 uA more fast and 20 uA in low power.
+
+4.3 VABP replica stack
+----------------------
+
+V(VABP) = VDD - Vsg(xmrp1) - Vsg(xmrp2). At sf, -40 C the twin xmrp2 has its
+n-well at VDD, 0.77 V above its source, and the body effect costs about
+140 mV there (finding P4). Every PMOS twin of the class-AB loop gets its
+n-well tied to its own source: the replica's (xbias.xmrp2a/b, well on RP1),
+the control's (xout.xmabpa/b, well on GP) and the floating copy's
+(xsum.xmfpa/b, well on PL), so that the translinear loop still matches. The
+drop's copy at VX is not in the loop and keeps its well on VDD. Budget
+at sf, -40 C: V(VABP) about 0.10 + 0.14 = 0.24 V, against the 100 mV row and
+the sink's Vdsat (108 mV fast) plus 50 mV. No twin carries added current
+any longer (section 4.2). The headroom bench prints the output devices'
+current with the input 0.15 V from each rail.
+
+4.4 Room under the p pair near VSS
+----------------------------------
+
+At fs, 85 C, 1.62 V with the input at 0.15 V, V(PS) is 0.27 to 0.28 V. The
+NMOS folding node DP must hold the fold row (150 mV) and the mirror's Vdsat
+plus 50 mV, and the p pair keeps V(PS) - V(DP). The window is about 150 to
+165 mV there, so:
+
+- the mirror's Vdsat falls to about 105 mV at its near-VSS current (about
+  40 uA fast), part A sized on its own (about 5.6 times its present width at
+  L = 4, or shorter, finding R3). The capacitance on NL moves the mirror's
+  pole-zero doublet down, so the loop is rerun at fs, 85 C and ss_cold in
+  both ranges;
+- the NMOS folding drop no longer follows I*R. A margin that tracks the
+  mirror's Vdsat cannot hold the fold row at -40 C, where Vdsat is 71 to
+  80 mV, and still keep V(DP) near 165 mV at fs, 85 C (finding R4). The drop
+  is instead a fixed fraction of an NMOS Vgs, through a ratio of like
+  resistors as on the PMOS side: an NMOS copy's Vgs over a res_high_po sets a
+  current, a PMOS copy of it feeds the NMOS cascode bias replica over a
+  res_high_po. The drop then falls with temperature, least at the fast hot
+  corners where the p pair's room is least, and no resistor corner moves it
+  (finding S4);
+- the cascode bias replica runs at the NMOS cascodes' largest static density,
+  near VDD, so that V(DP) holds 150 mV at every plateau (finding R5), and
+  every part of the drop's circuit scales by four with RANGE, so that the
+  drop holds in low power (finding R6);
+- near VSS the p pair may still run in weak triode at the fast lvt PMOS
+  corners; it is judged by gm flatness (at most 1.35, kn checked at fs,
+  85 C in both ranges), the near-VSS UGB and the follower error.
+
+4.5 Class-AB room
+-----------------
+
+The output pair, its replicas and the control's twins keep their sizes, so
+V(GP) - V(GN) is unchanged at ss and sf, -40 C, 1.62 V (trial: 318.0 and
+316.2 mV at ss_cold, 332.0 and 337.7 mV at sf with high passives). Tying the
+twins' wells moves V(VABP) and V(GP) - V(VABP) by the same amount, not GP.
+
+4.6 Crossings and rows
+----------------------
+
+``make crossings`` runs every bench of signoff/railbuffer.toml except the
+trim, model and wilson benches (loop, follower, step, startup, quiescent,
+headroom, pairs, gm, trimrange and ranges) at the four passive crossings and
+at fs, 85 C, 1.62 V with low and with high passives and sf, -40 C, 1.62 V with
+high passives. The targets there: folding drop at least 150 mV, stacks at
+least 100 mV, gm flatness at most 1.35, follower error at most 3 mV, every
+device outside the core in saturation by 50 mV, the locked rows met. The
+THD on transistors at the five corners is run before and after.

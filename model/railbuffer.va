@@ -33,10 +33,10 @@ module railbuffer_model(vdd, vss, inp, inn, out);
     parameter real rfn = 4e3 from (0:inf);
     parameter real rfp = 4e3 from (0:inf);
     parameter real rm   = 1e6 from (0:inf);
-    parameter real afnp = 1.0 from [0:inf);
+    parameter real afnp = 1.0;
     parameter real afnn = 0.0;
     parameter real afpp = 0.0;
-    parameter real afpn = 1.0 from [0:inf);
+    parameter real afpn = 1.0;
     parameter real tmn = -1.0;
     parameter real tmp = -1.0;
     parameter real fmn = 20e6 from (0:inf);

@@ -546,6 +546,12 @@ def headroom_record():
         vectors[f"{stem}[vds])"] = np.full(t.size, vds)
         vectors[f"{stem}[vdsat])"] = np.full(t.size, vdsat)
         vectors[f"{stem}[vgs])"] = np.full(t.size, 0.45)
+    for device, kind, quarter in (("xout.xmopa", "pfet", True), ("xout.xmopb", "pfet", False),
+                                  ("xout.xmona", "nfet", True), ("xout.xmonb", "nfet", False)):
+        sign = -1.0 if kind == "pfet" else 1.0
+        level = np.where(t < 15e-6, 20e-6, np.where(t < 25e-6, 8e-6, 30e-6))
+        vectors[f"i(@m.xdut.{device}.msky130_fd_pr__{kind}_01v8_lvt[id])"] = (
+            sign * level * (1.0 if quarter else 3.0))
     return vectors
 
 
@@ -571,6 +577,20 @@ def test_headroom_figures_read_the_core_at_its_nets():
     assert figures["pair_vsg_p_mv"] == pytest.approx(200)
     assert figures["core_pair_p_mv"] == pytest.approx(850)
     assert tightest[1] == "xsum.xmb2"
+
+
+def test_headroom_output_currents_per_plateau():
+    figures, _ = bench_script("post_headroom").headroom_figures(headroom_record())
+    assert figures["iout_p_idle_ua"] == pytest.approx(80)
+    assert figures["iout_n_near_vss_ua"] == pytest.approx(32)
+    assert figures["iout_p_near_vdd_ua"] == pytest.approx(120)
+
+
+def test_headroom_output_current_missing_fails():
+    vectors = headroom_record()
+    del vectors["i(@m.xdut.xout.xmonb.msky130_fd_pr__nfet_01v8_lvt[id])"]
+    with pytest.raises(ValueError, match="xout.xmonb"):
+        bench_script("post_headroom").headroom_figures(vectors)
 
 
 @pytest.mark.parametrize("case", ["no_ns", "core_by_name", "nan"])
