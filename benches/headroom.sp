@@ -42,6 +42,9 @@ vfb   out   inn   0
 + @m.xdut.xbias.xmnbcp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmnbcp.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xbias.xmtr1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmtr1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xbias.xmrbcn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmrbcn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xbias.xmnvy.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xmnvy.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xbias.xmpvy.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbias.xmpvy.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xbias.xmpdy.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xbias.xmpdy.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xbias.xmrn1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmrn1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xbias.xmrn1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmrn1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xbias.xmrn2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xbias.xmrn2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]

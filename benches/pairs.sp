@@ -20,7 +20,10 @@ pairs: overlap of the two input pairs
 .include benches/fixture.spice
 .param lowpower=0 tsign=0 tmag=0
 .param lo=0.15 mid={vdd/2} hi={vdd-0.15}
-vin   in    0     pwl(0 {lo} 8u {lo} 28u {mid} 36u {mid} 56u {hi} 64u {hi})
+* The last ramp runs on to VDD, because at fs, 85 C in low power the p pair
+* keeps 90% of its tail past VDD - 0.15 V and its hand-over lies beyond the
+* input range.
+vin   in    0     pwl(0 {lo} 8u {lo} 28u {mid} 36u {mid} 56u {hi} 64u {hi} 72u {vdd})
 vfb   out   inn   0
 
 .save v(inp)
@@ -40,7 +43,7 @@ vfb   out   inn   0
 + @m.xdut.xsteer.xmswp.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xsteer.xmkpn.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xsteer.xmknp.msky130_fd_pr__pfet_01v8[id]
-.tran 20n 64u 0 50n
+.tran 20n 72u 0 50n
 
 .control
 run
@@ -82,7 +85,7 @@ let pswitch_high_ua = 1e6*psw_high
 let nrel = (ntail - nswitch)/ntail
 let prel = (ptail - pswitch)/ptail
 meas tran window_low_v find v(inp) when nrel=0.9 rise=1 from=8u to=28u
-meas tran window_high_v find v(inp) when prel=0.9 fall=1 from=36u to=56u
+meas tran window_high_v find v(inp) when prel=0.9 fall=1 from=36u to=72u
 print overlap_pct n_share p_share n_tail_ratio p_tail_ratio ntail_ua ptail_ua
 print npair_mid_ua ppair_mid_ua nswitch_mid_ua pswitch_mid_ua nswitch_low_ua pswitch_high_ua
 print window_low_v window_high_v

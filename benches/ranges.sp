@@ -16,6 +16,7 @@ vfb   out   inn   0
 + @m.xdut.xbias.xmpnl.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xbias.xmpabn.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xbias.xmpbcn.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xbias.xmpdy.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xbias.xmptr.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xtmaster.xmrpt.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xbias.xmnibp.msky130_fd_pr__nfet_01v8[id]
@@ -75,6 +76,8 @@ let b_pabn = abs(@m.xdut.xbias.xmpabn.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran f_pabn avg b_pabn from=10u to=12u
 let b_pbcn = abs(@m.xdut.xbias.xmpbcn.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran f_pbcn avg b_pbcn from=10u to=12u
+let b_pdy = abs(@m.xdut.xbias.xmpdy.msky130_fd_pr__pfet_01v8_lvt[id])
+meas tran f_pdy avg b_pdy from=10u to=12u
 let b_ptr = abs(@m.xdut.xbias.xmptr.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran f_ptr avg b_ptr from=10u to=12u
 let b_rpt = abs(@m.xdut.xtmaster.xmrpt.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -116,6 +119,8 @@ let b_pabn = abs(@m.xdut.xbias.xmpabn.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran l_pabn avg b_pabn from=10u to=12u
 let b_pbcn = abs(@m.xdut.xbias.xmpbcn.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran l_pbcn avg b_pbcn from=10u to=12u
+let b_pdy = abs(@m.xdut.xbias.xmpdy.msky130_fd_pr__pfet_01v8_lvt[id])
+meas tran l_pdy avg b_pdy from=10u to=12u
 let b_ptr = abs(@m.xdut.xbias.xmptr.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran l_ptr avg b_ptr from=10u to=12u
 let b_rpt = abs(@m.xdut.xtmaster.xmrpt.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -149,9 +154,9 @@ meas tran l_ptail avg b_ptail from=10u to=12u
 * The Wilson output (master) is exact by construction and is printed only.
 * The class-AB quiescent current is set by translinear loops, not mirrored,
 * so it counts in the range ratio but not in the copy error. The trim unit
-* follows the pairs' gm rather than the bias current, and the PMOS cascode
-* bias branch (xmnbcp) carries 1.25 times the output PMOS's
-* Vsg over a resistor, so both are printed only.
+* follows the pairs' gm rather than the bias current, and both cascode bias
+* branches (xmnbcp, xmpdy) carry the output PMOS's Vsg over resistors, so
+* neither has a copy error. The NMOS one (xmpdy) counts in the range ratio.
 setplot tran1
 let copy_error_pct = 0
 let ratio_error_pct = 0
@@ -209,7 +214,7 @@ let pbcn_fast_ua = 1e6*tran1.f_pbcn
 let pbcn_low_ua = 1e6*tran2.l_pbcn
 let pbcn_ratio = tran1.f_pbcn/tran2.l_pbcn
 print pbcn_fast_ua pbcn_low_ua pbcn_ratio
-let e = 100*abs(pbcn_fast_ua/5 - 1)
+let e = 100*abs(pbcn_fast_ua/1.25 - 1)
 if e > copy_error_pct
   let copy_error_pct = e
 end
@@ -219,6 +224,14 @@ if e > ratio_error_pct
 end
 if e > mirror_ratio_error_pct
   let mirror_ratio_error_pct = e
+end
+let pdy_fast_ua = 1e6*tran1.f_pdy
+let pdy_low_ua = 1e6*tran2.l_pdy
+let pdy_ratio = tran1.f_pdy/tran2.l_pdy
+print pdy_fast_ua pdy_low_ua pdy_ratio
+let e = 100*abs(pdy_ratio/4 - 1)
+if e > ratio_error_pct
+  let ratio_error_pct = e
 end
 let ptr_fast_ua = 1e6*tran1.f_ptr
 let ptr_low_ua = 1e6*tran2.l_ptr

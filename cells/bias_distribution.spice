@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 * Every line follows IIN, which the Wilson mirror divides by four in low
 * power. The cascode drops are the exception. They must not fall with the
-* current, so RANGE switches their resistors to 3.8 times the fast value.
+* current, so RANGE switches their resistors to about four times the fast
+* value.
 
 .subckt bias_distribution VDD VSS RANGE RANGEB IIN VBP VBCP VBN VBCN VABP VABN VABPS VABNS
 + VTRIM IBN IBP TDROP
@@ -22,8 +23,6 @@ XMPIBN IBN   IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=96 L=4 nf=12 ad=27.84
 XMPNL  VBN   IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=96 L=4 nf=12 ad=27.84 as=27.84 pd=199 ps=199
 * 5 uA into the VABN replica stack
 XMPABN VABN  IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-* 5 uA into the NMOS cascode bias
-XMPBCN VBCN  IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 * 1 uA into the trim master's drop resistor, a fifth of a unit by width. A
 * series stack of five units copied 7% low, so a single narrow device is used.
 XMPTR  TDROP IIN  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=6 L=4 ad=1.74 as=1.74 pd=12.6 ps=12.6
@@ -57,11 +56,14 @@ XMPBP  VBP  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 W=40 L=2 nf=8 ad=11.6 as=11.6
 * the drop follows the transistors at either passive corner. The copy keeps
 * its n-well on VDD: it is outside the translinear loop, and on its source
 * it would lose 50 mV of the drop at fs, 85 C.
-* 100 k, always in series
-XRVXA  VDD  VXM   VSS  sky130_fd_pr__res_high_po W=0.35 L=100
 * 300 k, in series in low power only, so the current falls by four with RANGE
-XRVXB  VXM  VX    VSS  sky130_fd_pr__res_high_po W=0.35 L=300
-XMSVX  VXM  RANGE VX   VDD  sky130_fd_pr__pfet_01v8 W=8 L=0.35 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRVXB  VDD  VXM   VSS  sky130_fd_pr__res_high_po W=0.35 L=300
+* 100 k, always in series
+XRVXA  VXM  VX    VSS  sky130_fd_pr__res_high_po W=0.35 L=100
+* shorts the 300 k part in the fast range with its source on VDD. Between VXM
+* and VX, at 1.2 V with its well on VDD, it left 35 k in series at ss, -40 C
+* and the VX current at three times its low-power value.
+XMSVX  VXM  RANGE VDD  VDD  sky130_fd_pr__pfet_01v8 W=8 L=0.35 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMVXA  VXD  VABP  VX   VDD  sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMVXB  VXD  VABPS VX   VDD  sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
 XMVXD  VXD  VXD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
@@ -86,15 +88,35 @@ XMNBCP VBCP VXD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=13 L=4 nf=2 ad=3.77 as=3.77
 * ============================================================================
 * NMOS cascode bias
 * ============================================================================
-* Mirror image of the PMOS cascode bias, for the lower folding nodes.
-* the cascodes' density with the p pair alone on (15 uA)
-XMRBCN VBCN VBCN BCNS VSS  sky130_fd_pr__nfet_01v8_lvt W=3.4 L=0.5 ad=0.99 as=0.99 pd=7.38 ps=7.38
-* 40 k, always in series
-XRBCNA BCNS BCNM  VSS  sky130_fd_pr__res_high_po W=0.35 L=40
-* 113 k, in series in low power only
-XRBCNB BCNM VSS   VSS  sky130_fd_pr__res_high_po W=0.35 L=113
-* shorts the 113 k part in the fast range
-XMSBCN BCNM RANGEB VSS VSS  sky130_fd_pr__nfet_01v8 W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The lower folding nodes sit a fixed fraction of the output PMOS's Vsg
+* above VSS, through the VX drop's current, which is that Vsg over a
+* resistor that matches the NMOS drop resistor. DP then falls where the p
+* pair's Vsg, an lvt PMOS's too, leaves it least room: it is 15 mV lower at
+* fs, 85 C than at ff, 85 C, and holds 150 mV at both. A term from the
+* output NMOS's Vgs, tried beside it, raised DP at fs, where the p pair's
+* room is least (doc/design_notes.rst, note 37). The drop is CTAT, so DP
+* rises at -40 C, where the p pair's Vsg leaves room for it.
+* 4.1 times XMVXD by width, 4.4 to 4.6 times its current with the drain
+* higher, 13 to 23 uA in the fast range. Only the gate is shared, so the
+* PMOS cascode bias is left as it was.
+XMNVY  VYD  VXD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=33 L=4 nf=5 ad=9.57 as=9.57 pd=68.3 ps=68.3
+* turns the sink into a source into VBCN, 1:1
+XMPVY  VYD  VYD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
+XMPDY  VBCN VYD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
+* 1.25 uA from the master, an eighth of a unit. Its I*R cancels the VX
+* current's own drift with the passives: at twice this, DP at fs, 85 C was
+* 6 mV lower with low passives than with high.
+XMPBCN VBCN IIN   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
+* At the cascodes' largest density (26 uA in W=10, near VDD at ff, 85 C)
+* with the least replica current, so every plateau leaves DP at or above
+* the resistor's drop.
+XMRBCN VBCN VBCN BCNS VSS  sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 10 k, always in series
+XRBCNA BCNS BCNM  VSS  sky130_fd_pr__res_high_po W=0.35 L=10
+* 31 k, in series in low power only, a little over three times the fast
+* value so that DP holds its level in low power
+XRBCNB BCNM VSS   VSS  sky130_fd_pr__res_high_po W=0.35 L=31
+XMSBCN BCNM RANGEB VSS VSS  sky130_fd_pr__nfet_01v8 W=8 L=0.35 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ============================================================================
 * Class-AB replica stacks

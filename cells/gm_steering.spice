@@ -45,9 +45,11 @@ XMRNK  VREFN RNM   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=2.32 a
 * About 3% of a tail through each steering diode, so that the mirrors never
 * sit in cutoff. A diode at a few pA took milliseconds to settle after the
 * supply ramp, and at 1% the copy diode still took 23.6 us in low power at
-* ss, -40 C with the reference arriving late.
+* ss, -40 C with the reference arriving late. SWN carries 5%, because its
+* diode and the kn copy hold 320 um2 of gate: at 3% the kn copy took 19.2 us
+* there once kn was 3.0, and 13.1 us at 5%.
 XMSTP  SWP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=1.3 L=4 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XMSTN  SWN   IBN   VSS   VSS  sky130_fd_pr__nfet_01v8 W=1.3 L=4 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMSTN  SWN   IBN   VSS   VSS  sky130_fd_pr__nfet_01v8 W=2.2 L=4 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * ============================================================================
 * Switches
@@ -75,11 +77,11 @@ XMKPC  CPD   SWP   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=4 ad=5.8 a
 * diode at the switch's full current, same type and length as its copy;
 * SWN sits one PMOS Vsg below VDD, far above the n switch's source
 XMKND  SWN   SWN   VDD   VDD  sky130_fd_pr__pfet_01v8  W=80 L=1 nf=16 ad=23.2 as=23.2 pd=161 ps=161
-* kn = 2.4: the p pair near VSS gets (1 + 2.4 x 0.8) times its tail, for the
+* kn = 3.0: the p pair near VSS gets (1 + 3.0 x 0.8) times its tail, for the
 * n pair's gm over Id against the p pair's and for the p pair's loss of
-* gm per current at 0.15 V, where it sits at the edge of saturation at ff,
-* 85 C (1.8 and 2.0 left gm_flatness at 1.50 and 1.37 there).
-XMKNP  PS    SWN   VDD   VDD  sky130_fd_pr__pfet_01v8  W=192 L=1 nf=32 ad=55.7 as=55.7 pd=386 ps=386
+* gm per current at 0.15 V, where it sits at the edge of saturation at fs,
+* 85 C (2.4 left gm_flatness at 1.37 there in the fast range).
+XMKNP  PS    SWN   VDD   VDD  sky130_fd_pr__pfet_01v8  W=240 L=1 nf=40 ad=69.6 as=69.6 pd=482 ps=482
 
 * ============================================================================
 * Copies into the summing nodes

@@ -44,27 +44,28 @@ XMFPB NL  VABPS PL  PL  sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=6 ad=17.4 as=1
 * ============================================================================
 * NMOS cascodes
 * ============================================================================
-* 10 to 15 uA at the density of their bias replica, L=0.5 for speed at GN
+* 20 to 26 uA, the replica in the bias tree at the largest density; L=0.5
+* for speed at GN
 XMNC1 NL  VBCN DP1 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNC2 GN  VBCN DP2 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ============================================================================
 * NMOS mirror
 * ============================================================================
-* W/L 11.5 in the fast range (parts A and B): NL stays near V(GN), so that PL
-* sits near V(GP) and both cascodes see the same drain voltage; lvt for the
-* floating source's headroom. Part B is turned off in low power like the
-* class-AB devices, because V(GN) no longer falls with RANGE, and a whole
-* mirror at a quarter of its current left the floating source 47 mV across
-* it. Part A, left on, is drawn at L=4, because its mismatch alone sets the
-* mirror's share of the offset in low power. Part A's W/L of 3 sets the
-* floating source's room at ss, -40 C in low power (widths of 16 and 11 for
-* A and B left it 7 mV short); part B's W/L of 8.5 gives the p side's current
-* near VSS (up to 31 uA) its room in the fast range.
-XMB1A DP1 NL   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=4 nf=3 ad=3.48 as=3.48 pd=25.9 ps=25.9
-XMB1B DP1 NLS  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=17 L=2 nf=4 ad=4.93 as=4.93 pd=36.3 ps=36.3
-XMB2A DP2 NL   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=4 nf=3 ad=3.48 as=3.48 pd=25.9 ps=25.9
-XMB2B DP2 NLS  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=17 L=2 nf=4 ad=4.93 as=4.93 pd=36.3 ps=36.3
+* Near VSS at fs, 85 C each side carries the PMOS folded current, the top
+* source's and the p pair's, about 40 uA in the fast range and 10 uA in low
+* power. Part A alone carries the low-power current, so it is sized on its
+* own, at W/L 24 for a Vdsat of 81 mV there (ff, 85 C), which lets DP sit at
+* 150 mV with 60 mV of margin. Part B is turned off in low power like the
+* class-AB devices. At L=1 it conducts less per square than part A, and at
+* twice part A's W/L it keeps part A's share, and its Vdsat, near their
+* low-power values in the fast range. Part A at L=2 sets the mirror's share
+* of the offset in low power, with 96 um2 of gate per side. The gate area on
+* NL is 144 um2 per side, against 82 um2 in the mirror of commit be37e3a.
+XMB1A DP1 NL   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=2 nf=8 ad=13.9 as=13.9 pd=103 ps=103
+XMB1B DP1 NLS  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=1 nf=8 ad=13.9 as=13.9 pd=103 ps=103
+XMB2A DP2 NL   VSS VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=2 nf=8 ad=13.9 as=13.9 pd=103 ps=103
+XMB2B DP2 NLS  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=1 nf=8 ad=13.9 as=13.9 pd=103 ps=103
 
 * ============================================================================
 * Range switch of the mirror

@@ -60,35 +60,45 @@ XUNIT0_00   DRAIN0  VTRIM   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=16   nf
 * Bit steering
 * ============================================================================
 * The units of a cleared bit keep running into VDD. This holds VTRIM and the
-* unit drains where they sit when the bit is set.
+* unit drains where they sit when the bit is set. The steering switches stay
+* standard PMOS, because an lvt switch at Vgs = 0 leaks from the dumped
+* drain into TSUM and moved the untrimmed offset by -5.2 mV at fs, 85 C in
+* low power. With their wells on VDD they need TSUM well above their
+* threshold, which the body effect raises to about 1.1 V at -40 C, so they
+* are drawn twice as wide as their current alone asks. At four times the
+* width the trim range held at the kit's sf corner, -40 C, but about 10 nA
+* in the side switch was still settling 49 us after a late reference at
+* ff, -40 C, past the start-up row.
 
 * bit 4
-XSTEER4     DRAIN4  TRIM4B  TSUM   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.35 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 16 units, under 25 mV drop at ss -40 C
+XSTEER4     DRAIN4  TRIM4B  TSUM   VDD  sky130_fd_pr__pfet_01v8 w=4    l=0.35 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 16 units
 XDUMP4      DRAIN4  TRIM4   VDD    VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.35 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ as the steering switch
 
 * bit 3
-XSTEER3     DRAIN3  TRIM3B  TSUM   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 8 units or fewer
+XSTEER3     DRAIN3  TRIM3B  TSUM   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.35 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 8 units or fewer
 XDUMP3      DRAIN3  TRIM3   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * bit 2
-XSTEER2     DRAIN2  TRIM2B  TSUM   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XSTEER2     DRAIN2  TRIM2B  TSUM   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.35 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 XDUMP2      DRAIN2  TRIM2   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * bit 1
-XSTEER1     DRAIN1  TRIM1B  TSUM   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XSTEER1     DRAIN1  TRIM1B  TSUM   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.35 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 XDUMP1      DRAIN1  TRIM1   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * bit 0
-XSTEER0     DRAIN0  TRIM0B  TSUM   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XSTEER0     DRAIN0  TRIM0B  TSUM   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.35 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 XDUMP0      DRAIN0  TRIM0   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ============================================================================
 * Sign selection
 * ============================================================================
 * Sinking from DN2 raises the output, so the offset V(OUT) - V(INP) moves up.
-* TRIM5 = 0 therefore adds +code x LSB and TRIM5 = 1 adds -code x LSB.
-XSIDE2      TSUM    TRIM5   DN2    VDD  sky130_fd_pr__pfet_01v8 w=4    l=0.35 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 31 units, under 25 mV drop at ss -40 C
-XSIDE1      TSUM    TRIM5B  DN1    VDD  sky130_fd_pr__pfet_01v8 w=4    l=0.35 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
+* TRIM5 = 0 therefore adds +code x LSB and TRIM5 = 1 adds -code x LSB. The
+* side switches are lvt, so that TSUM sits close to DN: an off side switch
+* has its gate at VDD, above both of its ends, and does not leak.
+XSIDE2      TSUM    TRIM5   DN2    VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 31 units
+XSIDE1      TSUM    TRIM5B  DN1    VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 * ============================================================================
 * Bit inverters

@@ -760,3 +760,74 @@ the copy's NMOS twin took all of the top source's current in triode
 NMOS cascodes ran below their replica's density, and gm flatness went from
 1.35 to 1.54 at ff_hot_highrc. The sinks were dropped, and the copy is the
 PMOS twin alone at twice its width, which holds PL at V(GP) for any NL.
+
+35. NMOS mirror at its old size under the third structure
+=========================================================
+
+Once the PMOS cascodes drained into NL and GN, the NMOS mirror carried the
+PMOS folded current and the top source's current together, about 40 uA per
+side near VSS at fs, 85 C in the fast range, against 30.5 uA before. Even
+widened 2.4 times over its old size (part A W/L 3, part B W/L 8.5) it kept
+111 to 118 mV of Vdsat there (finding R3 of the review of the room plan),
+and V(DP) could not hold both the fold row and the p pair's room. Part A was
+sized on its own for the low-power current and part B at twice part A's W/L
+for the fast range (summing_stage, NMOS mirror).
+
+36. VX range switch in series at -40 C
+======================================
+
+The switch that shorts the 300 k part of the VX drop resistor sat between
+VXM and VX, at about 1.2 V with its n-well on VDD. At ss, -40 C its
+threshold with body effect left it at 35 k in the fast range, so the VX
+current was only three times its low-power value. The NMOS cascode bias
+branch that follows that current then broke row range_ratio at 17.3% at
+ss_cold. The switch now shorts the resistor's top part with its source on
+VDD, and range_ratio reads 5.8 to 7.2% at the five corners. The fast-range
+folding drop at -40 C rose with it by about a third, to 0.41 to 0.45 V, and
+the trim DAC's steering switches, standard PMOS in wells on VDD with TSUM
+about 1.13 V, stopped conducting at ss, -40 C: trim_range fell to 4.1 mV.
+The side switches are now lvt, which holds TSUM near DN, and the steering
+switches twice as wide, which gives 9.8 mV at ss_cold. Lvt steering
+switches were tried first and leaked from the dumped drains into TSUM,
+moving the untrimmed offset by -1.4 mV fast and -5.2 mV in low power at
+fs, 85 C. Steering switches four times as wide held 10.1 mV at ss_cold and
+7.0 mV at the kit's sf corner, -40 C, but about 10 nA in the side switch was
+then still settling 49 us after a late reference at ff_cold, and the
+start-up row failed.
+
+37. NMOS folding drop from the output NMOS's Vgs
+================================================
+
+The first NMOS folding drop of the third structure summed a term from the
+output NMOS's Vgs and a term from the output PMOS's Vsg. At fs, 85 C the
+NMOS term is largest, while the p pair's Vsg, an lvt PMOS's, is least, so
+V(DP) sat 5 mV higher there than at ff, 85 C, where the p pair has more
+room. With the input at 0.15 V the p pair then kept 54 mV across it in low
+power, and gm_flatness read 1.38 with low passives and 1.40 with high
+passives at fs, 85 C in low power. A lower kn (2.6) made it worse (1.41),
+since the 0.15 V end fell further than the peak at 0.35 V. Doubling part A
+of the mirror and lowering V(DP) by 14 mV met gm_flatness (1.32) but left the
+fold row at 144 mV at ff_hot. Halving and quartering the NMOS term gave 1.37.
+With the NMOS term removed and the PMOS term raised from 2 to 4.1 times the
+VX current by width, V(DP) is 15 mV lower at fs, 85 C than at ff, 85 C, the fold row
+holds 152.9 mV at its least crossing and gm_flatness 1.349 at fs_hot_highrc
+in low power (doc/runs.rst, section 17).
+
+38. Pair hand-over past the input range
+=======================================
+
+At fs, 85 C in low power the p pair keeps more than 90% of its tail up to
+VDD - 0.15 V: its Vsg there is about 0.12 V, so the common source reaches
+VDD before the switch takes the tail. The pairs bench's hand-over measure
+found no crossing and the run failed. The bench's last ramp now runs on to
+VDD, and the hand-over reads 1.48 V there.
+
+39. Steering diode at its standing current after a late reference
+=================================================================
+
+With kn at 3.0 the n switch's diode and its copy into PS hold 320 um2 of
+gate on SWN, and at the standing current of 3% of a tail that node took
+19.2 us to settle in low power at ss_cold when the reference arrived late,
+against the start-up row's 20 us. Shorter devices (L = 0.5) settled there
+but left another branch settling for 49 us at ff_cold. SWN now carries 5%,
+and the same case settles in 13.1 us.

@@ -667,7 +667,9 @@ below with the fix in the plan as built and the row or run that covers each.
        apart by up to 0.19 uA (about 0.7 mV at the input).
      - The copy is the PMOS twin alone at twice its width, carrying the
        whole top-source current, so PL holds V(GP) whatever NL does.
-     - ROWS_R1
+     - Rows follower_error_fast and follower_error_low (1.27 mV at most at the
+       crossings) and headroom_saturation on xsum.xmfpa and xmfpb, at the five
+       corners (doc/runs.rst, section 18) and at every crossing (section 17).
    * - R2
      - high
      - Tying the drop replica's copy (xbias.xmvxa/b) to its source lowers its
@@ -676,42 +678,53 @@ below with the fix in the plan as built and the row or run that covers each.
        50% more current).
      - The copy keeps its well on VDD, being outside the translinear loop,
        and the drop is 0.65 of its Vsg (0.62 in low power).
-     - ROWS_R2
+     - Row headroom_folding, 152.9 mV at its least crossing (fs_hot_lowrc, low
+       power), and headroom_saturation on the fold sources xsum.xms1 and
+       xms2 (doc/runs.rst, sections 17 and 18).
    * - R3
      - medium
      - The mirror widened 2.4 times over the trial still has 111 to 118 mV
        of Vdsat at 40.5 to 48 uA at fs, 85 C, and its gate capacitance on NL
        moves a pole-zero doublet from 34 to 15 to 20 MHz.
      - Part A sized on its own; loop rerun at fs, 85 C and ss_cold.
-     - ROWS_R3
+     - Rows pm_fast and pm_low at the five corners and at every crossing, at
+       least 66.5 deg fast (ss_cold_lowrc) (doc/runs.rst, sections 17 and
+       18).
    * - R4
      - medium
      - A V(DP) margin set for 150 mV at -40 C, where the mirror's Vdsat is 71
        to 80 mV, puts V(DP) at 181 to 187 mV at fs, 85 C, above V(PS) less
        the p pair's Vdsat.
-     - The NMOS drop is a fraction of an NMOS Vgs through a ratio of like
-       resistors, so it falls with temperature and no resistor corner
+     - The NMOS drop is a fraction of a transistor's Vgs through a ratio of
+       like resistors, so it falls with temperature and no resistor corner
        moves it.
-     - ROWS_R4
+     - Rows headroom_folding and gm_flatness at every crossing (doc/runs.rst,
+       section 17). As built the drop follows the output PMOS's Vsg alone,
+       because the NMOS term raised V(DP) at the kit's fs corner
+       (doc/design_notes.rst, note 37).
    * - R5
      - medium
      - The NMOS cascode carries 28 to 31 uA near VDD against 25 uA near
        VSS, so a replica at the near-VSS density leaves V(DP) 12 mV lower
        near VDD, under 150 mV at -40 C.
      - The cascode bias replica runs at the near-VDD density.
-     - ROWS_R5
+     - Row headroom_folding, taken at idle and with the input 0.15 V from
+       each rail (doc/runs.rst, sections 17 and 18).
    * - R6
      - medium
      - In low power the mirror keeps its density (part A alone), while a
        drop replica of fixed geometry at a quarter of its current loses 22
        to 31 mV.
      - Every part of the drop's circuit scales by four with RANGE.
-     - ROWS_R6
+     - Row range_ratio, with the NMOS drop's branch xbias.xmpdy counted in it
+       (7.07% at most at the crossings), and headroom_folding in low power
+       (doc/runs.rst, sections 17 and 18).
    * - R7
      - low
      - The well ties move V(GP) - V(GN) by -3.5 mV at ss and sf, -40 C.
      - None needed; about 313 mV is left against 300 mV.
-     - ROWS_R7
+     - Row headroom_class_ab, 312.3 mV at ss_cold_lowrc and 327.6 mV at
+       sf_cold_highrc (doc/runs.rst, section 17).
 
 Both reviewers found the room above GP sound (the top source's Vdsat is
 102 mV, leaving 95 mV at fs, 85 C near VSS), the VABP stack after the well
@@ -732,24 +745,36 @@ plan that this structure answers are covered as follows.
    * - S1
      - The PMOS cascodes drain into the NMOS side, and one top source is all
        that lies between VDD and GP.
-     - ROWS_S1
+     - Rows headroom_folding and headroom_saturation on the top sources
+       xsum.xmt1 and xmt2 at fs_hot_lowrc and fs_hot_highrc (doc/runs.rst,
+       section 17).
    * - S2
      - Every PMOS twin of the class-AB loop in its own n-well on its source.
-     - ROWS_S2
+     - Row headroom_stacks, 240.5 mV at sf_cold_highrc in low power, and the
+       output devices' currents with the input 0.15 V from each rail, which
+       the headroom bench prints (doc/runs.rst, sections 17 and 18).
    * - S3
      - The control carries the top source's current alone, so the twins that
        followed the copies are removed.
-     - ROWS_S3
+     - Row headroom_stacks (240.5 mV at sf_cold_highrc) and headroom_saturation
+       on the sink xbias.xmnabp at the same crossing (doc/runs.rst, section
+       17).
    * - S4
-     - The NMOS drop from a fraction of an NMOS Vgs, and every bench at
-       every crossing.
-     - ROWS_S4
+     - The NMOS drop from a fraction of the output PMOS's Vsg through a
+       ratio of like resistors, and every bench at every crossing.
+     - Rows headroom_folding and gm_flatness at every crossing, gm_flatness
+       1.349 at fs_hot_highrc in low power (doc/runs.rst, section 17).
    * - P1
      - The output pair stays lvt and keeps its size.
-     - ROWS_P1
+     - Row headroom_class_ab at ss and sf, -40 C, 1.62 V (312.3 and 327.6 mV,
+       doc/runs.rst, section 17) and at the five corners (section 18).
    * - P2
      - The mirror's Vdsat lowered, the drop no longer I*R.
-     - ROWS_P2
+     - Rows gm_flatness and headroom_folding at every crossing, and the NMOS
+       mirror's margin near VSS (59.5 mV or more at fs, 85 C, xsum.xmb1a)
+       (doc/runs.rst, section 17).
    * - P4
      - Well ties as S2.
-     - ROWS_S2
+     - Row headroom_stacks, 240.5 mV at sf_cold_highrc in low power, and the
+       output devices' currents with the input 0.15 V from each rail, which
+       the headroom bench prints (doc/runs.rst, sections 17 and 18).

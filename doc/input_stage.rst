@@ -37,7 +37,9 @@ adjusted on the gm bench. The built ratios are kp = 0.8 and kn = 2.4. kn sits
 above Gn / Gp because near VSS the doubled p pair runs toward moderate
 inversion and, at ff, 85 C, at the edge of saturation, so its gm per current
 falls: kn = 1.8 and 2.0 left the gm_flatness row at 1.50 and 1.37 at ff_hot,
-2.2 at 1.34, and 2.4 at 1.31 on the schematic (1.31 in run 12).
+2.2 at 1.34, and 2.4 at 1.31 on the schematic (1.31 in run 12). These are
+the history of the second structure: the third raised kn to 3.0 for the
+kit's fs corner (section 4.7).
 
 1.2 Switch references
 ---------------------
@@ -225,7 +227,8 @@ then keeps about 0.12 V across itself, at the edge of saturation (Vds equal
 to the model's Vdsat at ff_hot), by design. Its margin is reported by the
 core headroom bench and not held, and the pair near VSS is judged by the
 follower-error, gm-flatness and near-rail UGB rows, which all hold on the
-core extracted (run 12). The NMOS side keeps its I*R drop.
+core extracted (run 12). The NMOS side keeps its I*R drop in this
+structure; the third structure replaces it (section 4.7).
 
 3 Rows and runs
 ===============
@@ -429,7 +432,8 @@ plus 50 mV, and the p pair keeps V(PS) - V(DP). The window is about 150 to
   current, a PMOS copy of it feeds the NMOS cascode bias replica over a
   res_high_po. The drop then falls with temperature, least at the fast hot
   corners where the p pair's room is least, and no resistor corner moves it
-  (finding S4);
+  (finding S4). As built, the drop follows the output PMOS's Vsg alone
+  (section 4.7);
 - the cascode bias replica runs at the NMOS cascodes' largest static density,
   near VDD, so that V(DP) holds 150 mV at every plateau (finding R5), and
   every part of the drop's circuit scales by four with RANGE, so that the
@@ -457,3 +461,38 @@ high passives. The targets there: folding drop at least 150 mV, stacks at
 least 100 mV, gm flatness at most 1.35, follower error at most 3 mV, every
 device outside the core in saturation by 50 mV, the locked rows met. The
 THD on transistors at the five corners is run before and after.
+
+4.7 As built
+------------
+
+The sizing kept the structure of sections 4.2 to 4.5 and changed the NMOS
+side as follows. Figures are from ``make crossings`` on the final circuit
+(doc/runs.rst, section 17) unless named otherwise.
+
+- NMOS mirror: part A W/L 24 at L = 2 um (Vdsat 81 mV in low power at
+  ff, 85 C near VSS), part B W/L 48 at L = 1 um, 144 um2 of gate on NL per
+  side. The phase margin is at least 66.5 deg fast at every crossing.
+- NMOS folding drop: the NMOS cascode bias replica carries 4.4 to 4.6 times
+  the VX drop's current, mirrored through a PMOS, plus 1.25 uA from the master,
+  over 10 k (41 k in low power). A term from the output NMOS's Vgs was built
+  first and raised V(DP) at the kit's fs corner, where the p pair's Vsg is
+  least (doc/design_notes.rst, note 37). V(DP) near VSS is 153 to 158 mV at
+  fs, 85 C and 168 to 170 mV at ff, 85 C with high passives, and the p pair
+  keeps 56 to 57 mV across it at fs, 85 C in low power, 121 to 122 mV
+  fast.
+- kn is 3.0 (gm_flatness at most 1.349, at fs_hot_highrc in low power), and
+  the n switch's diode carries a standing current of 5% of a tail for its
+  start-up (note 39).
+- The VX range switch shorts the top of its resistor with its source on
+  VDD (note 36), which raised the fast-range folding drop at -40 C to 0.41
+  to 0.45 V. The trim DAC's side switches are lvt and its steering switches
+  twice as wide, for the trim range at ss_cold.
+
+Rooms at the worst case, from the same run: the folding drop 152.9 mV
+(fs_hot_lowrc, low power), V(VABP) and VDD - V(VABN) 240.5 mV
+(sf_cold_highrc, low power), V(GP) - V(GN) 312.3 mV (ss_cold_lowrc, low
+power). At the kit's fs corner, 85 C the class-AB replica diode keeps less
+than the 50 mV saturation margin: 38.0 mV in low power and 41.4 mV fast on
+xbias.xmrp1a, 46.9 mV fast on its switched rest xbias.xmrp1b
+(doc/attempts/headroom_saturation.rst, section 5). Every other device
+outside the core keeps 51.7 mV or more at every crossing.

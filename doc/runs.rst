@@ -1523,3 +1523,336 @@ ss_cold_lowrc (49.99 and 48.7 mV), headroom_folding at ss_cold_lowrc
 (148.8 mV), pm_fast at ss_cold_lowrc (49.9 deg) and trim_range and
 trim_range_low at ss_cold_lowrc (7.95 and 7.69 mV). The follower error holds
 1.23 mV fast and 1.83 mV in low power at its worst crossing, ff_hot_highrc.
+
+17. Range crossings on the third structure
+==========================================
+
+``make crossings JOBS=8`` was run on the work tree of this section's commit
+on 2026-12-26 (6 min 51 s real, 42 min of user time), with the input core
+extracted. It runs the benches ranges, pairs, follower, headroom, loop, gm,
+step, trimrange, quiescent and startup at the four passive crossings and at
+the kit's fs process, 85 C, 1.62 V with low and with high passives and its
+sf process, -40 C, 1.62 V with high passives, without mismatch samples. The
+table was written from the run's log by reading each bench's printed
+figures. It gives the worst case of the plateaus or input levels where a
+row has several. Misses are in bold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_lowrc
+     - ss_hot_lowrc
+     - ff_hot_highrc
+     - ff_cold_highrc
+     - fs_hot_lowrc
+     - fs_hot_highrc
+     - sf_cold_highrc
+   * - follower error fast / low (mV)
+     - at most 3
+     - 0.0515 / 0.102
+     - 0.129 / 0.224
+     - 0.305 / 0.693
+     - 0.107 / 0.181
+     - 0.512 / 1.24
+     - 0.505 / 1.27
+     - 0.0548 / 0.0907
+   * - headroom_saturation fast / low (mV)
+     - at least 50
+     - 123.7 / 145.3
+     - 94.4 / 115.5
+     - 73.4 / 89.1
+     - 157.3 / 160.1
+     - **41.4 / 38.0**
+     - **41.4 / 38.0**
+     - 78.4 / 88.3
+   * - headroom_folding fast / low (mV)
+     - at least 150
+     - 322.6 / 312.1
+     - 235.6 / 230.1
+     - 165.2 / 169.8
+     - 255.9 / 259.0
+     - 158.3 / 152.9
+     - 155.8 / 154.4
+     - 327.4 / 321.9
+   * - headroom_stacks fast / low (mV)
+     - at least 100
+     - 331.4 / 328.8
+     - 491.1 / 487.5
+     - 602.4 / 604.0
+     - 800.1 / 802.2
+     - 469.9 / 464.1
+     - 469.9 / 464.1
+     - 247.6 / 240.5
+   * - GP - GN, class-AB room, fast / low (mV)
+     - at least 300
+     - 314.2 / 312.3
+     - 591.0 / 587.9
+     - 803.5 / 810.2
+     - 876.3 / 880.9
+     - 786.2 / 792.7
+     - 786.2 / 792.7
+     - 327.6 / 333.2
+   * - p pair's room near VSS, fast / low (mV)
+     - none
+     - 395.4 / 337.5
+     - 259.1 / 184.8
+     - 152.4 / 78.6
+     - 268.5 / 200.0
+     - 120.7 / 57.2
+     - 122.4 / 56.4
+     - 436.3 / 374.5
+   * - gm_flatness fast / low
+     - at most 1.35
+     - 1.109 / 1.109
+     - 1.180 / 1.250
+     - 1.128 / 1.211
+     - 1.094 / 1.163
+     - 1.254 / 1.344
+     - 1.240 / 1.349
+     - 1.113 / 1.117
+   * - pm_fast / pm_low (deg)
+     - at least 55
+     - 66.5 / 76.6
+     - 71.8 / 79.2
+     - 78.5 / 83.4
+     - 79.0 / 83.2
+     - 72.5 / 79.7
+     - 78.6 / 83.5
+     - 75.9 / 80.4
+   * - ugb_fast / ugb_low (MHz)
+     - at least 5 / 1
+     - 17.4 / 4.97
+     - 13.5 / 3.81
+     - 10.4 / 3.02
+     - 13.5 / 4.06
+     - 13.3 / 3.83
+     - 10.2 / 2.97
+     - 13.4 / 3.93
+   * - ugb near VSS fast / low (MHz)
+     - at least 5 / 1
+     - 18.1 / 5.34
+     - 14.7 / 4.74
+     - 9.92 / 3.1
+     - 14.2 / 4.56
+     - 11.1 / 3.36
+     - 8.71 / 2.61
+     - 14.2 / 4.23
+   * - ugb near VDD fast / low (MHz)
+     - at least 5 / 1
+     - 15.4 / 4.64
+     - 11.7 / 3.53
+     - 10.2 / 3.08
+     - 13.6 / 4.37
+     - 12.7 / 3.89
+     - 10.1 / 3.04
+     - 12.4 / 3.77
+   * - settling, 0.9 V, fast / low (us)
+     - at most 1 / 4
+     - 0.162 / 0.603
+     - 0.163 / 0.594
+     - 0.208 / 0.752
+     - 0.191 / 0.699
+     - 0.167 / 0.603
+     - 0.214 / 0.77
+     - 0.203 / 0.752
+   * - settling near VSS fast / low (us)
+     - at most 1 / 4
+     - 0.135 / 0.39
+     - 0.148 / 0.424
+     - 0.159 / 0.578
+     - 0.132 / 0.472
+     - 0.125 / 0.479
+     - 0.162 / 0.606
+     - 0.123 / 0.587
+   * - settling near VDD fast / low (us)
+     - at most 1 / 4
+     - 0.105 / 0.387
+     - 0.124 / 0.44
+     - 0.154 / 0.56
+     - 0.126 / 0.446
+     - 0.112 / 0.426
+     - 0.153 / 0.554
+     - 0.142 / 0.513
+   * - trim_range fast / low (mV)
+     - at least 8
+     - **7.69 / 7.57**
+     - 9.08 / 9.11
+     - 12.48 / 12.57
+     - 11.08 / 10.91
+     - 9.61 / 9.57
+     - 12.10 / 11.89
+     - **4.98** / 9.91
+   * - iq_fast / iq_low (uA)
+     - at most 400 / 100
+     - 304.7 / 85.6
+     - 299.9 / 85.1
+     - 293.0 / 82.3
+     - 309.8 / 87.3
+     - 303.9 / 85.3
+     - 297.5 / 83.7
+     - 288.9 / 80.0
+   * - start-up, IREF late, fast / low (us)
+     - at most 20
+     - 6.53 / 13.1
+     - 6.49 / 9.64
+     - 6.23 / 8.85
+     - 6.66 / 9.3
+     - 6.32 / 8.77
+     - 6.26 / 8.7
+     - 6.52 / 12.5
+   * - overlap, both ranges (%)
+     - at least 90
+     - 99.30
+     - 99.92
+     - 99.97
+     - 100.00
+     - 99.88
+     - 99.88
+     - 97.77
+
+Rows current_accuracy and range_ratio read at most 6.56% and 7.07%
+(ff_cold_highrc). The misses:
+
+- headroom_saturation at the kit's fs corner, 85 C, with both passive
+  corners, on the class-AB replica diode xbias.xmrp1a (38.0 mV in low
+  power, 41.4 mV fast). The attempts on it are in
+  doc/attempts/headroom_saturation.rst, section 5.
+- trim_range at ss_cold_lowrc (7.69 mV fast, 7.57 mV in low power), where
+  the trim master's res_high_po drop runs low against slow transistors, as
+  in section 13, and at sf_cold_highrc in the fast range (4.98 mV), where
+  the trim DAC's steering switches run out of overdrive at the folding node
+  (doc/design_notes.rst, note 36).
+
+Both stand in signoff/pending under crossing_misses.
+
+The folding drop holds 152.9 mV at its least crossing (fs_hot_lowrc, low
+power), the stacks 240.5 mV, gm_flatness 1.349 (fs_hot_highrc, low power)
+and the follower error 1.27 mV. Against section 16 the phase margin at
+ss_cold_lowrc rose from 49.9 to 66.5 deg fast, with the PMOS cascodes out of
+the PMOS folding nodes.
+
+18. Third structure, sign-off run
+=================================
+
+``signoff run`` was run on both configurations on the work tree of section
+17's commit on 2026-12-26, with the input core extracted.
+signoff/input_pairs.toml ended SIGNOFF PASS in 12 s. signoff/railbuffer.toml
+met all 52 of its rows in 11 min 31 s real (76 min of user time on eight
+cores). Its verdict was SIGNOFF FAIL only because the pending row for
+headroom_saturation had nothing left under it, and that row was removed
+afterwards. Both faults were caught (range_polarity by ugb_fast at
+2.91 MHz, miller_triple by model_ugb_fast at 3.33 MHz). The worst figure of
+each row that the third structure moves, over the five corners, is given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Fast range
+     - Low-power range
+   * - pm_fast / pm_low (deg)
+     - at least 55
+     - 72.4 (ff_hot)
+     - 79.4 (ff_cold)
+   * - ugb_fast / ugb_low (MHz)
+     - at least 5 / 1
+     - 10.39 (ss_hot)
+     - 2.96 (ss_hot)
+   * - ugb near VSS / near VDD (MHz)
+     - at least 5 / 1
+     - 11.30 / 9.25 (ss_hot)
+     - 3.65 / 2.78 (ss_hot)
+   * - follower_error (mV)
+     - at most 3
+     - 0.311 (ff_hot)
+     - 0.683 (ff_hot)
+   * - settle, all corners (us)
+     - at most 1 / 4
+     - 0.210 (ss_hot)
+     - 0.763 (ss_hot)
+   * - settle near VSS / near VDD (us)
+     - at most 1 / 4
+     - 0.238 (ss_cold) / 0.152 (ss_hot)
+     - 0.540 / 0.553 (ss_hot)
+   * - gm_flatness, both ranges
+     - at most 1.35
+     - 1.250 (ss_hot, low power)
+     -
+   * - headroom_saturation, both ranges (mV)
+     - at least 50
+     - 76.4 (ff_hot, fast)
+     -
+   * - headroom_folding / stacks / class_ab, both ranges (mV)
+     - at least 150 / 100 / 300
+     - 168.1 (ff_hot) / 328.8 (ss_cold) / 312.3 (ss_cold)
+     -
+   * - trim_range / trim_range_low (mV)
+     - at least 8
+     - 8.65 (ff_cold)
+     - 8.50 (ff_cold)
+   * - trim_offset, 20 samples at tt (mV)
+     - at most 0.4
+     - 0.160
+     -
+   * - iq_fast / iq_low at tt, nominal and 20 samples (uA)
+     - at most 400 / 100
+     - 303.2 / 317.4
+     - 85.8 / 93.3
+   * - current_accuracy / range_ratio (%)
+     - at most 10
+     - 6.56 / 7.16 (ff_cold)
+     -
+   * - startup, IREF late (us)
+     - at most 20
+     -
+     - 13.1 (ss_cold)
+
+The stretch rows read: untrimmed offset sigma 2.41 mV, trimmed offset in
+low power with the fast range's code 2.82 mV at worst of the 20 samples,
+and near VSS and VDD 5.74 and 3.04 mV at worst, drift 0.49 mV. The model's
+THD row reads -87.1 dBc at ff_hot.
+
+``make thd-transistors JOBS=8`` on the same work tree (45 s real, 1 kHz,
+1.2 Vpp about 0.9 V, input core extracted) gives the THD on transistors
+below, against the run of commit 464e945 before this structure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 464e945, fast / low (dBc)
+     - Third structure, fast / low (dBc)
+   * - tt
+     - -82.49 / -83.69
+     - -103.5 / -94.19
+   * - ss_cold
+     - -86.96 / -86.43
+     - -99.74 / -98.83
+   * - ss_hot
+     - -79.45 / -80.65
+     - -90.60 / -92.59
+   * - ff_cold
+     - -86.07 / -86.33
+     - -108.3 / -94.24
+   * - ff_hot
+     - -71.98 / -75.71
+     - -89.42 / -89.79
+
+``make schematic-core JOBS=8`` on the same work tree reads the input core by
+device name on its schematic: overlap_named 99.42% at worst (ss_cold), and
+the core's least saturation margin 100.3 mV or more at four corners and at
+ff_hot 27.8 mV fast and -7.1 mV in low power, on the p pair (xmp2) with the
+input at 0.15 V, against 4.1 and -21.9 mV in section 12. It stays in
+signoff/pending as core_saturation_schematic.
+
+The NMOS folded branch now carries the p pair's current on top of its idle
+current: at ff_hot in the fast range the NMOS cascode xsum.xmnc1 carries
+20.6 uA at idle, 25.8 uA with the input at 0.15 V and 26.9 uA at
+VDD - 0.15 V (the headroom deck of the same run with the cascodes' drain
+currents read at each plateau). The open item fold_near_vss, whose NMOS
+branch fell below its idle current near VSS, was removed from
+signoff/pending.

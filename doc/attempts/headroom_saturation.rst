@@ -2,6 +2,10 @@
 Saturation margin at ff, 85 C and 1.62 V
 ===========================================
 
+The opening figures and sections 1 to 4 are the history of the first two
+structures. Section 5 gives the status of the current circuit, which meets
+the row at the five corners.
+
 The row headroom_saturation asks for 50 mV of Vds - Vdsat on every saturated
 device outside the input core, at idle and with the input 0.15 V from each
 rail. It is met at tt, ss_cold, ss_hot and ff_cold in both ranges (62.8 mV
@@ -143,3 +147,60 @@ PMOS's Vsg of about 0.29 V holds the PMOS source, its cascode and the fold
 row. Both budgets are a few tens of millivolts short of two devices at 50 mV
 of margin each at that corner. The row stays in signoff/pending with the
 figures of the sign-off run that the datasheet cites.
+
+5. Third structure: PMOS cascodes folded into the NMOS side
+===========================================================
+
+The PMOS cascodes now drain into NL and GN, top sources feed PL and GP, and
+the NMOS folding drop follows the output PMOS's Vsg (doc/input_stage.rst,
+section 4). The row is met at the five corners (76.4 mV or more, at ff_hot
+in the fast range, in the sign-off run of doc/runs.rst, section 18). It
+misses at the kit's fs corner, 85 C, 1.62 V, with low and with high
+passives, on the class-AB replica of the output PMOS: xbias.xmrp1a keeps 38.0 mV in low power
+and 41.4 mV fast, and its switched rest xbias.xmrp1b 46.9 mV fast, at every
+plateau (``make crossings``, doc/runs.rst, section 17). Every other device
+outside the core keeps 51.7 mV or more there.
+
+Analysis. The replica is a diode: its Vds is its Vsg, and the margin that
+the row reads is Vsg less the model's Vdsat at the output PMOS's current
+density. At fs, 85 C the lvt PMOS at L = 0.5 um sits near its threshold
+there, where the model's Vdsat is about 2 to 4 Ut above the point where Vsg
+meets it. A single-device sweep of the replica at fs, 85 C (W = 1.9 um,
+diode, 0.5 to 8 uA) read margins of 17, 34, 47, 59, 71 and 84 mV at 0.5, 1,
+1.75, 3, 5 and 8 uA: 50 mV needs about twice the output's density. The same
+W/L at L = 1 um read 116 to 156 mV, and at L = 0.35 um it read below zero.
+The replica must keep the output PMOS's length and density for the
+translinear loop to set the quiescent current.
+
+Attempts on this structure, each with ``signoff sim`` on the schematic of
+every block but the input core, which is extracted, at the five corners and
+at the kit's fs and sf crossings:
+
+1. Replica diode and its switched rest at L = 1 um with the same W/L. At
+   fs, 85 C the replica left the least margins (51.6 mV, xbias.xmrp2a), but
+   its higher threshold moved the output stage's quiescent current from 91
+   to 141 uA at tt, took headroom_class_ab to 289.3 mV at ss_cold in low
+   power and left the NMOS cascode xsum.xmnc1 at 49.0 mV at sf_cold_highrc.
+   Dropped.
+2. Replica at twice the density with the output PMOS halved (W = 50 um in
+   all, quiescent current unchanged at 87.9 uA at tt). The narrower replica's
+   Vdsat rose faster than its Vsg, 21.6 mV at fs, 85 C in low power, and
+   headroom_class_ab fell to 275.0 mV at ss_cold. Dropped.
+3. Replica diode and its switched rest at L = 0.6 um and 1.17 times their
+   W/L (W = 2.66 and 7.98 um). The row then read
+   51.7 mV at fs, 85 C (xbias.xmrp2a) and headroom_class_ab 307.5 mV at
+   ss_cold, but the output stage's quiescent current rose from 91 to 102 uA
+   at tt, iq_low to 95.5 uA at ff_cold against its 100 uA limit (90.6 uA
+   with the matched replica), and the replica no longer has the output
+   PMOS's length, so the quiescent current follows the corners less
+   closely (69 to 118 uA in the fast range against 63 to 107 uA, at the
+   five corners and the kit's fs and sf corners). Not kept: the power row's
+   margin and the replica's match weigh more than a diode's reading.
+
+The first structure's attempt 1 (output PMOS at 40 um) made the trade of
+attempt 2 at the whole output stage and failed headroom_class_ab,
+headroom_saturation and the range ratio at ss_cold (section 2).
+
+The miss stands at the kit's fs corner only, on a diode, which conducts in
+saturation whatever the row reads, and is listed in signoff/pending under
+crossing_misses with these figures.

@@ -23,12 +23,12 @@ them into the top cell.
 | Cell | Contents |
 |---|---|
 | wilson_mirror | improved four-transistor lvt NMOS Wilson mirror, M2 and M3 switched from four units to one by RANGE |
-| bias_distribution | lvt PMOS master, NMOS line, source bias, PMOS cascode bias from the output PMOS's Vsg and NMOS cascode bias from RANGE-switched resistors, class-AB replica stacks, trim master, core references |
+| bias_distribution | lvt PMOS master, NMOS line, source bias, PMOS and NMOS cascode biases that both follow the output PMOS's Vsg through ratios of RANGE-switched resistors, class-AB replica stacks with their PMOS twin's n-well on its source, trim master, core references |
 | input_pairs | nfet_01v8_lvt and pfet_01v8_lvt pairs in weak inversion, L = 4 um tail mirrors, p pair in its own n-well |
-| gm_steering | constant-gm current switches on the pairs' common sources NS and PS, their references from replicas of each tail's turn-off, the steering mirrors (kp = 0.8 into NS, kn = 2.4 into PS) and copies of the p switch current into the PMOS folding nodes (`doc/input_stage.rst`) |
-| summing_stage | folded cascode with PMOS sources, PMOS and NMOS cascodes, NMOS mirror and floating current source, the mirror and source split into a quarter and a RANGE-switched rest |
+| gm_steering | constant-gm current switches on the pairs' common sources NS and PS, their references from replicas of each tail's turn-off, the steering mirrors (kp = 0.8 into NS, kn = 3.0 into PS) and copies of the p switch current into the PMOS folding nodes (`doc/input_stage.rst`) |
+| summing_stage | folded cascode with PMOS sources whose cascodes drain into the NMOS side (NL and GN), PMOS top sources feeding PL and GP, a PMOS copy of the control from PL into NL, NMOS cascodes and an NMOS mirror split into a quarter and a RANGE-switched rest |
 | output_stage | floating class-AB control and lvt output devices, each a quarter and a RANGE-switched rest so that every device keeps its density in both ranges, cascoded Miller capacitors of 1.5 pF each |
-| trim_dac | 31 unit sinks on VTRIM in 16-8-4-2-1 groups, sign steering into DN1 or DN2, off bits dumped to VDD |
+| trim_dac | 31 unit sinks on VTRIM in 16-8-4-2-1 groups, sign steering into DN1 or DN2 through lvt side switches, off bits dumped to VDD |
 | trim_master | replica of the input p pair unbalanced by a RANGE-switched res_high_po drop, whose difference current sets the trim unit on VTRIM |
 
 ## 2 Results
@@ -38,7 +38,7 @@ ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 85 C), with t
 each occurs. They were made by `make signoff` on commit 6287e9f on 2026-12-25, which runs
 `signoff run` on both configurations, before the constant-gm input stage was built; they are that
 run's history for the circuit of that commit. The rows of the constant-gm stage and the figures of
-the current circuit are in `doc/runs.rst` (sections 12 to 15); the datasheet has not yet been
+the current circuit are in `doc/runs.rst` (sections 12 to 18); the datasheet has not yet been
 regenerated from a sign-off run of the current circuit. In the run of 6287e9f the input core, `input_pairs`, is its layout
 extracted with capacitance (marked extracted core), and the other blocks are their schematics.
 Trim rows are over 20 fixed-seed mismatch samples at tt. The overlap and strap rows of the drawn
