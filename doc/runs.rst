@@ -1527,7 +1527,7 @@ trim_range_low at ss_cold_lowrc (7.95 and 7.69 mV). The follower error holds
 17. Range crossings on the third structure
 ==========================================
 
-``make crossings JOBS=8`` was run on the work tree of this section's commit
+``make crossings JOBS=8`` was run on the work tree of commit 1b2ec1d
 on 2026-12-26 (6 min 51 s real, 42 min of user time), with the input core
 extracted. It runs the benches ranges, pairs, follower, headroom, loop, gm,
 step, trimrange, quiescent and startup at the four passive crossings and at
@@ -1736,8 +1736,8 @@ the PMOS folding nodes.
 18. Third structure, sign-off run
 =================================
 
-``signoff run`` was run on both configurations on the work tree of section
-17's commit on 2026-12-26, with the input core extracted.
+``signoff run`` was run on both configurations on the work tree of commit
+1b2ec1d on 2026-12-26, with the input core extracted.
 signoff/input_pairs.toml ended SIGNOFF PASS in 12 s. signoff/railbuffer.toml
 met all 52 of its rows in 11 min 31 s real (76 min of user time on eight
 cores). Its verdict was SIGNOFF FAIL only because the pending row for
