@@ -36,8 +36,9 @@ def loop_figures(vectors):
     ugb, margin = crossover(np.real(frequency), gain)
     figures = {"ugb_mhz": ugb * 1e-6, "pm_deg": margin}
 
-    # The gain margin has no row, so a loop without a phase crossover in the
-    # sweep still gives its rows; the reason is printed as a note.
+    # A loop whose phase never reaches -180 deg in the sweep prints no gm_db,
+    # so the gain margin rows read it as not measured and fail, while the
+    # bandwidth and phase margin rows still get their figures.
     try:
         f180, gm = gain_margin(np.real(frequency), gain)
     except ValueError as error:

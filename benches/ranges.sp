@@ -214,7 +214,7 @@ let pbcn_fast_ua = 1e6*tran1.f_pbcn
 let pbcn_low_ua = 1e6*tran2.l_pbcn
 let pbcn_ratio = tran1.f_pbcn/tran2.l_pbcn
 print pbcn_fast_ua pbcn_low_ua pbcn_ratio
-let e = 100*abs(pbcn_fast_ua/1.25 - 1)
+let e = 100*abs(pbcn_fast_ua/0.9375 - 1)
 if e > copy_error_pct
   let copy_error_pct = e
 end
@@ -316,7 +316,7 @@ let ms1_fast_ua = 1e6*tran1.f_ms1
 let ms1_low_ua = 1e6*tran2.l_ms1
 let ms1_ratio = tran1.f_ms1/tran2.l_ms1
 print ms1_fast_ua ms1_low_ua ms1_ratio
-let e = 100*abs(ms1_fast_ua/15 - 1)
+let e = 100*abs(ms1_fast_ua/22.5 - 1)
 if e > copy_error_pct
   let copy_error_pct = e
 end
@@ -331,7 +331,7 @@ let ms2_fast_ua = 1e6*tran1.f_ms2
 let ms2_low_ua = 1e6*tran2.l_ms2
 let ms2_ratio = tran1.f_ms2/tran2.l_ms2
 print ms2_fast_ua ms2_low_ua ms2_ratio
-let e = 100*abs(ms2_fast_ua/15 - 1)
+let e = 100*abs(ms2_fast_ua/22.5 - 1)
 if e > copy_error_pct
   let copy_error_pct = e
 end

@@ -71,18 +71,20 @@ XMVXD  VXD  VXD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32
 * ============================================================================
 * PMOS cascode bias
 * ============================================================================
-* Replica of the cascode at its density over a resistor, so that the folding
-* nodes sit I*R below VDD. The current is 1.6 times VX's, so the drop is 0.65
-* of the output PMOS's Vsg in the fast range and 0.62 of it in low power, for
-* 150 mV and the fold sources' Vdsat plus 50 mV at fs, 85 C.
-XRBCPA VDD  BCPM  VSS  sky130_fd_pr__res_high_po W=0.35 L=113
-* 40 k, always in series
-XRBCPB BCPM BCPS  VSS  sky130_fd_pr__res_high_po W=0.35 L=40
-* shorts the 113 k part in the fast range; its 0.9 to 1.1 k adds 3% to the drop
+* Replica of the cascode over a resistor, so that the folding nodes sit I*R
+* plus the replica's extra Vsg below VDD. The current is 1.6 times VX's, so
+* the drop follows the output PMOS's Vsg, for 150 mV and the fold sources'
+* Vdsat plus 50 mV at fs, 85 C.
+XRBCPA VDD  BCPM  VSS  sky130_fd_pr__res_high_po W=0.35 L=99
+* 35 k, always in series
+XRBCPB BCPM BCPS  VSS  sky130_fd_pr__res_high_po W=0.35 L=35
+* shorts the 99 k part in the fast range; its 0.9 to 1.1 k adds 3% to the drop
 XMSBCP BCPM RANGE VDD  VDD  sky130_fd_pr__pfet_01v8 W=8 L=0.35 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* the cascodes' density with the n pair off (15 uA), where the folding
-* nodes sit nearest their rail
-XMRBCP VBCP VBCP BCPS VDD  sky130_fd_pr__pfet_01v8_lvt W=130 L=1 nf=26 ad=37.7 as=37.7 pd=276 ps=276
+* twice the cascodes' density with the n pair off (22.5 uA), where the
+* folding nodes sit nearest their rail. At their density the diode kept only
+* 25 mV of Vsg over its Vdsat at fs, 85 C in low power, and its extra Vsg of
+* 25 to 35 mV is taken off the resistors.
+XMRBCP VBCP VBCP BCPS VDD  sky130_fd_pr__pfet_01v8_lvt W=10.8 L=0.5 nf=4 ad=3.1 as=3.1 pd=24 ps=24
 XMNBCP VBCP VXD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=13 L=4 nf=2 ad=3.77 as=3.77 pd=27.2 ps=27.2
 
 * ============================================================================
@@ -91,32 +93,35 @@ XMNBCP VBCP VXD  VSS  VSS  sky130_fd_pr__nfet_01v8 W=13 L=4 nf=2 ad=3.77 as=3.77
 * The lower folding nodes sit a fixed fraction of the output PMOS's Vsg
 * above VSS, through the VX drop's current, which is that Vsg over a
 * resistor that matches the NMOS drop resistor. DP then falls where the p
-* pair's Vsg, an lvt PMOS's too, leaves it least room: it is 15 mV lower at
-* fs, 85 C than at ff, 85 C, and holds 150 mV at both. A term from the
+* pair's Vsg, an lvt PMOS's too, leaves it least room: it is about 10 mV
+* lower at fs, 85 C than at ff, 85 C, and holds 150 mV at both. A term from the
 * output NMOS's Vgs, tried beside it, raised DP at fs, where the p pair's
 * room is least (doc/design_notes.rst, note 37). The drop is CTAT, so DP
 * rises at -40 C, where the p pair's Vsg leaves room for it.
-* 4.1 times XMVXD by width, 4.4 to 4.6 times its current with the drain
-* higher, 13 to 23 uA in the fast range. Only the gate is shared, so the
+* 2.1 times XMVXD by width, about 2.2 times its current with the drain
+* higher, 6.5 to 11.5 uA in the fast range. Only the gate is shared, so the
 * PMOS cascode bias is left as it was.
-XMNVY  VYD  VXD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=33 L=4 nf=5 ad=9.57 as=9.57 pd=68.3 ps=68.3
+XMNVY  VYD  VXD   VSS  VSS  sky130_fd_pr__nfet_01v8 W=16.5 L=4 nf=3 ad=4.79 as=4.79 pd=35.2 ps=35.2
 * turns the sink into a source into VBCN, 1:1
-XMPVY  VYD  VYD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
-XMPDY  VBCN VYD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
-* 1.25 uA from the master, an eighth of a unit. Its I*R cancels the VX
-* current's own drift with the passives: at twice this, DP at fs, 85 C was
-* 6 mV lower with low passives than with high.
-XMPBCN VBCN IIN   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=17.2 ps=17.2
-* At the cascodes' largest density (26 uA in W=10, near VDD at ff, 85 C)
+XMPVY  VYD  VYD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XMPDY  VBCN VYD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+* 0.94 uA from the master, three sixteenths of a unit, and no narrower,
+* because W = 4 copied 14% high. Its I*R offsets the VX current's own drift
+* with the passives.
+XMPBCN VBCN IIN   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* At the cascodes' largest density (34 uA in W=13, near VDD at ff, 85 C)
 * with the least replica current, so every plateau leaves DP at or above
 * the resistor's drop.
-XMRBCN VBCN VBCN BCNS VSS  sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 10 k, always in series
-XRBCNA BCNS BCNM  VSS  sky130_fd_pr__res_high_po W=0.35 L=10
-* 31 k, in series in low power only, a little over three times the fast
+XMRBCN VBCN VBCN BCNS VSS  sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 18.5 k, always in series
+XRBCNA BCNS BCNM  VSS  sky130_fd_pr__res_high_po W=0.35 L=18.5
+* 57 k, in series in low power only, a little over three times the fast
 * value so that DP holds its level in low power
-XRBCNB BCNM VSS   VSS  sky130_fd_pr__res_high_po W=0.35 L=31
+XRBCNB BCNM VSS   VSS  sky130_fd_pr__res_high_po W=0.35 L=57
 XMSBCN BCNM RANGEB VSS VSS  sky130_fd_pr__nfet_01v8 W=8 L=0.35 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* about 0.8 pF to VSS: the replica holds VBCN with about 33 uS, and DP2's
+* swing through the cascode's gate capacitance cost 2 dB of gain margin
+XCBCN  VBCN VSS  sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * ============================================================================
 * Class-AB replica stacks

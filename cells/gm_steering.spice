@@ -47,7 +47,7 @@ XMRNK  VREFN RNM   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=2.32 a
 * supply ramp, and at 1% the copy diode still took 23.6 us in low power at
 * ss, -40 C with the reference arriving late. SWN carries 5%, because its
 * diode and the kn copy hold 320 um2 of gate: at 3% the kn copy took 19.2 us
-* there once kn was 3.0, and 13.1 us at 5%.
+* there once kn was 3.0, and 13.1 us at 5% (both on commit 1b2ec1d).
 XMSTP  SWP   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=1.3 L=4 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMSTN  SWN   IBN   VSS   VSS  sky130_fd_pr__nfet_01v8 W=2.2 L=4 ad=0.638 as=0.638 pd=4.98 ps=4.98
 

@@ -29,9 +29,9 @@ XMONB OUT GNS  VSS VSS sky130_fd_pr__nfet_01v8_lvt W=75 L=0.5 nf=15 ad=21.8 as=2
 * Range switches
 * ============================================================================
 * Three quarters of each output device follow their gate node in the fast
-* range and are held off in low power. The transmission gates keep the W/L
-* of 13 and 7 that gave 1 to 2 k against 0.2 pF of gate, a pole above
-* 400 MHz, now at L = 0.35 um.
+* range and are held off in low power. On GP's side the transmission gate
+* measures 5.1 k at tt and 9.5 k at ss_hot against 0.14 pF on GPS, a pole at
+* 227 and 117 MHz (doc/loop_budget.rst, section 4).
 XMSGPP GPS RANGE  GP  VDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.35 ad=1.3 as=1.3 pd=9.58 ps=9.58
 XMSGPN GPS RANGEB GP  VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMSGPO GPS RANGEB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,10 +42,12 @@ XMSGNO GNS RANGE  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=
 * ============================================================================
 * Miller capacitors
 * ============================================================================
-* into the folding nodes, so the cascodes carry the feedback current;
-* 1.5 pF each keeps 11 MHz with both pairs at ss_hot and 80 deg at ff_cold
-XCM1  OUT DN2 sky130_fd_pr__cap_mim_m3_1 W=27 L=27
-XCM2  OUT DP2 sky130_fd_pr__cap_mim_m3_1 W=27 L=27
+* into the folding nodes, so the cascodes carry the feedback current. About
+* 2.2 pF each, 1.5 times the area of the 1.5 pF that left the loop gain
+* flat at -7 dB before its pole pair: 10.4 dB of gain margin at its least
+* (ss_hot, input at 0.15 V), with the UGB at 6.6 MHz at ss_hot
+XCM1  OUT DN2 sky130_fd_pr__cap_mim_m3_1 W=33 L=33
+XCM2  OUT DP2 sky130_fd_pr__cap_mim_m3_1 W=33 L=33
 
 * ============================================================================
 * Estimated wire loads

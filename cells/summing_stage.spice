@@ -8,20 +8,23 @@
 * ============================================================================
 * PMOS sources
 * ============================================================================
-* 15 uA each, n-pair current included; W/L 60 at L = 2 gives a Vdsat of
-* about 0.10 V at ff, 85 C, so the folding drop of 0.15 V or more keeps them
-* 50 mV in saturation
-XMS1  DN1 VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=2 nf=24 ad=34.8 as=34.8 pd=241 ps=241
-XMS2  DN2 VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=2 nf=24 ad=34.8 as=34.8 pd=241 ps=241
+* 22.5 uA each, n-pair current included. The current is 1.5 times what the
+* rooms alone ask, because the cascodes' gm against the input gm sets the
+* loop gain between crossover and the pole pair (-7 dB at 15 uA). W/L 90 at
+* L = 2 keeps the Vdsat of about 0.10 V at ff, 85 C.
+XMS1  DN1 VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=180 L=2 nf=36 ad=52.2 as=52.2 pd=361 ps=361
+XMS2  DN2 VBP  VDD VDD sky130_fd_pr__pfet_01v8 W=180 L=2 nf=36 ad=52.2 as=52.2 pd=361 ps=361
 
 * ============================================================================
 * PMOS cascodes
 * ============================================================================
 * They drain into the NMOS side, the input side into the mirror's input NL
 * and the output side into GN, so no PMOS cascode sits between VDD and GP.
-* L=1 against DIBL; W/L 400 keeps Vdsat near 70 mV at 15 uA.
-XMC1  NL  VBCP DN1 VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=1 nf=80 ad=116 as=116 pd=846 ps=846
-XMC2  GN  VBCP DN2 VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=1 nf=80 ad=116 as=116 pd=846 ps=846
+* With 0.5 to 0.9 V across them they need no large W/L, and their gate
+* capacitance on DN2 is what the Miller path sees. W/L 400 at L = 1 left the
+* gain margin 2 dB lower, and L = 1 at W/L 200 1.5 dB lower.
+XMC1  NL  VBCP DN1 VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=20 ad=29 as=29 pd=212 ps=212
+XMC2  GN  VBCP DN2 VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=20 ad=29 as=29 pd=212 ps=212
 
 * ============================================================================
 * Top sources of the floating nodes
@@ -44,10 +47,10 @@ XMFPB NL  VABPS PL  PL  sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=6 ad=17.4 as=1
 * ============================================================================
 * NMOS cascodes
 * ============================================================================
-* 20 to 26 uA, the replica in the bias tree at the largest density; L=0.5
+* 28 to 34 uA, the replica in the bias tree at the largest density; L=0.5
 * for speed at GN
-XMNC1 NL  VBCN DP1 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNC2 GN  VBCN DP2 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNC1 NL  VBCN DP1 VSS sky130_fd_pr__nfet_01v8_lvt W=13 L=0.5 nf=2 ad=3.77 as=3.77 pd=26.3 ps=26.3
+XMNC2 GN  VBCN DP2 VSS sky130_fd_pr__nfet_01v8_lvt W=13 L=0.5 nf=2 ad=3.77 as=3.77 pd=26.3 ps=26.3
 
 * ============================================================================
 * NMOS mirror

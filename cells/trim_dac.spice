@@ -96,9 +96,13 @@ XDUMP0      DRAIN0  TRIM0   VDD    VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.35 nf
 * Sinking from DN2 raises the output, so the offset V(OUT) - V(INP) moves up.
 * TRIM5 = 0 therefore adds +code x LSB and TRIM5 = 1 adds -code x LSB. The
 * side switches are lvt, so that TSUM sits close to DN: an off side switch
-* has its gate at VDD, above both of its ends, and does not leak.
-XSIDE2      TSUM    TRIM5   DN2    VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 31 units
-XSIDE1      TSUM    TRIM5B  DN1    VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
+* has its gate at VDD, above both of its ends, and does not leak. At W = 4
+* the start-up record's current in the on side switch, about 2 pA at the
+* operating point, read 45 nA falling to 12 nA over 40 us after a late
+* reference at ff, -40 C, and failed the start-up row; at W = 2 it stays
+* under the row's 10 nA floor.
+XSIDE2      TSUM    TRIM5   DN2    VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 31 units
+XSIDE1      TSUM    TRIM5B  DN1    VDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * ============================================================================
 * Bit inverters

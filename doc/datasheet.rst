@@ -105,7 +105,7 @@ The blocks are listed below.
        mirror and floating current source
    * - output_stage
      - floating class-AB control, lvt output devices, cascoded Miller
-       capacitors of 1.5 pF each from OUT to the folding nodes DN2 and DP2
+       capacitors of about 2.2 pF each from OUT to the folding nodes DN2 and DP2
    * - trim_dac
      - 31 unit sinks in 16-8-4-2-1 groups, sign steering into DN1 or DN2,
        off bits dumped to VDD
@@ -513,6 +513,21 @@ at every corner. At 1 kHz the THD is set by the static error of the follower
 against its input, which the model takes from its offset against common
 mode. At ff_hot the transistors' static error curve alone gives -72.0 dBc
 (the follower_sweep run of doc/design_notes.rst, note 20).
+
+
+7.5 Loop margins over load
+--------------------------
+
+The loop is compensated by a cascoded Miller capacitor of about 2.2 pF from
+OUT into each folding node. The ADC input with a probed test pin loads OUT
+with 20 pF or more, so the margins are given from 2 pF to 47 pF at tt and
+ss_cold, 0.9 V and 0.15 V from each rail, in both ranges, with the input
+core extracted. The overshoot of a 10 mV step at 0.9 V is given at 10 and
+22 pF. The table and the plot are made by ``make load-sweep``.
+
+.. include:: datasheet_load.rst
+
+.. image:: load_margins.png
 
 8. Wilson mirror
 ================

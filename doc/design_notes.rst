@@ -831,3 +831,54 @@ gate on SWN, and at the standing current of 3% of a tail that node took
 against the start-up row's 20 us. Shorter devices (L = 0.5) settled there
 but left another branch settling for 49 us at ff_cold. SWN now carries 5%,
 and the same case settles in 13.1 us.
+
+40. Loop gain flat before the pole pair
+=======================================
+
+With the Miller capacitors at 1.5 pF the loop gain fell through crossover,
+then stayed flat at -5 to -7 dB from about 30 to 60 MHz before a lightly
+damped pole pair near 60 MHz took the phase through -180 deg. The gain
+margin at 10 pF was 5.5 to 7.8 dB in the fast range at the five corners,
+least at ss_hot with the input at 0.15 V. The PMOS cascodes, W/L 400 at
+L = 1 for the room above GP that the third structure no longer needs, put
+their gate capacitance on DN2, the node that the Miller capacitor drives.
+At W/L 200 and L = 0.5 the low-power range reached 10.2 dB and the fast
+range 7.7 dB. The PMOS sources at 1.5 times their current raised the fast
+range to 9.1 dB, and Miller capacitors of 1.5 times the area to 10.4 dB.
+A 2 k resistor in series with each Miller capacitor, tried on the way,
+took the fast range's gain margin down to -0.3 to 8.0 dB.
+
+41. Quiescent current of the larger folded branches
+===================================================
+
+The PMOS sources at 1.5 times their current added 15 uA in the fast range
+and 3.75 uA in low power, and iq_low read 94.6 uA at ff_cold against its
+100 uA limit, with about 7 uA more over the mismatch samples at tt. The
+NMOS folding drop's branch, whose two legs carried 13 to 23 uA each in the
+fast range, was halved with its resistors doubled, so V(DP) keeps its level, and iq_low is
+back to 88.2 uA at ff_cold. The master's share into that branch could not
+be halved as well: a W = 4 um copy read 14% high and broke current_accuracy,
+so it is 3/16 of a unit at W = 6 um.
+
+42. Cascode gate bias in the Miller path
+========================================
+
+The loop budget (doc/loop_budget.rst) showed that the NMOS cascodes' gate
+line VBCN, held by its replica with about 33 uS once the NMOS drop's branch
+was halved, took about 2 dB of the gain margin at tt: DP2 swings with the
+Miller current, and the cascode's gate capacitance pulls VBCN along. A MIM
+capacitor of about 0.8 pF from VBCN to VSS raised the least gain margin at
+10 pF from 10.4 to 11.6 dB and at 22 pF from 9.2 to 11.0 dB.
+
+43. Side switch current in the start-up record
+==============================================
+
+With the lvt side switches of the trim DAC at W = 4 um, the drain current of
+the on side switch in the start-up record fell from 45 nA to 12 nA over
+40 us after a late reference at ff_cold, while the device's own drain
+current read about 2 pA, and TSUM crept up from 41 uV below DN2 over that
+time. The start-up
+bench counts every current above 10 nA, so startup_iref_late read 48.8 us.
+The cause was not found. At W = 2 um the current stays under the floor, the
+row reads 9.9 us at its worst corner, and the trim range at ss_cold is
+9.9 mV.

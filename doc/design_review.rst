@@ -778,3 +778,105 @@ plan that this structure answers are covered as follows.
      - Row headroom_stacks, 240.5 mV at sf_cold_highrc in low power, and the
        output devices' currents with the input 0.15 V from each rail, which
        the headroom bench prints (doc/runs.rst, sections 17 and 18).
+
+9. Review of the loop budget
+============================
+
+The pole and zero budget of the loop (doc/loop_budget.rst) was read by one
+reviewer who had only the specification and that document. The reviewer
+recomputed the poles, the pair, the flat stretch and the margins from the
+budget's node values, and found them as printed. The findings, with the fix
+and the row or run that covers each, are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - high
+     - The budget holds only 0.9 V. At ss_hot with the input at 0.15 V the
+       loop testbench gave 10.4 dB against the 10 dB row, and by the
+       closed form's sensitivity (-1.6 dB per 20% more gm_in) the input at
+       VDD - 0.15 V, where the n pair's gm is 1.2 times the p pair's,
+       could fall to about 8.8 dB. Wiring on GN, output current mismatch,
+       the trim code and the other corners are outside it.
+     - The VBCN capacitor of doc/design_notes.rst, note 42, gives 1.2 dB
+       more at the least case. The rows are held at 0.9 V and both ends of
+       the input range at the five corners, and were run at both full trim
+       codes.
+     - Rows gain_margin_fast and gain_margin_low (11.6 and 15.5 dB at
+       least, ss_hot with the input at 0.15 V; 14.7 dB or more fast at
+       VDD - 0.15 V), the run at trim code 31 of both signs (11.1 dB at
+       least)
+       and ``make crossings`` (doc/runs.rst, section 19). Mismatch of the
+       loop was not run: the loop testbench takes no mismatch samples.
+   * - B2
+     - medium
+     - The budget said that the pair's damping sets the gain margin, but
+       from 10 to 22 pF the damping rises while the gain margin falls, and
+       1.5 times Cm gives only 0.8 dB in the closed form.
+     - The sentence was replaced by the flat-stretch relation and its
+       sensitivities (doc/loop_budget.rst, section 5).
+     - doc/loop_budget.rst, section 5.
+   * - B3
+     - medium
+     - The low-power range has no budget, and its device classes scale
+       between I^0.5 and I, so gm_in / g_c could move by up to two times.
+     - Not budgeted. The low-power margins are held by rows.
+     - Rows gain_margin_low (15.5 dB at least), pm_low, pm_22p_low and
+       gain_margin_22p_low at the five corners (doc/runs.rst, section 19).
+   * - B4
+     - low
+     - Loads of 2 pF and 47 pF are not covered; the reviewer's rebuilt
+       network gave about 6.5 dB at 47 pF with the input near VDD.
+     - None in the budget.
+     - ``make load-sweep`` at 2 to 47 pF, tt and ss_cold, both ranges and
+       three input levels (doc/datasheet_load.rst, doc/runs.rst, section
+       19).
+   * - B5
+     - low
+     - The dominant pole f_u / A0 was printed as 596 and 578 Hz against
+       594 and 575 Hz from the budget's own inputs.
+     - Corrected.
+     - doc/loop_budget.rst, section 4.
+
+The findings of the earlier reviews that the loop work answers are covered
+as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - #
+     - Fix
+     - Covered by
+   * - C4
+     - The loop gain falls through crossover to a flat stretch at about
+       -11 dB before the pair, with the PMOS cascodes at W/L 200 and
+       L = 0.5 um, the folded branches at 1.5 times their current, Miller
+       capacitors of about 2.2 pF and VBCN held by a capacitor.
+     - Rows gain_margin_fast and gain_margin_low at 10 pF, pm_22p_fast,
+       pm_22p_low, gain_margin_22p_fast and gain_margin_22p_low
+       (doc/runs.rst, section 19).
+   * - Q5
+     - The output stage keeps its current; the margin comes from the
+       compensation and the folded branches, and the NMOS drop's branch
+       was halved to keep iq_low.
+     - Rows iq_low and iq_low_mismatch (84.7 and 89.1 uA at tt,
+       doc/runs.rst, section 19) and the load sweep.
+   * - S6
+     - As C4, and every bench at every crossing.
+     - Rows of C4 at the five corners, pm_fast at least 55 deg at every
+       crossing and the load sweep at 22 and 47 pF (doc/runs.rst, section
+       19).
+   * - P3
+     - gm_casc / gm_in raised with 1.5 times the folded-branch current,
+       and Cm 1.5 times the area, within the near-rail UGB rows.
+     - Rows gain_margin_fast and ugb_near_vdd_fast (6.17 MHz at ss_hot),
+       and the budget's flat-stretch level (doc/loop_budget.rst, section
+       5).

@@ -466,8 +466,10 @@ THD on transistors at the five corners is run before and after.
 ------------
 
 The sizing kept the structure of sections 4.2 to 4.5 and changed the NMOS
-side as follows. Figures are from ``make crossings`` on the final circuit
-(doc/runs.rst, section 17) unless named otherwise.
+side as follows. This section gives the circuit of commit 1b2ec1d, and its
+figures are from ``make crossings`` on that commit (doc/runs.rst, section
+17) unless named otherwise. Section 4.8 gives the changes made after it for
+the loop margins.
 
 - NMOS mirror: part A W/L 24 at L = 2 um (Vdsat 81 mV in low power at
   ff, 85 C near VSS), part B W/L 48 at L = 1 um, 144 um2 of gate on NL per
@@ -496,3 +498,23 @@ than the 50 mV saturation margin: 38.0 mV in low power and 41.4 mV fast on
 xbias.xmrp1a, 46.9 mV fast on its switched rest xbias.xmrp1b
 (doc/attempts/headroom_saturation.rst, section 5). Every other device
 outside the core keeps 51.7 mV or more at every crossing.
+
+4.8 Changes for the loop margins
+--------------------------------
+
+The loop margins over load (doc/loop_budget.rst) changed the folded branches
+after commit 1b2ec1d:
+
+- the PMOS sources carry 22.5 uA, 1.5 times their earlier current, at the
+  same density, and the NMOS cascodes are 1.3 times as wide;
+- the PMOS cascodes are W/L 200 at L = 0.5 um instead of W/L 400 at L = 1 um,
+  and their bias replica runs at twice their density, with 25 to 35 mV less
+  in its resistors for the replica's larger Vsg;
+- the NMOS folding drop's branch carries half its earlier current through
+  twice the resistance (18.5 k, 75.5 k in low power), so that iq_low keeps
+  its margin, with 0.94 uA from the master;
+- a MIM capacitor of about 0.8 pF holds VBCN, and the Miller capacitors are
+  about 2.2 pF each.
+
+The rooms at their worst case over the crossings after these changes are
+given in doc/runs.rst, section 19.

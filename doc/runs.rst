@@ -1856,3 +1856,330 @@ VDD - 0.15 V (the headroom deck of the same run with the cascodes' drain
 currents read at each plateau). The open item fold_near_vss, whose NMOS
 branch fell below its idle current near VSS, was removed from
 signoff/pending.
+
+19. Loop margins over load
+==========================
+
+The folded branches and the compensation were changed for the loop margins
+(doc/input_stage.rst, section 4.8, doc/loop_budget.rst). The runs below were
+made on the work tree of commit COMMIT on 2026-12-26 with the input core
+extracted.
+
+``signoff run`` ended SIGNOFF PASS on signoff/input_pairs.toml and on
+signoff/railbuffer.toml, with all 58 rows met in 11 min 16 s real (74 min of
+user time on eight cores). Both faults were caught (range_polarity by
+ugb_fast at 1.90 MHz, miller_triple, whose patch now triples the 33 um
+capacitors, by model_ugb_fast at 2.20 MHz). The loop rows, with their worst
+figure over the five corners, are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Fast range
+     - Low-power range
+   * - gain margin, 10 pF, 0.9 V and 0.15 V from each rail (dB)
+     - at least 10
+     - 11.59 (ss_hot, 0.15 V)
+     - 15.54 (ss_hot, 0.15 V)
+   * - phase margin, 22 pF, 0.9 V (deg)
+     - at least 45
+     - 77.6 (ss_cold)
+     - 83.8 (ff_cold)
+   * - gain margin, 22 pF, 0.9 V (dB)
+     - at least 6
+     - 10.96 (ff_cold)
+     - 13.68 (ff_cold)
+   * - pm_fast / pm_low, 10 pF (deg)
+     - at least 55
+     - 82.0 (ss_cold)
+     - 85.8 (ff_cold)
+   * - ugb_fast / ugb_low (MHz)
+     - at least 5 / 1
+     - 6.55 (ss_hot)
+     - 1.90 (ss_hot)
+   * - ugb near VSS / near VDD (MHz)
+     - at least 5 / 1
+     - 7.17 / 6.17 (ss_hot)
+     - 2.33 / 1.86 (ss_hot)
+   * - settle, all corners (us)
+     - at most 1 / 4
+     - 0.305 (ss_hot)
+     - 1.112 (ss_hot)
+   * - iq at tt, nominal and 20 samples (uA)
+     - at most 400 / 100
+     - 299.6 / 308.4
+     - 84.7 / 89.1
+   * - headroom_saturation / folding, both ranges (mV)
+     - at least 50 / 150
+     - 69.0 / 166.4 (ff_hot)
+     -
+   * - trim_range / trim_range_low (mV)
+     - at least 8
+     - 8.64 (ff_cold)
+     - 8.50 (ff_cold)
+   * - startup, IREF late (us)
+     - at most 20
+     -
+     - 9.89 (ss_cold)
+
+The stretch rows read an untrimmed offset sigma of 3.65 mV (2.41 mV in
+section 18; the PMOS sources now carry 1.5 times their current against the
+same input gm, and the share of each block was not separated by a run), a
+trimmed offset in low power with the fast range's code of 4.53 mV at worst,
+and near VSS and VDD 5.89 and 5.47 mV at worst, and a drift of 0.67 mV. The
+model's THD row reads -84.8 dBc at ff_hot. At trim code 31 of both signs
+(``signoff sim benches/crossings.toml loop --corner tt,ss_hot --samples 0
+--at tmag=31 --at tsign=0,1``) the gain margin at 10 pF is 11.1 dB at least
+and at 22 pF 10.6 dB. The loop testbench takes no mismatch samples, so the
+margins under mismatch were not run.
+
+``make crossings JOBS=8`` (6 min 10 s real, 37 min of user time) gives the
+figures below at the seven crossings, the worst of the plateaus or input
+levels where a row has several. Misses are in bold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_lowrc
+     - ss_hot_lowrc
+     - ff_hot_highrc
+     - ff_cold_highrc
+     - fs_hot_lowrc
+     - fs_hot_highrc
+     - sf_cold_highrc
+   * - follower error fast / low (mV)
+     - at most 3
+     - 0.0533 / 0.0956
+     - 0.108 / 0.22
+     - 0.282 / 0.709
+     - 0.0943 / 0.173
+     - 0.504 / 1.32
+     - 0.504 / 1.37
+     - 0.0666 / 0.076
+   * - headroom_saturation fast / low (mV)
+     - at least 50
+     - 123.7 / 177.1
+     - 119.1 / 135.0
+     - 67.7 / 87.0
+     - 179.2 / 185.9
+     - **41.4 / 38.0**
+     - **41.4 / 38.0**
+     - 116.8 / 121.5
+   * - headroom_folding fast / low (mV)
+     - at least 150
+     - 301.6 / 294.0
+     - 230.5 / 227.8
+     - 165.2 / 171.7
+     - 241.2 / 247.0
+     - 159.8 / 156.9
+     - 158.9 / 159.8
+     - 303.9 / 302.1
+   * - headroom_stacks fast / low (mV)
+     - at least 100
+     - 331.4 / 328.8
+     - 491.1 / 487.5
+     - 602.4 / 604.0
+     - 800.1 / 802.2
+     - 469.9 / 464.1
+     - 469.9 / 464.1
+     - 247.6 / 240.5
+   * - GP - GN, class-AB room, fast / low (mV)
+     - at least 300
+     - 314.2 / 312.3
+     - 591.0 / 587.9
+     - 803.5 / 810.2
+     - 876.3 / 880.9
+     - 786.2 / 792.7
+     - 786.2 / 792.7
+     - 327.6 / 333.2
+   * - p pair's room near VSS, fast / low (mV)
+     - none
+     - 416.3 / 355.3
+     - 265.9 / 188.4
+     - 152.9 / 77.4
+     - 283.6 / 212.1
+     - 119.7 / 55.2
+     - 120.4 / 53.8
+     - 459.7 / 394.0
+   * - gm_flatness fast / low
+     - at most 1.35
+     - 1.113 / 1.114
+     - 1.171 / 1.259
+     - 1.108 / 1.222
+     - 1.095 / 1.165
+     - 1.226 / 1.313
+     - 1.219 / 1.325
+     - 1.119 / 1.123
+   * - pm_fast / pm_low (deg)
+     - at least 55
+     - 78.2 / 84.6
+     - 82.3 / 85.6
+     - 85.1 / 87.3
+     - 85.0 / 87.3
+     - 82.8 / 85.9
+     - 85.2 / 87.4
+     - 83.6 / 86.1
+   * - gain margin 10 pF, all inputs, fast / low (dB)
+     - at least 10
+     - 11.9 / 14.9
+     - 10.8 / 14.5
+     - 14.2 / 17.8
+     - 13.2 / 16.7
+     - 13.0 / 16.3
+     - 14.4 / 17.7
+     - 13.1 / 16.2
+   * - PM / GM at 22 pF, fast (deg / dB)
+     - at least 45 / 6
+     - 70.8 / 11.7
+     - 78.6 / 10.1
+     - 82.9 / 12.2
+     - 83.0 / 12.0
+     - 79.6 / 11.0
+     - 83.1 / 12.1
+     - 80.8 / 11.7
+   * - PM / GM at 22 pF, low (deg / dB)
+     - at least 45 / 6
+     - 81.8 / 13.1
+     - 83.5 / 13.5
+     - 86.0 / 15.3
+     - 86.0 / 14.9
+     - 84.0 / 14.0
+     - 86.1 / 15.3
+     - 84.0 / 14.3
+   * - ugb_fast / ugb_low (MHz)
+     - at least 5 / 1
+     - 10.7 / 3.13
+     - 8.34 / 2.41
+     - 6.58 / 1.93
+     - 8.63 / 2.61
+     - 8.2 / 2.42
+     - 6.46 / 1.91
+     - 8.52 / 2.52
+   * - ugb near VSS fast / low (MHz)
+     - at least 5 / 1
+     - 11.2 / 3.37
+     - 9.1 / 2.96
+     - 6.43 / 2.03
+     - 9.19 / 2.93
+     - 7.18 / 2.2
+     - 5.69 / 1.72
+     - 9.01 / 2.71
+   * - ugb near VDD fast / low (MHz)
+     - at least 5 / 1
+     - 10.4 / 3.09
+     - 7.79 / 2.35
+     - 6.69 / 2
+     - 9.03 / 2.91
+     - 8.28 / 2.49
+     - 6.57 / 1.97
+     - 8.25 / 2.52
+   * - settling, 0.9 V, fast / low (us)
+     - at most 1 / 4
+     - 0.234 / 0.873
+     - 0.241 / 0.879
+     - 0.304 / 1.1
+     - 0.276 / 1.01
+     - 0.245 / 0.879
+     - 0.31 / 1.11
+     - 0.295 / 1.09
+   * - settling near VSS fast / low (us)
+     - at most 1 / 4
+     - 0.136 / 0.524
+     - 0.156 / 0.569
+     - 0.213 / 0.77
+     - 0.169 / 0.659
+     - 0.172 / 0.635
+     - 0.218 / 0.803
+     - 0.173 / 0.691
+   * - settling near VDD fast / low (us)
+     - at most 1 / 4
+     - 0.167 / 0.593
+     - 0.179 / 0.651
+     - 0.223 / 0.806
+     - 0.19 / 0.676
+     - 0.172 / 0.627
+     - 0.219 / 0.806
+     - 0.217 / 0.763
+   * - trim_range fast / low (mV)
+     - at least 8
+     - **7.74 / 7.58**
+     - 9.07 / 9.10
+     - 12.47 / 12.56
+     - 11.07 / 10.91
+     - 9.60 / 9.56
+     - 12.09 / 11.89
+     - **7.14** / 10.03
+   * - iq_fast / iq_low (uA)
+     - at most 400 / 100
+     - 288.7 / 81.2
+     - 294.5 / 83.5
+     - 297.1 / 83.4
+     - 306.6 / 86.3
+     - 305.7 / 85.8
+     - 301.9 / 84.8
+     - 279.7 / 77.5
+   * - start-up, IREF late, fast / low (us)
+     - at most 20
+     - 6.6 / 12.1
+     - 6.48 / 9.64
+     - 6.23 / 8.84
+     - 6.8 / 9.2
+     - 6.32 / 8.77
+     - 6.26 / 8.7
+     - 6.45 / 9.8
+   * - overlap, both ranges (%)
+     - at least 90
+     - 99.32
+     - 99.92
+     - 99.97
+     - 100.00
+     - 99.88
+     - 99.88
+     - 97.83
+
+The phase margin holds 78.2 deg at its least crossing (ss_cold_lowrc, fast)
+and the gain margin at 10 pF 10.8 dB (ss_hot_lowrc, fast, input at 0.15 V).
+The misses are those of section 17: headroom_saturation on the class-AB
+replica diode at the kit's fs corner, 85 C, and trim_range at ss_cold_lowrc
+(7.74 mV fast, 7.58 mV low power) and at sf_cold_highrc in the fast range
+(7.14 mV).
+
+``make load-sweep JOBS=8`` (32 s real) writes doc/datasheet_load.rst and
+doc/load_margins.png. Its least phase margin is 63.4 deg (ss_cold, fast,
+47 pF, input at VDD - 0.15 V) and its least gain margin 10.5 dB (tt, fast,
+47 pF, 0.9 V). The overshoot of the 10 mV step
+is at most 0.04% (ss_cold, fast, 22 pF).
+
+``make thd-transistors JOBS=8`` gives the THD on transistors below, against
+section 18.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Section 18, fast / low (dBc)
+     - This section, fast / low (dBc)
+   * - tt
+     - -103.5 / -94.19
+     - -98.12 / -94.11
+   * - ss_cold
+     - -99.74 / -98.83
+     - -96.51 / -97.18
+   * - ss_hot
+     - -90.60 / -92.59
+     - -88.41 / -91.03
+   * - ff_cold
+     - -108.3 / -94.24
+     - -104.0 / -95.30
+   * - ff_hot
+     - -89.42 / -89.79
+     - -86.58 / -90.52
+
+``make schematic-core JOBS=8`` gives overlap_named 99.44% at worst (ss_cold)
+and the core's least saturation margin 101.2 mV or more at four corners and
+at ff_hot 29.9 mV fast and -7.4 mV in low power, on the p pair with the
+input at 0.15 V.

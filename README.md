@@ -27,7 +27,7 @@ them into the top cell.
 | input_pairs | nfet_01v8_lvt and pfet_01v8_lvt pairs in weak inversion, L = 4 um tail mirrors, p pair in its own n-well |
 | gm_steering | constant-gm current switches on the pairs' common sources NS and PS, their references from replicas of each tail's turn-off, the steering mirrors (kp = 0.8 into NS, kn = 3.0 into PS) and copies of the p switch current into the PMOS folding nodes (`doc/input_stage.rst`) |
 | summing_stage | folded cascode with PMOS sources whose cascodes drain into the NMOS side (NL and GN), PMOS top sources feeding PL and GP, a PMOS copy of the control from PL into NL, NMOS cascodes and an NMOS mirror split into a quarter and a RANGE-switched rest |
-| output_stage | floating class-AB control and lvt output devices, each a quarter and a RANGE-switched rest so that every device keeps its density in both ranges, cascoded Miller capacitors of 1.5 pF each |
+| output_stage | floating class-AB control and lvt output devices, each a quarter and a RANGE-switched rest so that every device keeps its density in both ranges, cascoded Miller capacitors of about 2.2 pF each |
 | trim_dac | 31 unit sinks on VTRIM in 16-8-4-2-1 groups, sign steering into DN1 or DN2 through lvt side switches, off bits dumped to VDD |
 | trim_master | replica of the input p pair unbalanced by a RANGE-switched res_high_po drop, whose difference current sets the trim unit on VTRIM |
 
@@ -38,7 +38,7 @@ ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 85 C), with t
 each occurs. They were made by `make signoff` on commit 6287e9f on 2026-12-25, which runs
 `signoff run` on both configurations, before the constant-gm input stage was built; they are that
 run's history for the circuit of that commit. The rows of the constant-gm stage and the figures of
-the current circuit are in `doc/runs.rst` (sections 12 to 18); the datasheet has not yet been
+the current circuit are in `doc/runs.rst` (sections 12 to 19); the datasheet has not yet been
 regenerated from a sign-off run of the current circuit. In the run of 6287e9f the input core, `input_pairs`, is its layout
 extracted with capacitance (marked extracted core), and the other blocks are their schematics.
 Trim rows are over 20 fixed-seed mismatch samples at tt. The overlap and strap rows of the drawn
@@ -215,7 +215,7 @@ make signoff    # make layout and model, signoff run on each configuration, then
 `make blocks` runs the trim DAC's own block check over all codes at the four corners. While
 designing, `signoff sim signoff/railbuffer.toml BENCH --corner tt` runs one bench at one corner.
 
-Six more targets run configurations kept outside `signoff/`, so CI does not run them, and their
+Seven more targets run configurations kept outside `signoff/`, so CI does not run them, and their
 results are recorded in `doc/runs.rst`. `make crossings` runs the shortest bench of each block at
 the range crossings of `benches/crossings.toml` (slow transistors with low passives, fast ones with
 high passives). `make schematic-core` runs `benches/schematic_core.toml`, whose benches read the
@@ -224,7 +224,9 @@ input core's devices by name and so serve only while the core is a schematic.
 rate and output swing) from `benches/recorded.toml` at the five corners in both ranges, and
 `make thd-transistors` runs THD on transistors there. `make plots` runs the benches behind the
 datasheet plots and draws them into `doc/`, and `make model-plots` draws the model against the
-transistors at tt. All six use two cores unless `JOBS` says otherwise, and log into `build/runs/`.
+transistors at tt. `make load-sweep` runs the loop at 2 to 47 pF and a 10 mV step at 10 and
+22 pF, at tt and ss_cold in both ranges, and writes their table and plot into `doc/`. All seven
+use two cores unless `JOBS` says otherwise, and log into `build/runs/`.
 `make datasheet-tables` rewrites the datasheet's generated tables from the last sign-off run of
 the buffer.
 
@@ -243,3 +245,6 @@ the buffer.
 - `doc/wilson_rout.png`, `doc/loop_gain.png`, `doc/follower_error.png` and
   `doc/branch_currents.png`: datasheet plots, each made by the `doc/plot_*.py` script of the same
   subject from the runs of `make plots` (`doc/runs.rst`, section 10).
+- `doc/datasheet_load.rst` and `doc/load_margins.png`: loop margins and step overshoot against
+  load, made by `doc/load_sweep_table.py` and `doc/plot_load_margins.py` from the runs of
+  `make load-sweep`.
