@@ -1862,7 +1862,7 @@ signoff/pending.
 
 The folded branches and the compensation were changed for the loop margins
 (doc/input_stage.rst, section 4.8, doc/loop_budget.rst). The runs below were
-made on the work tree of commit COMMIT on 2026-12-26 with the input core
+made on the work tree of commit e4ddf5c on 2026-12-26 with the input core
 extracted.
 
 ``signoff run`` ended SIGNOFF PASS on signoff/input_pairs.toml and on
