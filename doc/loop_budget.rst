@@ -833,7 +833,7 @@ MIM capacitor of about 0.8 pF to VSS, because section 5 found that VBCN took
 about 2 dB of the gain margin. The trim DAC's side switches are W = 2 um
 instead of 4 um, which changes no node of the budget by more than a few fF
 on DN2. The loop testbench gives the margins below on the final circuit, from
-the sign-off run of doc/runs.rst, section 19.
+the sign-off run of commit e4ddf5c (doc/runs.rst, section 19).
 
 .. list-table::
    :header-rows: 1
