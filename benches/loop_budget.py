@@ -4,7 +4,6 @@
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ if str(ROOT) not in sys.path:
 
 from railbuffer.measure import crossover, gain_margin, tian_loop_gain  # noqa: E402
 from railbuffer.rawfile import read_raw  # noqa: E402
+from railbuffer.spice import joined_lines, run_deck  # noqa: E402
 
 CENTRE = 0.9
 SWEEP = "dec 40 1k 1g"
@@ -88,19 +88,6 @@ def spice_number(text):
 # Netlist
 # ============================================================================
 
-def joined_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def subcircuits(text):
     found, name = {}, None
     for line in joined_lines(text):
@@ -155,17 +142,7 @@ class Bench:
         self.cload = spice_number(os.environ.get("SIGNOFF_CLOAD", "10p"))
 
     def run(self, name, text):
-        path = self.folder / f"{name}.sp"
-        path.write_text(text)
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, capture_output=True,
-                              text=True, check=False)
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if done.returncode != 0:
-            raise RuntimeError(f"ngspice failed on {name}.sp, see {name}.log")
-        if re.search(r"^\s*(Error|Fatal)|simulation\(s\) aborted|Timestep too small", log, re.M | re.I):
-            raise RuntimeError(f"ngspice reported an error on {name}.sp, see {name}.log")
-        return log
+        return run_deck(self.folder, name, text)
 
     def raw(self, name):
         vectors, _ = read_raw(self.folder / name)

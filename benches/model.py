@@ -4,7 +4,6 @@
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ if str(ROOT) not in sys.path:
 from railbuffer import model as reduce  # noqa: E402
 from railbuffer.measure import crossover, gain_margin, step_settling, tian_loop_gain  # noqa: E402
 from railbuffer.rawfile import read_raw  # noqa: E402
+from railbuffer.spice import run_deck  # noqa: E402
 from railbuffer.spectrum import thd_dbc  # noqa: E402
 
 OSDI = ROOT / "build" / "railbuffer.osdi"
@@ -60,17 +60,7 @@ class Bench:
         self.lowpower = int(float(os.environ.get("SIGNOFF_LOWPOWER", "0")))
 
     def run(self, name, text):
-        path = self.folder / f"{name}.sp"
-        path.write_text(text)
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, capture_output=True,
-                              text=True, check=False)
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if done.returncode != 0:
-            raise RuntimeError(f"ngspice failed on {name}.sp, see {name}.log")
-        if re.search(r"^\s*(Error|Fatal)|simulation\(s\) aborted|Timestep too small", log, re.M | re.I):
-            raise RuntimeError(f"ngspice reported an error on {name}.sp, see {name}.log")
-        return log
+        return run_deck(self.folder, name, text)
 
     def raw(self, name):
         vectors, _ = read_raw(self.folder / name)

@@ -15,12 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from railbuffer.measure import crossover, tian_loop_gain  # noqa: E402
-from railbuffer.rawfile import read_raw  # noqa: E402
-
-# ngspice writes a let vector of voltage or current type as v(name) or i(name)
-SPELLINGS = {"vx1": ("vx1", "v(vx1)"), "ix1": ("ix1", "i(ix1)"),
-             "vx2": ("vx2", "v(vx2)"), "ix2": ("ix2", "i(ix2)")}
+from railbuffer.load_sweep import loop_gain  # noqa: E402
+from railbuffer.measure import crossover  # noqa: E402
 
 # |T| is far below 0 dB beyond this, and the phase there carries no margin
 SHOWN = 300e6
@@ -34,19 +30,6 @@ def describe(path):
     if not match:
         raise ValueError(f"{path}: run folder does not name its corner and range")
     return match.group(1), "low-power range" if match.group(2) == "1" else "fast range"
-
-
-def loop_gain(path):
-    vectors, _ = read_raw(path)
-    probes = []
-    for name, spellings in SPELLINGS.items():
-        found = [vectors[spelling] for spelling in spellings if spelling in vectors]
-        if not found:
-            raise ValueError(f"{path}: vector {name} missing")
-        probes.append(found[0])
-    if "frequency" not in vectors:
-        raise ValueError(f"{path}: vector frequency missing")
-    return np.real(vectors["frequency"]), tian_loop_gain(*probes)
 
 
 def main():

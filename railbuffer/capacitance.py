@@ -4,6 +4,8 @@
 import re
 import sys
 
+from railbuffer.spice import joined_lines
+
 # ============================================================================
 # Matched nets
 # ============================================================================
@@ -38,13 +40,7 @@ def value(text):
 def subcircuit(text, cell):
     """The lines of one subcircuit, continuation lines joined."""
     lines, inside = [], False
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-            continue
+    for line in joined_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
             inside = True

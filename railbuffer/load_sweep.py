@@ -57,12 +57,8 @@ def corner_key(corner):
 # Loop margins
 # ============================================================================
 
-def loop_margins(path):
-    """ugb_mhz, pm_deg, f180_mhz and gm_db of one loop.raw.
-
-    f180_mhz and gm_db are None where the phase never falls through -180 deg
-    inside the sweep.
-    """
+def loop_gain(path):
+    """Frequency and Tian loop gain of one loop.raw."""
     vectors, _ = read_raw(path)
     probes = []
     for name, spellings in SPELLINGS.items():
@@ -72,9 +68,16 @@ def loop_margins(path):
         probes.append(found[0])
     if "frequency" not in vectors:
         raise ValueError(f"{path}: vector frequency missing")
-    frequency = np.real(vectors["frequency"])
-    gain = tian_loop_gain(*probes)
+    return np.real(vectors["frequency"]), tian_loop_gain(*probes)
 
+
+def loop_margins(path):
+    """ugb_mhz, pm_deg, f180_mhz and gm_db of one loop.raw.
+
+    f180_mhz and gm_db are None where the phase never falls through -180 deg
+    inside the sweep.
+    """
+    frequency, gain = loop_gain(path)
     ugb, margin = crossover(frequency, gain)
     figures = {"ugb_mhz": ugb * 1e-6, "pm_deg": margin, "f180_mhz": None, "gm_db": None}
     try:
