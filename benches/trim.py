@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from railbuffer.trim import CODES, TrimRecordError, trim_from_table  # noqa: E402
+from railbuffer.trim import (CODES, TrimRecordError, trim_from_table,  # noqa: E402
+                             trim_ranges_from_tables)
 
 DESIGN_LSB = 0.34e-3
 LIMIT = 0.4e-3
@@ -89,53 +90,65 @@ def readings(output, tag):
 # Procedure
 # ============================================================================
 
+def sweep(folder, vdd, level):
+    control = [f"alter vrng dc = {vdd * level}"]
+    for sign, magnitude in CODES:
+        control += set_code(sign, magnitude, vdd)
+        control += measure("code", sign, magnitude)
+    name = ("codes", "codes_lowpower")[level]
+    return readings(run(folder, name, deck(f"trim {name}", control)), "code")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
-    # every code at 0.9 V, fast range
-    control = []
-    for sign, magnitude in CODES:
-        control += set_code(sign, magnitude, vdd)
-        control += measure("code", sign, magnitude)
-    table = readings(run(folder, "codes", deck("trim codes", control)), "code")
+    # every code at 0.9 V in each range
+    tables = {level: sweep(folder, vdd, level) for level in (0, 1)}
+    codes = trim_ranges_from_tables(tables, DESIGN_LSB, LIMIT)
+    result, lowpower = codes.fast, codes.lowpower
 
-    result = trim_from_table(table, DESIGN_LSB, LIMIT)
-
-    # held code: range, rails and temperature
+    # codes back in place, then range, rails and temperature
     control = set_code(result.sign, result.magnitude, vdd)
     control += measure("held", 0)
     control += [f"alter vrng dc = {vdd}"] + measure("held", 1)
-    control += ["alter vrng dc = 0", f"alter vin dc = {RAIL_GAP}"] + measure("held", 2)
-    control += [f"alter vin dc = {vdd - RAIL_GAP}"] + measure("held", 3)
-    control += [f"alter vin dc = {MID}", f"option temp = {COLD}"] + measure("held", 4)
-    control += [f"option temp = {HOT}"] + measure("held", 5)
+    control += set_code(lowpower.sign, lowpower.magnitude, vdd) + measure("held", 2)
+    control += ["alter vrng dc = 0"] + set_code(result.sign, result.magnitude, vdd)
+    control += [f"alter vin dc = {RAIL_GAP}"] + measure("held", 3)
+    control += [f"alter vin dc = {vdd - RAIL_GAP}"] + measure("held", 4)
+    control += [f"alter vin dc = {MID}", f"option temp = {COLD}"] + measure("held", 5)
+    control += [f"option temp = {HOT}"] + measure("held", 6)
     held = readings(run(folder, "held", deck("trim held code", control)), "held")
-    missing = [key for key in range(6) if (key,) not in held]
+    missing = [key for key in range(7) if (key,) not in held]
     if missing:
         raise RuntimeError(f"held-code run gave no reading for step {missing[0]}")
-    held = [held[(key,)] for key in range(6)]
+    held = [held[(key,)] for key in range(7)]
 
-    # both runs must see the same mismatch draw
-    if abs(held[0] - result.offset) > MATCH:
-        raise RuntimeError(f"held code reads {held[0] * 1e6:.2f} uV against "
-                           f"{result.offset * 1e6:.2f} uV in the code run")
+    # every run must see the same mismatch draw
+    for step, found in ((0, result), (2, lowpower)):
+        if abs(held[step] - found.offset) > MATCH:
+            raise RuntimeError(f"held step {step} reads {held[step] * 1e6:.2f} uV against "
+                               f"{found.offset * 1e6:.2f} uV in the code run")
 
-    drift = max(abs(held[4] - held[0]), abs(held[5] - held[0]))
+    drift = max(abs(held[5] - held[0]), abs(held[6] - held[0]))
     figures = {
         "offset_untrimmed_mv": result.untrimmed,
         "offset_trimmed_mv": abs(result.offset),
         "offset_trimmed_low_mv": abs(held[1]),
-        "offset_near_vss_mv": abs(held[2]),
-        "offset_near_vdd_mv": abs(held[3]),
+        "offset_untrimmed_lowpower_mv": lowpower.untrimmed,
+        "offset_lowpower_code_mv": abs(held[2]),
+        "offset_near_vss_mv": abs(held[3]),
+        "offset_near_vdd_mv": abs(held[4]),
         "drift_mv": drift,
         "step_mv": result.step,
+        "step_lowpower_mv": lowpower.step,
     }
     for name, value in figures.items():
         print(f"{name} = {value * 1e3:.6g}")
     print(f"code = {result.code}")
-    print(f"verdict: {result.verdict} at {temperature:g} C")
+    print(f"code_lowpower = {lowpower.code}")
+    print(f"verdict: {result.verdict} fast, {lowpower.verdict} low power, at {temperature:g} C")
     return 0
 
 

@@ -234,25 +234,50 @@ magnitude x LSB to the offset, TRIM5 = 1 subtracts it, and magnitude 0 with
 either sign injects no current, so the 64 codes give 63 distinct levels from
 -31 to +31. The trim master sets the unit current to follow the pairs' gm,
 so that a held code keeps its correction over temperature (the drift row of
-section 6.5). The design LSB is 0.34 mV at tt in the fast range.
+section 6.5). The design LSB is 0.34 mV at tt in the fast range, and the same
+value is used in the low-power range, where the unit follows the pairs' gm
+as well.
+
+The chip's trim register holds one code for each range and drives TRIM5 to
+TRIM0 with the code of the range that RANGE selects. The offset moves between
+the ranges with the mismatch of the low-power branches, so each range is
+trimmed with a code of its own.
 
 6.2 Measurement
 ---------------
 
-The part is powered at its nominal supply in the fast range (RANGE = 0) at
-27 C, in unity gain with INP at 0.9 V. For each of the 64 codes the code is
-applied and the offset V(OUT) - V(INP) is read once the output has settled.
-A code step moves the offset by at most 31 LSB (about 11 mV), a small step
-against the 1 V step that section 5 shows settled to 1 mV within 0.32 us, so
-a reading taken some microseconds after the code is applied is a DC reading.
-The procedure (railbuffer/trim.py) is written
-against one function that returns the offset for a code, so the same code
-runs against ngspice in CI and against a tester.
+The part is powered at its nominal supply at 27 C, in unity gain with INP at
+0.9 V. Two procedures are run in one insertion, each over the 64 codes, as
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Procedure
+     - RANGE
+     - Code written
+   * - Fast-range code
+     - 0
+     - register code for the fast range
+   * - Low-power code
+     - 1
+     - register code for the low-power range
+
+For each code the code is applied and the offset V(OUT) - V(INP) is read once
+the output has settled. The two procedures may run in either order. A code
+step moves the offset by at most 31 LSB (about 11 mV), a small step against
+the 1 V step that section 5 shows settled to 1 mV within 0.32 us in the fast
+range and within 4 us in low power, so a reading taken some tens of
+microseconds after the code is applied is a DC reading in both ranges. The
+procedure (railbuffer/trim.py) is written against one function that returns
+the offset for a range and a code, so the same code runs against ngspice in
+CI and against a tester.
 
 6.3 Choice of the code
 ----------------------
 
-The record of 64 readings is checked and reduced as follows:
+The record of 64 readings of each range is checked and reduced on its own as
+follows:
 
 1. The readings at +0 and -0 are merged into one point. The record is
    rejected if they differ by more than 0.1 LSB.
@@ -262,37 +287,63 @@ The record of 64 readings is checked and reduced as follows:
    code is missing or any reading is not a finite number. A fold-back of
    less than one LSB at a binary carry passes.
 3. The code of least absolute offset is chosen, the smaller magnitude on a
-   tie, and written to the trim register.
+   tie, and written to the trim register for that range.
 
-A rejected record means that the measurement cannot be trusted, and the part
-is measured again or scrapped by the test program. A part whose chosen code
-is +31 or -31 with an offset above 0.4 mV is reported out of range, a
-verdict apart from a rejected record, because the trim is then at its end
-and the offset still misses the limit.
+A rejected record in either range means that the measurement cannot be
+trusted. No code is then written for either range, and the part is measured
+again or scrapped by the test program. A range whose chosen code is +31 or
+-31 with an offset above 0.4 mV is reported out of range, a verdict apart
+from a rejected record, because the trim is then at its end and the offset
+still misses the limit.
 
 6.4 Test time
 -------------
 
-The procedure takes 64 DC readings at one supply and one temperature and
-writes one code. The buffer settles in microseconds after a code step, so
-the time a part takes is set by the tester's DC measurement: 64 readings
-of 1 ms each, for example, take about 64 ms. The code found at 27 C in the
-fast range is held for the low-power range and for temperature, so no
-second insertion is needed.
+The buffer settles in microseconds after a code step, so the time a part
+takes is set by the tester's DC measurement. The readings of each procedure
+are given below, with the time at 1 ms a reading as an example.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Procedure
+     - Codes measured
+     - Codes written
+     - Time at 1 ms a reading
+   * - Fast-range code
+     - 64
+     - 1
+     - 64 ms
+   * - Low-power code
+     - 64
+     - 1
+     - 64 ms
+   * - Both, one insertion
+     - 128
+     - 2
+     - 128 ms
+
+Both procedures run at one supply and one temperature, and the codes found
+at 27 C are held over temperature, so no second insertion is needed.
 
 6.5 Trimmed offset
 ------------------
 
-The trim bench (benches/trim.py) runs the procedure on 20 fixed-seed
-mismatch samples at tt with the extracted core, then holds each sample's
-code and measures again in low power, near each rail and at -40 C and 85 C.
-The results of run S1 are given below (extracted core).
+The trim testbench (benches/trim.py) runs both procedures on 20 fixed-seed
+mismatch samples at tt with the extracted core. It then applies each
+sample's codes again and measures the offset in low power with its own code
+and with the fast range's code held, and in the fast range near each rail and
+at -40 C and 85 C. The results of run S1 are given below (extracted core).
+Run S1 predates the low-power code, so its row shows a dash until the
+datasheet is regenerated, and doc/runs.rst, section 20, gives it from a run
+of the trim testbench alone.
 
 .. include:: datasheet_trim.rst
 
-The offset in low power with the code held is set by the untrimmed offset
-moving between the ranges, mostly from the mismatch of the NMOS mirror's
-low-power quarter (doc/design_notes.rst, note 16). Near each rail only one input pair
+The offset in low power with the fast range's code held is set by the
+untrimmed offset moving between the ranges, mostly from the mismatch of the
+NMOS mirror's low-power quarter (doc/design_notes.rst, note 16). The
+low-power code removes that shift. Near each rail only one input pair
 conducts, so the code found at 0.9 V leaves that pair's own offset there.
 
 7. Further characteristics

@@ -166,8 +166,10 @@ def trim(table):
     lines = [
         ["Offset before trim, sigma (mV)", sigma(table, "trim.offset_untrimmed_mv"), "reported"],
         ["Offset after trim, fast, 0.9 V (mV)", sampled(table, "trim.offset_trimmed_mv", None, max), "0.4"],
-        ["Offset after trim, low power, held code (mV)", sampled(table, "trim.offset_trimmed_low_mv", None, max),
-         "reported"],
+        ["Offset after trim, low power, own code (mV)",
+         sampled(table, "trim.offset_lowpower_code_mv", None, max), "0.4"],
+        ["Offset after trim, low power, fast code held (mV)",
+         sampled(table, "trim.offset_trimmed_low_mv", None, max), "reported"],
         ["Offset after trim, INP at 0.15 V (mV)", sampled(table, "trim.offset_near_vss_mv", None, max), "reported"],
         ["Offset after trim, INP at VDD - 0.15 V (mV)", sampled(table, "trim.offset_near_vdd_mv", None, max),
          "reported"],

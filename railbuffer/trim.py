@@ -8,6 +8,10 @@ in a function measure(sign, magnitude) that returns the offset V(OUT) - V(INP)
 in volts for one trim code.  A code is (sign, magnitude) with sign 0 or 1 and
 magnitude 0 to 31, and its signed value is +magnitude for sign 0 and
 -magnitude for sign 1.  Sign 0 raises the offset by magnitude x LSB.
+
+The trim register holds one code per range, so the procedure runs once with
+RANGE low (fast) and once with RANGE high (low power).  A range is named by
+its RANGE level, 0 or 1.
 """
 
 import math
@@ -18,6 +22,7 @@ SIGNS = (0, 1)
 MAGNITUDES = range(32)
 CODES = [(sign, magnitude) for sign in SIGNS for magnitude in MAGNITUDES]
 FULL_SCALE = MAGNITUDES[-1]
+RANGES = {0: "fast", 1: "low-power"}
 
 ZERO_MATCH = 0.1      # LSB, largest +0 to -0 difference
 STEP_SPREAD = 0.5     # fitted step within this share of the design LSB
@@ -41,6 +46,12 @@ class TrimResult:
     step: float
     verdict: str
     meets_limit: bool
+
+
+@dataclass(frozen=True)
+class RangeTrim:
+    fast: TrimResult
+    lowpower: TrimResult
 
 
 def signed_code(sign, magnitude):
@@ -99,6 +110,37 @@ def trim_from_table(table, lsb, limit=0.4e-3):
                       meets_limit=abs(offset) <= limit)
 
 
+def trim_ranges(measure, lsb, limit=0.4e-3, first=0):
+    """Trim both ranges with measure(lowpower, sign, magnitude), starting with range first."""
+    if first not in RANGES:
+        raise ValueError(f"first range must be 0 or 1, got {first!r}")
+    tables = {}
+    for lowpower in (first, 1 - first):
+        tables[lowpower] = {(sign, magnitude): measure(lowpower, sign, magnitude)
+                            for sign, magnitude in CODES}
+    return trim_ranges_from_tables(tables, lsb, limit)
+
+
+def trim_ranges_from_tables(tables, lsb, limit=0.4e-3):
+    """Trim from {lowpower: {(sign, magnitude): offset in volts}}.
+
+    A bad record in either range rejects the part, so no code of either range
+    is written and the register is never left half trimmed.
+    """
+    unknown = [key for key in tables if key not in RANGES]
+    if unknown:
+        raise TrimRecordError(f"record holds ranges other than 0 and 1: {unknown}")
+    results = {}
+    for lowpower, name in RANGES.items():
+        if not tables.get(lowpower):
+            raise TrimRecordError(f"record holds no {name} range")
+        try:
+            results[lowpower] = trim_from_table(tables[lowpower], lsb, limit)
+        except TrimRecordError as error:
+            raise TrimRecordError(f"{name} range: {error}") from error
+    return RangeTrim(fast=results[0], lowpower=results[1])
+
+
 def _positive(name, value):
     try:
         number = float(value)
@@ -150,25 +192,50 @@ def read_record(path):
     Lines starting with '#' and blank lines are skipped.  Any other line that
     does not hold exactly one valid code and one number raises TrimRecordError.
     """
+    table = {}
+    for where, fields in _record_lines(path, 3):
+        _add_reading(table, where, fields)
+    return table
+
+
+def read_range_record(path):
+    """Read a two-range record, one 'range sign magnitude offset_volts' line a code.
+
+    The range is the RANGE level (0 fast, 1 low power), and the ranges may come
+    in either order.  Returns {lowpower: {(sign, magnitude): offset}}.
+    """
+    tables = {}
+    for where, fields in _record_lines(path, 4):
+        if fields[0] not in ("0", "1"):
+            raise TrimRecordError(f"{where}: garbled range {fields[0]!r}")
+        _add_reading(tables.setdefault(int(fields[0]), {}), where, fields[1:])
+    return tables
+
+
+def _record_lines(path, width):
     try:
         with open(path, encoding="ascii") as handle:
             lines = handle.readlines()
     except UnicodeDecodeError as error:
         raise TrimRecordError(f"{path}: not a plain ascii record") from error
 
-    table = {}
     for number, line in enumerate(lines, start=1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
         fields = text.split()
-        if (len(fields) != 3 or fields[0] not in ("0", "1")
-                or not fields[1].isdigit() or not _NUMBER.fullmatch(fields[2])):
+        if len(fields) != width:
             raise TrimRecordError(f"{path}:{number}: garbled line {text!r}")
-        key = (int(fields[0]), int(fields[1]))
-        if key not in CODES:
-            raise TrimRecordError(f"{path}:{number}: magnitude {fields[1]} out of range")
-        if key in table:
-            raise TrimRecordError(f"{path}:{number}: code {key} given twice")
-        table[key] = float(fields[2])
-    return table
+        yield f"{path}:{number}", fields
+
+
+def _add_reading(table, where, fields):
+    sign, magnitude, offset = fields
+    if sign not in ("0", "1") or not magnitude.isdigit() or not _NUMBER.fullmatch(offset):
+        raise TrimRecordError(f"{where}: garbled line {' '.join(fields)!r}")
+    key = (int(sign), int(magnitude))
+    if key not in CODES:
+        raise TrimRecordError(f"{where}: magnitude {magnitude} out of range")
+    if key in table:
+        raise TrimRecordError(f"{where}: code {key} given twice")
+    table[key] = float(offset)

@@ -11,8 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from railbuffer.trim import (CODES, TrimRecordError, read_record, trim,  # noqa: E402
-                             trim_from_table)
+from railbuffer.trim import (CODES, TrimRecordError, read_range_record,  # noqa: E402
+                             read_record, trim, trim_from_table, trim_ranges,
+                             trim_ranges_from_tables)
 
 CASES = ROOT / "tests" / "cases"
 LSB = 0.39e-3
@@ -23,11 +24,22 @@ def record(name):
     return read_record(CASES / f"trim_{name}.rec")
 
 
+def ranges(name):
+    return read_range_record(CASES / f"trim_ranges_{name}.rec")
+
+
 def table_measure(table, calls=None):
     def measure(sign, magnitude):
         if calls is not None:
             calls.append((sign, magnitude))
         return table.get((sign, magnitude))
+    return measure
+
+
+def ranges_measure(tables, calls):
+    def measure(lowpower, sign, magnitude):
+        calls.append((lowpower, sign, magnitude))
+        return tables[lowpower].get((sign, magnitude))
     return measure
 
 
@@ -174,3 +186,82 @@ def test_missed_limit_inside_range_is_still_trimmed():
     result = trim_from_table(record("uneven_carry"), LSB, limit=0.2e-3)
     assert result.code == 15
     assert result.verdict == "trimmed" and not result.meets_limit
+
+
+# ----------------------------------------------------------------------------
+# Both ranges
+# ============================================================================
+
+def test_known_offset_in_each_range_picks_exact_codes():
+    # fast +4.1 mV and low power -2.5 mV: a doubled step would land near -5
+    # and +3, a flipped sign near +11 and -6, the fast code kept near -11
+    codes = trim_ranges_from_tables(ranges("fast_first"), LSB, LIMIT)
+    assert (codes.fast.sign, codes.fast.magnitude, codes.fast.code) == (1, 11, -11)
+    assert codes.fast.offset == pytest.approx(-0.19e-3, abs=1e-9)
+    assert (codes.lowpower.sign, codes.lowpower.magnitude, codes.lowpower.code) == (0, 6, 6)
+    assert codes.lowpower.offset == pytest.approx(-0.16e-3, abs=1e-9)
+    assert codes.lowpower.untrimmed == pytest.approx(-2.5e-3, abs=1e-9)
+    assert codes.lowpower.step == pytest.approx(LSB, rel=1e-6)
+    assert all(result.verdict == "trimmed" and result.meets_limit
+               for result in (codes.fast, codes.lowpower))
+
+
+@pytest.mark.parametrize("name, message", [("lowpower_double_step", "low-power range"),
+                                           ("lowpower_flipped_sign", "low-power range"),
+                                           ("fast_double_step", "fast range"),
+                                           ("fast_flipped_sign", "fast range")])
+def test_wrong_step_in_either_range_rejected(name, message):
+    with pytest.raises(TrimRecordError, match=message):
+        trim_ranges_from_tables(ranges(name), LSB, LIMIT)
+
+
+def test_different_codes_same_result_in_both_orders():
+    fast_first = ranges("fast_first")
+    lowpower_first = ranges("lowpower_first")
+    assert list(fast_first) == [0, 1] and list(lowpower_first) == [1, 0]
+    assert fast_first == lowpower_first
+
+    results = [trim_ranges_from_tables(fast_first, LSB, LIMIT),
+               trim_ranges_from_tables(lowpower_first, LSB, LIMIT)]
+    for first in (0, 1):
+        calls = []
+        results.append(trim_ranges(ranges_measure(fast_first, calls), LSB, LIMIT, first=first))
+        assert calls == [(first, *code) for code in CODES] + [(1 - first, *code) for code in CODES]
+    assert all(result == results[0] for result in results)
+    assert (results[0].fast.code, results[0].lowpower.code) == (-11, 6)
+
+
+def test_ranges_match_the_single_range_procedure():
+    tables = ranges("lowpower_first")
+    codes = trim_ranges_from_tables(tables, LSB, LIMIT)
+    assert codes.fast == trim_from_table(tables[0], LSB, LIMIT)
+    assert codes.lowpower == trim_from_table(tables[1], LSB, LIMIT)
+
+
+def test_garbled_lowpower_record_rejected():
+    with pytest.raises(TrimRecordError, match="garbled"):
+        ranges("lowpower_garbled")
+
+
+@pytest.mark.parametrize("reading", ["OVLD", math.nan, None])
+def test_garbled_lowpower_measurement_rejected(reading):
+    tables = ranges("fast_first")
+    tables[1][(0, 6)] = reading
+    for first in (0, 1):
+        with pytest.raises(TrimRecordError, match="low-power range"):
+            trim_ranges(ranges_measure(tables, []), LSB, LIMIT, first=first)
+
+
+@pytest.mark.parametrize("line", ["2 0 5 1e-3", "x 0 5 1e-3", "0 5 1e-3", "1 0 5 1e-3 extra"])
+def test_garbled_range_line_raises(tmp_path, line):
+    path = tmp_path / "part.rec"
+    path.write_text("# one bad line\n" + line + "\n")
+    with pytest.raises(TrimRecordError, match="garbled"):
+        read_range_record(path)
+
+
+def test_record_without_lowpower_range_rejected():
+    tables = ranges("fast_first")
+    del tables[1]
+    with pytest.raises(TrimRecordError, match="no low-power range"):
+        trim_ranges_from_tables(tables, LSB, LIMIT)

@@ -87,3 +87,43 @@ for s, m in CODES:
     carry[(s, m)] = round(v, 9)
 write("trim_uneven_carry.rec", "Carry 15 to 16 of 1.4 steps: -0.27 mV at +15, +0.27 mV at +16",
       "offset = -6.12 mV + 0.39 mV x signed code, magnitude bit 16 is 0.15 mV heavy", carry)
+
+# ============================================================================
+# Records of both ranges
+# ============================================================================
+
+def write_ranges(name, title, how, fast, lowpower, first=0, override=None):
+    lines = [f"# {title}", *[f"# {line}" for line in how], "# written by make_cases.py",
+             "# range sign magnitude offset_volts"]
+    tables = {0: fast, 1: lowpower}
+    for rng in (first, 1 - first):
+        for k in sorted(tables[rng], key=lambda k: (signed(*k), k[0] == 0)):
+            reading = override.get((rng, *k)) if override else None
+            lines.append(f"{rng} {k[0]} {k[1]:2d} {reading if reading else f'{tables[rng][k]:+.6e}'}")
+    open(os.path.join(OUT, name), "w").write("\n".join(lines) + "\n")
+
+fast_how = "fast (range 0): untrimmed +4.1 mV, 0.39 mV a code"
+low_how = "low power (range 1): untrimmed -2.5 mV, 0.39 mV a code"
+write_ranges("trim_ranges_fast_first.rec", "Both ranges, fast range first, codes -11 and +6",
+             [fast_how, low_how], linear(4.1e-3), linear(-2.5e-3))
+write_ranges("trim_ranges_lowpower_first.rec", "Both ranges, low-power range first, codes -11 and +6",
+             [fast_how, low_how], linear(4.1e-3), linear(-2.5e-3), first=1)
+write_ranges("trim_ranges_lowpower_double_step.rec",
+             "Both ranges, low-power steps of 0.78 mV (twice the design LSB)",
+             [fast_how, "low power (range 1): untrimmed -2.5 mV, 0.78 mV a code"],
+             linear(4.1e-3), linear(-2.5e-3, step=2 * LSB))
+write_ranges("trim_ranges_lowpower_flipped_sign.rec",
+             "Both ranges, low-power trim polarity reversed (-0.39 mV a code)",
+             [fast_how, "low power (range 1): untrimmed -2.5 mV, -0.39 mV a code"],
+             linear(4.1e-3), linear(-2.5e-3, step=-LSB))
+write_ranges("trim_ranges_fast_double_step.rec",
+             "Both ranges, fast steps of 0.78 mV (twice the design LSB)",
+             ["fast (range 0): untrimmed +4.1 mV, 0.78 mV a code", low_how],
+             linear(4.1e-3, step=2 * LSB), linear(-2.5e-3))
+write_ranges("trim_ranges_fast_flipped_sign.rec",
+             "Both ranges, fast trim polarity reversed (-0.39 mV a code)",
+             ["fast (range 0): untrimmed +4.1 mV, -0.39 mV a code", low_how],
+             linear(4.1e-3, step=-LSB), linear(-2.5e-3))
+write_ranges("trim_ranges_lowpower_garbled.rec",
+             "Both ranges, non-numeric low-power reading at code +6",
+             [fast_how, low_how], linear(4.1e-3), linear(-2.5e-3), override={(1, 0, 6): "OVLD"})

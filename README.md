@@ -145,9 +145,12 @@ and -0 (rejecting the record when they differ by more than 0.1 LSB) and fits a l
 against signed code. A record is rejected for a step of the wrong sign or more than 50% from the
 design step, for any code more than 2 LSB from the line, and for a missing or non-finite reading.
 The code of least absolute offset is chosen, the smaller magnitude on a tie. A part is reported out
-of range only when that code is +31 or -31 and its offset exceeds 0.4 mV. The trim bench
-(`benches/trim.py`) runs the procedure on each mismatch sample in the fast range at 0.9 V and 27 C,
-then holds the code for the low-power, near-rail and temperature measurements.
+of range only when that code is +31 or -31 and its offset exceeds 0.4 mV. The trim register holds
+one code for each range, so the procedure runs once with RANGE low and once with RANGE high, 128
+readings in all, and a rejected record in either range writes neither code. The trim bench
+(`benches/trim.py`) runs both on each mismatch sample at 0.9 V and 27 C, then measures the low-power
+range with its own code and with the fast code held, and the fast code near each rail and at
+-40 C and 85 C.
 
 ## 5 Layout
 
