@@ -882,3 +882,15 @@ bench counts every current above 10 nA, so startup_iref_late read 48.8 us.
 The cause was not found. At W = 2 um the current stays under the floor, the
 row reads 9.9 us at its worst corner, and the trim range at ss_cold is
 9.9 mV.
+
+44. A trim code for each range
+==============================
+
+The shift of the untrimmed offset between the ranges (note 16) is mismatch
+that no common code can follow, and on the current circuit the fast
+range's code held in low power left 4.53 mV on the worst of the 20 samples.
+The trim register holds one code for each range, so the procedure is now run
+in each range and the low-power range gets its own code. That code leaves
+0.183 mV at worst, against 0.149 mV in the fast range, and differs from the
+fast code on 19 of the 20 samples (doc/runs.rst, section 20). Each range
+costs 64 readings at test.

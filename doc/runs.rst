@@ -2183,3 +2183,159 @@ section 18.
 and the core's least saturation margin 101.2 mV or more at four corners and
 at ff_hot 29.9 mV fast and -7.4 mV in low power, on the p pair with the
 input at 0.15 V.
+
+20. Trim code for each range
+============================
+
+The trim procedure was extended to find a code in each range (datasheet,
+section 6). The trim testbench was run alone at tt on the work tree of commit
+3e389df with the input core extracted, with
+``signoff sim -j 2 signoff/railbuffer.toml trim --corner tt``, in 9 min 23 s
+real on a shared machine. A second run gave the same figures. The rows of the
+run are given below, each the worst of the 20 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst (mV)
+     - Sample
+   * - trim_offset, fast range, own code
+     - at most 0.4 mV
+     - 0.149
+     - 11
+   * - trim_offset_lowpower_code, low-power range, own code
+     - at most 0.4 mV
+     - 0.183
+     - 6
+   * - trim_offset_low, low-power range, fast code held
+     - reported
+     - 4.53
+     - 3
+   * - trim_offset_near_vss / near_vdd, fast code
+     - reported
+     - 5.89 / 5.47
+     - 7 / 18
+   * - trim_drift
+     - at most 1.0 mV
+     - 0.673
+     - 2
+
+The untrimmed offset has a sigma of 3.65 mV in the fast range and 2.81 mV in
+low power. The fitted step lies between 0.276 and 0.360 mV in the fast range
+and between 0.282 and 0.363 mV in low power, so the same design LSB serves
+both records. The codes and the low-power offset of each sample are given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Fast code
+     - Low-power code
+     - Low power, fast code (mV)
+     - Low power, own code (mV)
+   * - 1
+     - +5
+     - +5
+     - 0.130
+     - 0.130
+   * - 2
+     - +24
+     - +14
+     - 3.358
+     - 0.084
+   * - 3
+     - +13
+     - +0
+     - 4.534
+     - 0.173
+   * - 4
+     - -1
+     - -7
+     - 1.829
+     - 0.044
+   * - 5
+     - -4
+     - +4
+     - 2.626
+     - 0.066
+   * - 6
+     - -4
+     - -7
+     - 0.917
+     - 0.183
+   * - 7
+     - -12
+     - -13
+     - 0.379
+     - 0.034
+   * - 8
+     - +14
+     - +12
+     - 0.553
+     - 0.113
+   * - 9
+     - -22
+     - -16
+     - 1.651
+     - 0.086
+   * - 10
+     - +3
+     - -2
+     - 1.854
+     - 0.040
+   * - 11
+     - -3
+     - +1
+     - 1.320
+     - 0.034
+   * - 12
+     - -7
+     - -12
+     - 1.325
+     - 0.099
+   * - 13
+     - -2
+     - -4
+     - 0.593
+     - 0.105
+   * - 14
+     - -3
+     - -2
+     - 0.391
+     - 0.045
+   * - 15
+     - -11
+     - -6
+     - 1.492
+     - 0.021
+   * - 16
+     - +7
+     - +0
+     - 2.364
+     - 0.060
+   * - 17
+     - -22
+     - -20
+     - 0.718
+     - 0.103
+   * - 18
+     - -3
+     - +6
+     - 2.734
+     - 0.044
+   * - 19
+     - +2
+     - -11
+     - 3.941
+     - 0.073
+   * - 20
+     - -14
+     - -6
+     - 2.696
+     - 0.130
+
+The codes differ on 19 of the 20 samples, by up to 13 codes (samples 3 and
+19). Sample 1 keeps code +5 in both ranges and reads 0.130 mV either way.

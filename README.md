@@ -38,7 +38,7 @@ ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 85 C), with t
 each occurs. They were made by `make signoff` on commit 6287e9f on 2026-12-25, which runs
 `signoff run` on both configurations, before the constant-gm input stage was built; they are that
 run's history for the circuit of that commit. The rows of the constant-gm stage and the figures of
-the current circuit are in `doc/runs.rst` (sections 12 to 19); the datasheet has not yet been
+the current circuit are in `doc/runs.rst` (sections 12 to 20); the datasheet has not yet been
 regenerated from a sign-off run of the current circuit. In the run of 6287e9f the input core, `input_pairs`, is its layout
 extracted with capacitance (marked extracted core), and the other blocks are their schematics.
 Trim rows are over 20 fixed-seed mismatch samples at tt. The overlap and strap rows of the drawn
@@ -66,6 +66,7 @@ the trim procedure as a production step, the further figures and the model.
 | Offset after trim, 0.9 V, every sample | at most 0.4 mV | 0.168 mV | | extracted core |
 | Offset before trim, sigma | reported | 2.24 mV | | extracted core |
 | Offset after trim, low power, held code | reported | | 2.20 mV worst | extracted core |
+| Offset after trim, low power, own code, every sample (own row) | at most 0.4 mV | | 0.183 mV worst (`doc/runs.rst`, section 20) | extracted core |
 | Offset after trim, 0.15 V and VDD - 0.15 V | reported | 7.18 mV and 3.59 mV worst | | extracted core |
 | Drift of the trimmed offset to -40 C and 85 C (stretch) | at most 1.0 mV | 0.331 mV worst | | extracted core |
 | Model against transistor bandwidth | at most 15% | 5.04% (ss_cold) | 0.432% (ff_cold) | model, extracted core |
