@@ -2189,7 +2189,7 @@ input at 0.15 V.
 
 The trim procedure was extended to find a code in each range (datasheet,
 section 6). The trim testbench was run alone at tt on the work tree of commit
-3e389df with the input core extracted, with
+662e3b2 with the input core extracted, with
 ``signoff sim -j 2 signoff/railbuffer.toml trim --corner tt``, in 9 min 23 s
 real on a shared machine. A second run gave the same figures. The rows of the
 run are given below, each the worst of the 20 samples.
