@@ -9,35 +9,38 @@
 * ============================================================================
 * A quarter of the p tail on its own line, pulled toward triode by a smaller
 * device of the same line, so node AP sits a few kT/q below VDD, where the
-* tail starts to lose current. The smaller device's drain sits about 1.3 V
-* further from its source, and drain-induced barrier lowering raises its
-* current, so with a width ratio of 0.73 (0.8 on the n side) the ratio read
-* at the five corners in both ranges is 0.78 to 0.89, at least 11% from the
-* ratio of one where the reference jumps. The switch then holds the tail at
-* that share of its current. Taking that current from the other line left the
-* reference on that cliff: at ff, -40 C in low power the two lines differ by
-* 7% and the n reference jumped to 1.04 V.
-XMRPT  AP    IBP   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=10 L=4 nf=2 ad=2.9 as=2.9 pd=22.58 ps=22.58
+* tail starts to lose current. The switch then holds the tail at that share
+* of its current. The pull must stay below the replica's current at its knee
+* by several mismatch sigma, or the reference falls off a cliff and the
+* switch takes the tail at idle. The replica devices are L = 8 with a width
+* ratio of 0.80 (0.75 on the n side), which keeps at least 5 sigma of pull
+* margin at the five corners in both ranges (doc/input_stage.rst, section 5).
+* Taking the pull from the other line left the reference on that cliff: at
+* ff, -40 C in low power the two lines differ by 7% and the n reference
+* jumped to 1.04 V.
+* four times the gate area of a quarter tail at L = 4, to halve the pull mismatch
+XMRPT  AP    IBP   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=20 L=8 nf=2 ad=5.8 as=5.8 pd=42.58 ps=42.58
 * the switch's density at a quarter of the tail
 XMRPS  VREFP VREFP AP    AP   sky130_fd_pr__pfet_01v8_lvt W=18 L=1 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32
-* 0.73 of the replica tail's width, same type, length and line
-XMRPR  RPM   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=7.3 L=4 nf=2 ad=2.117 as=2.117 pd=17.18 ps=17.18
-* 1:1 sink into VREFP, L = 4 for matching at 0.6 uA in low power
-XMRPM  RPM   RPM   VSS   VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=18.58 ps=18.58
-XMRPK  VREFP RPM   VSS   VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=18.58 ps=18.58
+* 0.80 of the replica tail's width, so the pull keeps its margin with the smaller drain-induced barrier lowering at L = 8
+XMRPR  RPM   IBP   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=2 ad=4.64 as=4.64 pd=34.58 ps=34.58
+* 1:1 sink into VREFP at L = 8, four times the area for matching at 0.6 uA in low power
+XMRPM  RPM   RPM   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=8 nf=2 ad=4.64 as=4.64 pd=34.58 ps=34.58
+XMRPK  VREFP RPM   VSS   VSS  sky130_fd_pr__nfet_01v8 W=16 L=8 nf=2 ad=4.64 as=4.64 pd=34.58 ps=34.58
 
 * ============================================================================
 * n switch reference
 * ============================================================================
 * the mirror image of the p reference, on the n tail's line
-XMRNT  AN    IBN   VSS   VSS  sky130_fd_pr__nfet_01v8 W=10 L=4 nf=2 ad=2.9 as=2.9 pd=22.58 ps=22.58
+* four times the gate area of a quarter tail at L = 4, to halve the pull mismatch
+XMRNT  AN    IBN   VSS   VSS  sky130_fd_pr__nfet_01v8 W=20 L=8 nf=2 ad=5.8 as=5.8 pd=42.58 ps=42.58
 * the switch's density at a quarter of the tail
 XMRNS  VREFN VREFN AN    VSS  sky130_fd_pr__nfet_01v8_lvt W=18 L=0.5 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32
-* 0.8 of the replica tail's width, same type, length and line
-XMRNR  RNM   IBN   VSS   VSS  sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=2.32 as=2.32 pd=18.58 ps=18.58
-* 1:1 source into VREFN, L = 4 for matching at 0.6 uA in low power
-XMRNM  RNM   RNM   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=2.32 as=2.32 pd=18.58 ps=18.58
-XMRNK  VREFN RNM   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 ad=2.32 as=2.32 pd=18.58 ps=18.58
+* 0.75 of the replica tail's width, so the gm near VSS stays where kn = 3.0 was set at L = 4
+XMRNR  RNM   IBN   VSS   VSS  sky130_fd_pr__nfet_01v8 W=15 L=8 nf=2 ad=4.35 as=4.35 pd=32.58 ps=32.58
+* 1:1 source into VREFN at L = 8, four times the area for matching at 0.6 uA in low power
+XMRNM  RNM   RNM   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=2 ad=4.64 as=4.64 pd=34.58 ps=34.58
+XMRNK  VREFN RNM   VDD   VDD  sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=2 ad=4.64 as=4.64 pd=34.58 ps=34.58
 
 * ============================================================================
 * Standing currents

@@ -66,12 +66,12 @@ node A jumps to the far side and the switch conducts at mid-supply. At ff,
 -40 C in low power the two lines differ by 7%, VREFN rose to 1.04 V and the n
 switch took 2.2 of 2.6 uA at VDD/2. The pulling device now sits on the
 replica's own line. Its drain is about 1.3 V further from its source than the
-replica's, and drain-induced barrier lowering raises its current, so its
-width ratio is 0.73 on the p side and 0.8 on the n side and the read ratio r
-is 0.78 to 0.89 at the five corners in both ranges, at least 11% from the
-ratio of one. Rows overlap_low and overlap_mismatch hold the same overlap
-figure in low power and over twenty mismatch samples in both ranges at
-typical.
+replica's, and drain-induced barrier lowering raises its current. The
+replica, the pulling device and their mirror are L = 8 um, with a width
+ratio of 0.80 on the p side and 0.75 on the n side, and their margin to the
+cliff under mismatch is given in section 5. Rows overlap_low and
+overlap_mismatch hold the same overlap figure in low power and over twenty
+mismatch samples in both ranges at typical and at ff, -40 C.
 
 In weak inversion the switch's share of a tail is s = x / (1 + x) with
 x = exp((VCM - VREF) / (n Ut)), so the hand-over runs from 10% to 90% of the
@@ -518,3 +518,127 @@ after commit 1b2ec1d:
 
 The rooms at their worst case over the crossings after these changes are
 given in doc/runs.rst, section 19.
+
+5 Switch reference pull margin
+=============================
+
+The pulling current of each switch reference must stay below the current
+that its replica tail can deliver, by several mismatch sigma, or node A
+leaves the rail and the switch takes its tail at idle. The pull margin is
+1 - I0 / Ik, where I0 is the replica tail's current at idle and Ik its
+current once an added pull, swept into VREFP (out of VREFN on the n side),
+has drawn node A 0.2 V from its rail. That point lies past the knee of the
+replica's output curve at every corner, where node A moves steeply with the
+pull.
+
+The margin is measured by the pull_margin bench (benches/pull_margin.py) on
+the schematic of gm_steering, with each tail line biased by its own diode at
+the tail's design current and the common sources held near idle. Mismatch
+runs hold 100 copies of the cell, each drawn apart, so two seeds give 200
+samples at each corner and range. Process variation is off. The table below
+gives the margin without mismatch, the sigma of the margin over the 200
+samples, and their ratio. With the replica, the pulling device and their
+mirror at L = 4 um and width ratios of 0.73 (p) and 0.8 (n), the least
+ratio was 2.0 (p) and 2.7 (n) at ff, -40 C in low power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - p margin (%)
+     - p sigma (%)
+     - p margin / sigma
+     - n margin (%)
+     - n sigma (%)
+     - n margin / sigma
+   * - tt
+     - fast
+     - 13.4
+     - 0.94
+     - 14.2
+     - 21.2
+     - 0.87
+     - 24.2
+   * - ss_cold
+     - fast
+     - 16.6
+     - 1.17
+     - 14.2
+     - 22.7
+     - 1.07
+     - 21.3
+   * - ss_hot
+     - fast
+     - 13.8
+     - 0.86
+     - 16.0
+     - 22.2
+     - 0.81
+     - 27.3
+   * - ff_cold
+     - fast
+     - 12.4
+     - 1.10
+     - 11.3
+     - 19.5
+     - 0.99
+     - 19.8
+   * - ff_hot
+     - fast
+     - 11.4
+     - 0.81
+     - 14.1
+     - 21.2
+     - 0.76
+     - 28.0
+   * - tt
+     - low power
+     - 11.8
+     - 1.47
+     - 8.0
+     - 18.4
+     - 1.38
+     - 13.3
+   * - ss_cold
+     - low power
+     - 14.5
+     - 1.80
+     - 8.1
+     - 20.6
+     - 1.66
+     - 12.4
+   * - ss_hot
+     - low power
+     - 13.8
+     - 1.31
+     - 10.5
+     - 20.2
+     - 1.26
+     - 16.0
+   * - ff_cold
+     - low power
+     - 8.9
+     - 1.75
+     - 5.0
+     - 15.7
+     - 1.60
+     - 9.8
+   * - ff_hot
+     - low power
+     - 12.4
+     - 1.26
+     - 9.8
+     - 18.8
+     - 1.20
+     - 15.6
+
+The figures were made with::
+
+    signoff sim -j 2 benches/recorded.toml pull_margin --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1 --samples 0
+    signoff sim -j 2 benches/recorded.toml pull_margin --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1 --samples 2
+
+The least ratio is 5.0, on the p reference at ff, -40 C in low power, where
+the pulling device's drain-induced barrier lowering is largest. Row
+overlap_mismatch holds the overlap figure over twenty mismatch samples at
+that corner as well as at typical.
