@@ -880,3 +880,31 @@ as follows.
      - Rows gain_margin_fast and ugb_near_vdd_fast (6.17 MHz at ss_hot),
        and the budget's flat-stretch level (doc/loop_budget.rst, section
        5).
+
+10. Findings on the trim and the references
+===========================================
+
+The findings of the review of the constant-gm landing and of the third-stage
+plan on the trim and the switch references stand as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - #
+     - Fix
+     - Covered by
+   * - S5
+     - The replica tail, the pulling device and its mirror of each switch
+       reference at L = 8 um, with width ratios of 0.80 (p) and 0.75 (n).
+     - The pull_margin run over mismatch, 5.0 sigma at least
+       (doc/runs.rst, section 21), and row overlap_mismatch at tt and
+       ff_cold.
+   * - S7
+     - Not built yet. The trim master's drop is still a bias current
+       through res_high_po.
+     - Not covered. trim_range misses at ss_cold_lowrc and sf_cold_highrc
+       stand in signoff/pending under crossing_misses.
+   * - P5
+     - Not built yet. The trim unit still follows the pairs' gm.
+     - Not covered. It stands in signoff/pending as trim_unit_ratio.

@@ -633,7 +633,7 @@ ratio was 2.0 (p) and 2.7 (n) at ff, -40 C in low power.
      - 1.20
      - 15.6
 
-The figures were made with::
+The figures were made on the circuit of commit 38fa5da with::
 
     signoff sim -j 2 benches/recorded.toml pull_margin --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1 --samples 0
     signoff sim -j 2 benches/recorded.toml pull_margin --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1 --samples 2

@@ -2339,3 +2339,49 @@ below.
 
 The codes differ on 19 of the 20 samples, by up to 13 codes (samples 3 and
 19). Sample 1 keeps code +5 in both ranges and reads 0.130 mV either way.
+
+21. Switch reference pull margin
+================================
+
+The switch references of the constant-gm stage were resized for their pull
+margin to the cliff (doc/input_stage.rst, section 5): the replica tail, the
+pulling device and its mirror are drawn at L = 8 um instead of 4 um, with
+width ratios of 0.80 (p) and 0.75 (n). The pull_margin bench was run over
+200 mismatch samples at each of the five corners in both ranges on the
+circuit of commit 38fa5da. The least margin is 5.0 sigma, on the p reference
+at ff_cold in low power, against 2.0 sigma with the earlier sizing; every
+other case keeps 8.0 sigma or more. The table with the commands is in
+doc/input_stage.rst, section 5. Row overlap_mismatch now runs its twenty
+samples at ff_cold as well as at tt.
+
+``signoff run`` on the work tree of commit 38fa5da, with the input core
+extracted, ended SIGNOFF PASS on both configurations, signoff/railbuffer.toml
+with all 59 rows met in 11 min 38 s real (78 min of user time). The rows that
+the references move read: overlap_mismatch 99.998% at least over 80 samples
+(tt and ff_cold, both ranges), overlap 99.57% (ss_cold), gm_flatness 1.275
+(ss_hot, low power; 1.260 in section 19), gain_margin_fast 11.49 dB and
+gain_margin_low 15.45 dB (ss_hot, input at 0.15 V), trim_offset_lowpower_code
+0.183 mV. Both faults were caught. The crossings on the same work tree are
+given in section 22.
+
+22. Range crossings on the final circuit
+========================================
+
+``make crossings JOBS=8`` was run on the work tree of commit 38fa5da on
+2026-12-26 (5 min 57 s real, 35 min of user time), with the input core
+extracted and without mismatch samples, at the seven crossings of section 17.
+Every row reads within a few tenths of section 19 except the following. The
+least figures over the crossings are: phase margin 78.2 deg fast and
+84.6 deg in low power (ss_cold_lowrc), gain margin at 10 pF 10.65 dB fast
+(ss_hot_lowrc, input at 0.15 V) and 14.37 dB in low power, at 22 pF
+70.8 deg and 10.06 dB fast, folding drop 156.9 mV (fs_hot_lowrc, low
+power), gm_flatness 1.3245 (fs_hot_highrc, low power), follower error
+1.38 mV (fs_hot_highrc, low power), overlap 98.57% (sf_cold_highrc), iq
+307.1 and 86.4 uA (ff_cold_highrc), start-up with a late reference 9.89 us
+(ss_cold_lowrc, low power).
+
+The misses are headroom_saturation on the class-AB replica diode at the
+kit's fs corner, 85 C (38.0 mV in low power, 41.4 mV fast), and trim_range
+at ss_cold_lowrc (7.75 mV fast, 7.58 mV in low power) and at sf_cold_highrc
+in the fast range (7.06 mV). They stand in signoff/pending under
+crossing_misses.
