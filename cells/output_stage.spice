@@ -44,8 +44,9 @@ XMSGNO GNS RANGE  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=
 * ============================================================================
 * into the folding nodes, so the cascodes carry the feedback current. About
 * 2.2 pF each, 1.5 times the area of the 1.5 pF that left the loop gain
-* flat at -7 dB before its pole pair: 10.4 dB of gain margin at its least
-* (ss_hot, input at 0.15 V), with the UGB at 6.6 MHz at ss_hot
+* flat at -7 dB before its pole pair. With VBCN held by its capacitor the
+* gain margin is 11.5 dB at its least (ss_hot, input at 0.15 V), with the UGB
+* at 6.6 MHz at ss_hot.
 XCM1  OUT DN2 sky130_fd_pr__cap_mim_m3_1 W=33 L=33
 XCM2  OUT DP2 sky130_fd_pr__cap_mim_m3_1 W=33 L=33
 

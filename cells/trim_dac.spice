@@ -65,10 +65,9 @@ XUNIT0_00   DRAIN0  VTRIM   VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=16   nf
 * drain into TSUM and moved the untrimmed offset by -5.2 mV at fs, 85 C in
 * low power. With their wells on VDD they need TSUM well above their
 * threshold, which the body effect raises to about 1.1 V at -40 C, so they
-* are drawn twice as wide as their current alone asks. At four times the
-* width the trim range held at the kit's sf corner, -40 C, but about 10 nA
-* in the side switch was still settling 49 us after a late reference at
-* ff, -40 C, past the start-up row.
+* are drawn twice as wide as their current alone asks, which gives 9.9 mV
+* of trim range at ss, -40 C. They still run short of overdrive at the kit's
+* sf corner, -40 C with high passives (7.1 mV in the fast range).
 
 * bit 4
 XSTEER4     DRAIN4  TRIM4B  TSUM   VDD  sky130_fd_pr__pfet_01v8 w=4    l=0.35 nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 16 units

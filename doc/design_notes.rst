@@ -790,10 +790,13 @@ The side switches are now lvt, which holds TSUM near DN, and the steering
 switches twice as wide, which gives 9.8 mV at ss_cold. Lvt steering
 switches were tried first and leaked from the dumped drains into TSUM,
 moving the untrimmed offset by -1.4 mV fast and -5.2 mV in low power at
-fs, 85 C. Steering switches four times as wide held 10.1 mV at ss_cold and
-7.0 mV at the kit's sf corner, -40 C, but about 10 nA in the side switch was
-then still settling 49 us after a late reference at ff_cold, and the
-start-up row failed.
+fs, 85 C. Steering switches four times as wide, with the side switches then
+at W = 4 um, held 10.1 mV at ss_cold and 7.0 mV at the kit's sf corner,
+-40 C, but about 10 nA in the side switch was then still settling 49 us
+after a late reference at ff_cold, and the start-up row failed. Note 43 later found the same reading with steering
+switches twice as wide and side switches at W = 4 um, and none at W = 2 um.
+Steering switches four times as wide with side switches at W = 2 um were
+not tried.
 
 37. NMOS folding drop from the output NMOS's Vgs
 ================================================

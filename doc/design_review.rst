@@ -667,9 +667,9 @@ below with the fix in the plan as built and the row or run that covers each.
        apart by up to 0.19 uA (about 0.7 mV at the input).
      - The copy is the PMOS twin alone at twice its width, carrying the
        whole top-source current, so PL holds V(GP) whatever NL does.
-     - Rows follower_error_fast and follower_error_low (1.27 mV at most at the
+     - Rows follower_error_fast and follower_error_low (1.38 mV at most at the
        crossings) and headroom_saturation on xsum.xmfpa and xmfpb, at the five
-       corners (doc/runs.rst, section 18) and at every crossing (section 17).
+       corners (doc/runs.rst, section 21) and at every crossing (section 22).
    * - R2
      - high
      - Tying the drop replica's copy (xbias.xmvxa/b) to its source lowers its
@@ -678,9 +678,9 @@ below with the fix in the plan as built and the row or run that covers each.
        50% more current).
      - The copy keeps its well on VDD, being outside the translinear loop,
        and the drop is 0.65 of its Vsg (0.62 in low power).
-     - Row headroom_folding, 152.9 mV at its least crossing (fs_hot_lowrc, low
+     - Row headroom_folding, 156.9 mV at its least crossing (fs_hot_lowrc, low
        power), and headroom_saturation on the fold sources xsum.xms1 and
-       xms2 (doc/runs.rst, sections 17 and 18).
+       xms2 (doc/runs.rst, sections 21 and 22).
    * - R3
      - medium
      - The mirror widened 2.4 times over the trial still has 111 to 118 mV
@@ -688,7 +688,7 @@ below with the fix in the plan as built and the row or run that covers each.
        moves a pole-zero doublet from 34 to 15 to 20 MHz.
      - Part A sized on its own; loop rerun at fs, 85 C and ss_cold.
      - Rows pm_fast and pm_low at the five corners and at every crossing, at
-       least 66.5 deg fast (ss_cold_lowrc) (doc/runs.rst, sections 17 and
+       least 78.2 deg fast (ss_cold_lowrc) (doc/runs.rst, sections 21 and
        18).
    * - R4
      - medium
@@ -699,7 +699,7 @@ below with the fix in the plan as built and the row or run that covers each.
        like resistors, so it falls with temperature and no resistor corner
        moves it.
      - Rows headroom_folding and gm_flatness at every crossing (doc/runs.rst,
-       section 17). As built the drop follows the output PMOS's Vsg alone,
+       section 22). As built the drop follows the output PMOS's Vsg alone,
        because the NMOS term raised V(DP) at the kit's fs corner
        (doc/design_notes.rst, note 37).
    * - R5
@@ -709,7 +709,7 @@ below with the fix in the plan as built and the row or run that covers each.
        near VDD, under 150 mV at -40 C.
      - The cascode bias replica runs at the near-VDD density.
      - Row headroom_folding, taken at idle and with the input 0.15 V from
-       each rail (doc/runs.rst, sections 17 and 18).
+       each rail (doc/runs.rst, sections 21 and 22).
    * - R6
      - medium
      - In low power the mirror keeps its density (part A alone), while a
@@ -717,14 +717,14 @@ below with the fix in the plan as built and the row or run that covers each.
        to 31 mV.
      - Every part of the drop's circuit scales by four with RANGE.
      - Row range_ratio, with the NMOS drop's branch xbias.xmpdy counted in it
-       (7.07% at most at the crossings), and headroom_folding in low power
-       (doc/runs.rst, sections 17 and 18).
+       (7.28% at most at the crossings), and headroom_folding in low power
+       (doc/runs.rst, sections 21 and 22).
    * - R7
      - low
      - The well ties move V(GP) - V(GN) by -3.5 mV at ss and sf, -40 C.
      - None needed; about 313 mV is left against 300 mV.
      - Row headroom_class_ab, 312.3 mV at ss_cold_lowrc and 327.6 mV at
-       sf_cold_highrc (doc/runs.rst, section 17).
+       sf_cold_highrc (doc/runs.rst, section 22).
 
 Both reviewers found the room above GP sound (the top source's Vdsat is
 102 mV, leaving 95 mV at fs, 85 C near VSS), the VABP stack after the well
@@ -747,12 +747,12 @@ plan that this structure answers are covered as follows.
        that lies between VDD and GP.
      - Rows headroom_folding and headroom_saturation on the top sources
        xsum.xmt1 and xmt2 at fs_hot_lowrc and fs_hot_highrc (doc/runs.rst,
-       section 17).
+       section 22).
    * - S2
      - Every PMOS twin of the class-AB loop in its own n-well on its source.
      - Row headroom_stacks, 240.5 mV at sf_cold_highrc in low power, and the
        output devices' currents with the input 0.15 V from each rail, which
-       the headroom bench prints (doc/runs.rst, sections 17 and 18).
+       the headroom bench prints (doc/runs.rst, sections 21 and 22).
    * - S3
      - The control carries the top source's current alone, so the twins that
        followed the copies are removed.
@@ -763,21 +763,21 @@ plan that this structure answers are covered as follows.
      - The NMOS drop from a fraction of the output PMOS's Vsg through a
        ratio of like resistors, and every bench at every crossing.
      - Rows headroom_folding and gm_flatness at every crossing, gm_flatness
-       1.349 at fs_hot_highrc in low power (doc/runs.rst, section 17).
+       1.3245 at fs_hot_highrc in low power (doc/runs.rst, section 22).
    * - P1
      - The output pair stays lvt and keeps its size.
      - Row headroom_class_ab at ss and sf, -40 C, 1.62 V (312.3 and 327.6 mV,
-       doc/runs.rst, section 17) and at the five corners (section 18).
+       doc/runs.rst, section 22) and at the five corners (section 21).
    * - P2
      - The mirror's Vdsat lowered, the drop no longer I*R.
      - Rows gm_flatness and headroom_folding at every crossing, and the NMOS
-       mirror's margin near VSS (59.5 mV or more at fs, 85 C, xsum.xmb1a)
-       (doc/runs.rst, section 17).
+       mirror's margin near VSS (57.3 mV or more at fs, 85 C, xsum.xmb1a)
+       (doc/runs.rst, section 22).
    * - P4
      - Well ties as S2.
      - Row headroom_stacks, 240.5 mV at sf_cold_highrc in low power, and the
        output devices' currents with the input 0.15 V from each rail, which
-       the headroom bench prints (doc/runs.rst, sections 17 and 18).
+       the headroom bench prints (doc/runs.rst, sections 21 and 22).
 
 9. Review of the loop budget
 ============================
@@ -809,11 +809,12 @@ and the row or run that covers each, are given below.
        more at the least case. The rows are held at 0.9 V and both ends of
        the input range at the five corners, and were run at both full trim
        codes.
-     - Rows gain_margin_fast and gain_margin_low (11.6 and 15.5 dB at
-       least, ss_hot with the input at 0.15 V; 14.7 dB or more fast at
+     - Rows gain_margin_fast and gain_margin_low (11.5 and 15.5 dB at
+       least in the final sign-off run of doc/runs.rst, section 21, ss_hot
+       with the input at 0.15 V; 14.7 dB or more fast at
        VDD - 0.15 V), the run at trim code 31 of both signs (11.1 dB at
        least)
-       and ``make crossings`` (doc/runs.rst, section 19). Mismatch of the
+       and ``make crossings`` (doc/runs.rst, sections 19 and 22). Mismatch of the
        loop was not run: the loop testbench takes no mismatch samples.
    * - B2
      - medium
@@ -829,7 +830,8 @@ and the row or run that covers each, are given below.
        between I^0.5 and I, so gm_in / g_c could move by up to two times.
      - Not budgeted. The low-power margins are held by rows.
      - Rows gain_margin_low (15.5 dB at least), pm_low, pm_22p_low and
-       gain_margin_22p_low at the five corners (doc/runs.rst, section 19).
+       gain_margin_22p_low at the five corners (doc/runs.rst, sections 19
+       and 21).
    * - B4
      - low
      - Loads of 2 pF and 47 pF are not covered; the reviewer's rebuilt

@@ -2385,3 +2385,9 @@ kit's fs corner, 85 C (38.0 mV in low power, 41.4 mV fast), and trim_range
 at ss_cold_lowrc (7.75 mV fast, 7.58 mV in low power) and at sf_cold_highrc
 in the fast range (7.06 mV). They stand in signoff/pending under
 crossing_misses.
+
+``make schematic-core JOBS=8`` on the same work tree gives overlap_named
+99.65% at worst (ss_cold) and the core's least saturation margin 100.5 mV or
+more at four corners and at ff_hot 29.9 mV fast and -7.6 mV in low power, on
+the p pair with the input at 0.15 V. The ranges bench of the sign-off run of
+section 21 prints the trim unit's fast to low-power ratio at 3.31 to 3.41.
