@@ -27,8 +27,8 @@ LOADS        := 2p,4.7p,10p,22p,47p
 STEP_LOADS   := 10p,22p
 LOAD_RUNS    := build/signoff/load_sweep
 
-# corners of the datasheet plots; WORST had the least phase margin and the
-# largest follower error of the five in the last runs
+# corners of the datasheet plots; WORST has the largest follower error of the
+# five in both ranges in the last sign-off run
 PLOT_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 WORST        := ff_hot
 PLOT_RUNS    := build/signoff/recorded.sim
@@ -239,9 +239,11 @@ model-plots: venv layout model
 	} 2>&1 | tee build/runs/model_plots.log; \
 	! grep -q "^exit [^0]" build/runs/model_plots.log
 
-# datasheet tables from the last sign-off run of the buffer
+# datasheet tables from the last sign-off run of the buffer and the logs of
+# the last recorded-figures and thd-transistors runs
 datasheet-tables: venv
-	$(PY) doc/datasheet_tables.py build/signoff/railbuffer doc
+	$(PY) doc/datasheet_tables.py build/signoff/railbuffer doc \
+	  build/runs/recorded_figures.log build/runs/thd_transistors.log
 
 clean:
 	rm -rf build

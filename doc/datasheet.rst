@@ -168,7 +168,11 @@ Each figure names its source, as follows:
   the same corner and range.
 
 The runs behind the figures are listed below. Each was made from the
-repository root on 2026-12-25.
+repository root on 2026-12-26, on the work tree of commit c0a1435, whose
+circuits, benches and configurations are those that this datasheet
+describes. The tables of sections 5, 6.5, 7 and 9.3 are generated from these
+runs by doc/datasheet_tables.py (``make datasheet-tables``), and the table of
+section 7.5 by doc/load_sweep_table.py.
 
 .. list-table::
    :header-rows: 1
@@ -180,32 +184,35 @@ repository root on 2026-12-25.
      - Holds
    * - S1
      - ``make signoff`` (``signoff run`` on signoff/input_pairs.toml and
-       signoff/railbuffer.toml)
-     - 6287e9f
-     - every row of sections 5, 6 and 9
+       signoff/railbuffer.toml, both ending SIGNOFF PASS)
+     - c0a1435
+     - every row of sections 5, 6.5, 9.3 and 10
    * - R1
-     - ``make recorded-figures JOBS=3`` and ``make thd-transistors JOBS=3``
-     - 00f075a
-     - section 7 (doc/runs.rst, section 9)
+     - ``make recorded-figures JOBS=8`` and ``make thd-transistors JOBS=8``
+     - c0a1435
+     - sections 7.1 to 7.4
    * - R2
-     - ``make plots JOBS=3``
-     - c36a457
-     - section 8 and the plots (doc/runs.rst, section 10)
+     - ``make plots JOBS=8``
+     - c0a1435
+     - section 8 and the plots of section 5
    * - R3
-     - ``make model-plots JOBS=2``
-     - 6287e9f
+     - ``make model-plots JOBS=8``
+     - c0a1435
      - the model plots of section 9
-
-The circuits of every run are those of commit e7e9655.
+   * - R4
+     - ``make load-sweep JOBS=8``
+     - c0a1435
+     - section 7.5
 
 5. Electrical characteristics
 =============================
 
 .. include:: datasheet_results.rst
 
-The loop gain and phase of the follower at 0.9 V are shown below in both
-ranges at tt and at ff_hot, the corner of least phase margin (extracted core,
-run R2, drawn by doc/plot_loop_gain.py).
+The loop gain and phase of the follower at 0.9 V and 10 pF are shown below in
+both ranges at tt and at ff_hot (extracted core, run R2, drawn by
+doc/plot_loop_gain.py). The least phase margins, at ss_cold in the fast range
+and ff_cold in low power, lie within 0.7 deg of ff_hot's.
 
 .. image:: loop_gain.png
 
@@ -217,9 +224,12 @@ below in both ranges at tt and at ff_hot, the corner of largest error
 
 The branch currents of the main blocks during the 10 us supply ramp are shown
 below at tt in both ranges, each against its final value (extracted core,
-run R2, drawn by doc/plot_branch_currents.py). The output stage's burst near
-6 us is cut off at 1.6 times the final value. It is shown in
-doc/powerup_burst.png and described in doc/design_notes.rst, note 10.
+run R2, drawn by doc/plot_branch_currents.py). The plot is cut off at 1.6
+times the final value. Before VDD reaches 1.62 V the p tail, the n tail and
+the output stage burst above that, near 6.4 us in the fast range and from 6.2
+to 8.4 us in low power, where the output stage reaches 3.7 and 5.7 times its
+final current. doc/design_notes.rst, note 10, describes the output stage's
+burst on an earlier circuit.
 
 .. image:: branch_currents.png
 
@@ -266,8 +276,8 @@ listed below.
 For each code the code is applied and the offset V(OUT) - V(INP) is read once
 the output has settled. The two procedures may run in either order. A code
 step moves the offset by at most 31 LSB (about 11 mV), a small step against
-the 1 V step that section 5 shows settled to 1 mV within 0.32 us in the fast
-range and within 4 us in low power, so a reading taken some tens of
+the 1 V step that section 5 shows settled to 1 mV within 0.31 us in the fast
+range and within 1.2 us in low power, so a reading taken some tens of
 microseconds after the code is applied is a DC reading in both ranges. The
 procedure (railbuffer/trim.py) is written against one function that returns
 the offset for a range and a code, so the same code runs against ngspice in
@@ -334,17 +344,15 @@ mismatch samples at tt with the extracted core. It then applies each
 sample's codes again and measures the offset in low power with its own code
 and with the fast range's code held, and in the fast range near each rail and
 at -40 C and 85 C. The results of run S1 are given below (extracted core).
-Run S1 predates the low-power code, so its row shows a dash until the
-datasheet is regenerated, and doc/runs.rst, section 20, gives it from a run
-of the trim testbench alone.
 
 .. include:: datasheet_trim.rst
 
 The offset in low power with the fast range's code held is set by the
-untrimmed offset moving between the ranges, mostly from the mismatch of the
-NMOS mirror's low-power quarter (doc/design_notes.rst, note 16). The
-low-power code removes that shift. Near each rail only one input pair
-conducts, so the code found at 0.9 V leaves that pair's own offset there.
+untrimmed offset moving between the ranges, which the low-power code removes.
+doc/design_notes.rst, note 16, splits that shift into its parts on an earlier
+circuit; the split was not run again on this one. Near each rail only one
+input pair conducts, so the code found at 0.9 V leaves that pair's own offset
+there.
 
 7. Further characteristics
 ==========================
@@ -358,213 +366,52 @@ benches/slew.sp and benches/thd.sp.
 --------------------
 
 Supply rejection is taken with the input at 0.9 V and a unit AC source on
-VDD, as 20 log10(|v(vdd)| / |v(out)|). It is given below (extracted core,
-run R1).
+VDD, as ``20 log10(|v(vdd)| / |v(out)|)``. In low power RANGE sits at VDD and
+its source carries the same AC, and the IREF source hangs from VDD.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - 1 kHz fast (dB)
-     - 100 kHz fast (dB)
-     - 1 MHz fast (dB)
-     - 1 kHz low (dB)
-     - 100 kHz low (dB)
-     - 1 MHz low (dB)
-   * - tt
-     - 85.6
-     - 47.1
-     - 28.0
-     - 76.5
-     - 36.6
-     - 16.7
-   * - ss_cold
-     - 85.9
-     - 47.1
-     - 28.0
-     - 76.6
-     - 36.7
-     - 16.9
-   * - ss_hot
-     - 83.1
-     - 45.0
-     - 26.0
-     - 74.2
-     - 34.3
-     - 14.2
-   * - ff_cold
-     - 88.0
-     - 49.5
-     - 30.2
-     - 79.0
-     - 39.2
-     - 19.5
-   * - ff_hot
-     - 72.6
-     - 47.0
-     - 27.7
-     - 74.2
-     - 36.4
-     - 16.4
+.. include:: datasheet_further.rst
+   :start-after: .. table psrr
+   :end-before: .. end psrr
 
 7.2 Noise
 ---------
 
 Noise comes from .noise on the unity-gain follower with the Sparse solver,
-referred to the input source and including its 1 kohm (about 4.1 nV/rtHz).
-The res_high_po resistors make noise in this run, at most 1.54 nV/rtHz of
-49.5 nV/rtHz (ss_hot, low power, 100 kHz). The integrated figure is the
-noise at OUT from 10 Hz to 10 MHz. The figures are given below (extracted
-core, run R1).
+referred to the input source and including its 1 kohm (about 4.1 nV/rtHz at
+27 C). The integrated figure is the noise at OUT from 10 Hz to 10 MHz, which
+in unity gain is the noise that the next stage sees.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - 1 kHz fast (nV/rtHz)
-     - 100 kHz fast (nV/rtHz)
-     - Integrated fast (uV rms)
-     - 1 kHz low (nV/rtHz)
-     - 100 kHz low (nV/rtHz)
-     - Integrated low (uV rms)
-   * - tt
-     - 102
-     - 24.9
-     - 89.6
-     - 117
-     - 41.2
-     - 206
-   * - ss_cold
-     - 92.2
-     - 20.8
-     - 79.0
-     - 104
-     - 34.3
-     - 193
-   * - ss_hot
-     - 111
-     - 29.3
-     - 111
-     - 130
-     - 49.5
-     - 254
-   * - ff_cold
-     - 93.2
-     - 20.5
-     - 69.7
-     - 106
-     - 33.5
-     - 159
-   * - ff_hot
-     - 111
-     - 29.2
-     - 102
-     - 130
-     - 48.7
-     - 237
+.. include:: datasheet_further.rst
+   :start-after: .. table noise
+   :end-before: .. end noise
 
 7.3 Slew rate and output swing
 ------------------------------
 
 Slew rate is the slope between 20% and 80% of a 0.3 V to 1.5 V output step.
+It follows the tail current over the Miller capacitor of about 2.2 pF.
 Output swing is the distance of OUT from each rail with the input driven to
-that rail, into 10 pF. The figures are given below (extracted core, run R1).
+that rail, into 10 pF.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Slew rise fast (V/us)
-     - Slew fall fast (V/us)
-     - From VSS fast (mV)
-     - From VDD fast (mV)
-     - Slew rise low (V/us)
-     - Slew fall low (V/us)
-     - From VSS low (mV)
-     - From VDD low (mV)
-   * - tt
-     - 6.64
-     - 6.52
-     - 1.82
-     - 0.47
-     - 1.74
-     - 1.75
-     - 2.55
-     - 0.42
-   * - ss_cold
-     - 4.95
-     - 5.51
-     - 0.57
-     - 0.21
-     - 1.39
-     - 1.46
-     - 0.61
-     - 0.16
-   * - ss_hot
-     - 5.80
-     - 5.78
-     - 2.57
-     - 0.50
-     - 1.52
-     - 1.54
-     - 3.89
-     - 0.43
-   * - ff_cold
-     - 7.55
-     - 7.42
-     - 1.21
-     - 0.48
-     - 2.01
-     - 2.00
-     - 1.47
-     - 0.44
-   * - ff_hot
-     - 7.44
-     - 7.51
-     - 9.05
-     - 0.99
-     - 1.94
-     - 1.88
-     - 12.60
-     - 1.03
+.. include:: datasheet_further.rst
+   :start-after: .. table slew
+   :end-before: .. end slew
 
 7.4 Harmonic distortion
 -----------------------
 
 THD is taken at 1 kHz and 1.2 Vpp about 0.9 V from a coherent record
-(whole periods, no window) over harmonics 2 to 10. On transistors it comes
-from run R1, with five periods after one settling period, and is given below
-(extracted core). The model's THD, from 16 periods in run S1, is given with
-the model in section 9.3.
+(whole periods, no window) over harmonics 2 to 10. On transistors the first
+period settles and the next five are kept, with reltol 1e-6, vntol 1e-9,
+abstol 1e-14 and the time step capped at 0.5 us. The model's THD, from 16
+periods in run S1, is given with the model in section 9.3.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Transistors fast (dBc)
-     - Transistors low (dBc)
-   * - tt
-     - -84.3
-     - -84.5
-   * - ss_cold
-     - -87.2
-     - -79.8
-   * - ss_hot
-     - -83.0
-     - -85.1
-   * - ff_cold
-     - -86.2
-     - -83.7
-   * - ff_hot
-     - -71.9
-     - -79.9
+.. include:: datasheet_further.rst
+   :start-after: .. table thd
+   :end-before: .. end thd
 
 The stretch row thd_model (at most -70 dBc, fast range, on the model) is met
-at every corner. At 1 kHz the THD is set by the static error of the follower
-against its input, which the model takes from its offset against common
-mode. At ff_hot the transistors' static error curve alone gives -72.0 dBc
-(the follower_sweep run of doc/design_notes.rst, note 20).
-
+at every corner (section 9.3).
 
 7.5 Loop margins over load
 --------------------------
@@ -574,7 +421,7 @@ OUT into each folding node. The ADC input with a probed test pin loads OUT
 with 20 pF or more, so the margins are given from 2 pF to 47 pF at tt and
 ss_cold, 0.9 V and 0.15 V from each rail, in both ranges, with the input
 core extracted. The overshoot of a 10 mV step at 0.9 V is given at 10 and
-22 pF. The table and the plot are made by ``make load-sweep``.
+22 pF. The table and the plot are made by ``make load-sweep`` (run R4).
 
 .. include:: datasheet_load.rst
 
@@ -610,12 +457,11 @@ the resistor adds (VDD - V(IREF))/Rs to the reference, about 0.7 uA with
 8.2 Results
 -----------
 
-Every figure of this section comes from one run, ``make plots JOBS=3`` on
-commit c36a457 on 2026-12-25 (run R2), whose Wilson step is
-``signoff sim -j 3 benches/recorded.toml wilson_sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1``.
-The circuits are those of commit e7e9655, and the mirror is its schematic.
-Values at the compliance edge are read from the table of every step that the
-run prints in its log.
+Every figure of this section comes from run R2 (``make plots JOBS=8``),
+whose Wilson step is
+``signoff sim -j 8 benches/recorded.toml wilson_sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at lowpower=0,1``,
+and the mirror is its schematic. Values at the compliance edge are read from
+the table of every step that the run prints in its log.
 
 The resistances at tt (1.8 V, 27 C) at the centre of the compliance range,
 1.19 V, are given below. The ratio is the formula over the simulated
@@ -639,7 +485,7 @@ resistance.
      - 605.2
      - 1.747
    * - 10 Mohm
-     - 167.8
+     - 167.7
      - 156.9
      - 0.935
      - 669.6
@@ -654,7 +500,7 @@ resistance.
      - 0.851
 
 The low-power range has four times the resistance of the fast range, and its
-ratios differ from those of the fast range by at most 0.002 at every corner.
+ratios differ from those of the fast range by less than 0.003 at every corner.
 The next table therefore gives the fast range alone, with the ratio at the
 centre of the compliance range and its largest value while M2 is saturated.
 
@@ -672,7 +518,7 @@ centre of the compliance range and its largest value while M2 is saturated.
      - 100 Mohm, largest
    * - tt
      - 1.19
-     - 167.8
+     - 167.7
      - 1.746
      - 1.931
      - 0.935
@@ -691,7 +537,7 @@ centre of the compliance range and its largest value while M2 is saturated.
    * - ss_hot
      - 1.10
      - 192.6
-     - 1.891
+     - 1.890
      - 2.078
      - 0.950
      - 1.032
@@ -818,7 +664,8 @@ logistic turn-on s times its plateau, and the offset is the gm-weighted mean
 of the two pairs' offsets plus a cubic in common mode. Half of each pair's
 signal reaches the gates from the output-side folding node through a
 cascode, and half from the input side through the NMOS mirror, whose pole
-(about 21 MHz at tt in the fast range) lies near the unity-gain frequency.
+(about 30 MHz at tt in the fast range in run S1) lies a few times above the
+unity-gain frequency.
 The Miller capacitors are real capacitors into the output-side folding
 nodes, as in the circuit. The floating class-AB control couples the two
 gates, and the output is a class-AB push and pull whose product holds the
@@ -858,9 +705,9 @@ at the output. The parameters are taken as follows.
      - the servo of the first row swept with the output held at the common
        mode from 0.15 V to VDD - 0.15 V, fitted by the two pairs' gm and a
        cubic. The output must follow the common mode here, because its level
-       moves the input stage's balance through the output stage (up to
-       0.36 mV at 0.3 V at ff_hot). This is the whole forward path at DC with
-       the loop open, and it sets no gain or pole.
+       moves the input stage's balance through the output stage. This is the
+       whole forward path at DC with the loop open, and it sets no gain or
+       pole.
    * - r1
      - both gates moved together by +-10 mV: current into the gates
    * - gf, gmop, gmon
@@ -907,24 +754,35 @@ model_ugb_fast and model_ugb_low). The figures of run S1 are given below
 
 .. include:: datasheet_model.rst
 
-The model's phase margin lies 8 to 14 degrees above the transistors',
-because a mode of the circuit is still missing from the model
-(doc/design_notes.rst, note 19). The largest bandwidth error, 5.04% at
-ss_cold in the fast range, comes with the largest phase-margin difference
-there. Phase margin and settling are recorded and hold no row. The
-planted fault tests/faults/miller_triple.patch draws both Miller capacitors
-at three times their area. Under it the model's own bandwidth falls to
-3.08 MHz at ss_hot and row model_ugb_fast fails in run S1, which shows that
-the model's parameters follow the circuit.
+The model's phase margin lies 2.2 to 5.1 degrees above the transistors', and
+its settling time lies between 0.79 and 1.86 times theirs. Note 19 of
+doc/design_notes.rst traced such a difference, on an earlier circuit, to a
+mode of the circuit that the model does not hold; it was not traced again on
+this circuit. The largest bandwidth error, 1.57% at ss_cold in the fast
+range, comes with the largest phase-margin difference there. Phase margin
+and settling are recorded and hold no row. The model's THD agrees with the
+transistors' of section 7.4 (run R1) within 2.6 dB in the fast range at
+every corner. In low power it reads up to 9.6 dB worse (ff_hot), and no row
+holds that range. The planted fault tests/faults/miller_triple.patch draws
+both Miller capacitors at three times their area. Under it the model's own
+bandwidth falls to 2.20 MHz at ss_hot and row model_ugb_fast fails in run S1,
+which shows that the model's parameters follow the circuit.
 
 The plot below shows the input gm against common mode of the transistors
 (gm into the held gates) and of the model, with each pair's share, at tt in
-both ranges (run R3, drawn by doc/plot_model.py).
+both ranges (run R3, drawn by doc/plot_model.py). The model holds each pair's
+turn-on but not the constant-gm steering of doc/input_stage.rst. From 0.15 V
+to VDD - 0.15 V its gm therefore rises to 1.44 times the transistors' at
+0.15 V in the fast range and 1.24 times in low power, and its largest over
+least gm is 1.51 and 1.39 against 1.09 and 1.19 on the transistors. At 0.9 V,
+where the loop rows are taken, the two agree, since the model's eta is taken
+there. This gap stands in signoff/pending as model_gm_steering.
 
 .. image:: model_gm.png
 
 The step response of the transistors and of the model at tt is shown below
-(run R3, drawn by doc/plot_model.py).
+(run R3, drawn by doc/plot_model.py). The model slews more slowly than the
+transistors in both ranges.
 
 .. image:: model_step.png
 
@@ -939,16 +797,18 @@ core: signoff runs them only on cells marked density = true, and the core is
 not. Each pair is a two-row common-centroid quad (ABBA over BAAB) of
 two-finger units with a dummy at every row end, and each tail mirror is
 interdigitated with its reference diode. The p pair lies in its own n-well
-tied to its common source PS. The figures of this section come from the
-sign-off run of the redrawn core (doc/runs.rst, section 15), made after run
-S1, whose core measured 88 um by 78 um.
+tied to its common source PS. The figures of this section come from run S1,
+whose configuration signoff/input_pairs.toml also reads the overlap of the
+drawn core alone at 99.57% at least (ss_cold) and gives its area as
+5089.1 um2.
 
 The two rows of each quad take their drain tracks in swapped order, so each
 quad maps onto itself, A onto B, when turned about its centre, and the riser
 columns left and right mirror each other. Each tail faces its pair, with a
 rail track between its reference track and its output track. Every guard
 ring is strapped in metal1 and tied to its rail, or to PS in the p pair, at
-every unit. The cell measures 69.6 um by 73.1 um.
+every unit. The cell measures 69.6 um by 73.1 um. The picture below is drawn
+by doc/plot_layout.py from the GDS that ``make layout`` builds.
 
 LVS cannot see a difference between the straps of two matched devices, so
 railbuffer/straps.py measures each strip's own path from the GDS as a
@@ -972,6 +832,4 @@ the chip's trim register, and each is inverted inside the block that uses it
 by a transistor pair of that block. There is therefore no RTL, no logic
 testbench, no logic fault and no OpenROAD flow for this IP. The constant-gm
 input stage for the crossover region of the two pairs is described in
-doc/input_stage.rst. The figures of sections 1 to 9 come from run S1,
-made before it was built, and are that run's history until the datasheet is
-regenerated from a sign-off run of the current circuit.
+doc/input_stage.rst.

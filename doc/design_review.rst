@@ -254,8 +254,8 @@ the specification and the architecture, by one reviewer who had no part in it.
 The reviewer ran short ngspice jobs on the schematic at tt and worked the rest
 by hand. Its six findings are given below with one finding of the review of
 the plan for this work (P3). Figures named in the last column come from the
-model bench (benches/model.py) in run S1 of the datasheet (``make signoff``
-on commit 6287e9f on 2026-12-25).
+model bench (benches/model.py) in the sign-off run of commit 6287e9f
+(``make signoff`` on 2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -910,3 +910,18 @@ plan on the trim and the switch references stand as follows.
    * - P5
      - Not built yet. The trim unit still follows the pairs' gm.
      - Not covered. It stands in signoff/pending as trim_unit_ratio.
+
+11. Findings on the documents
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - #
+     - Fix
+     - Covered by
+   * - D1
+     - README and datasheet tables came from runs of superseded circuits;
+       they are regenerated from runs of commit c0a1435.
+     - Datasheet section 4, runs S1 to R4 (doc/runs.rst, section 23).

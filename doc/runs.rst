@@ -2391,3 +2391,56 @@ crossing_misses.
 more at four corners and at ff_hot 29.9 mV fast and -7.6 mV in low power, on
 the p pair with the input at 0.15 V. The ranges bench of the sign-off run of
 section 21 prints the trim unit's fast to low-power ratio at 3.31 to 3.41.
+
+23. Datasheet runs on the shipped circuit
+=========================================
+
+The datasheet's tables and plots were made anew on the work tree of commit
+c0a1435 on 2026-12-26, with the input core extracted and the other blocks on
+their schematics, by the commands below, one after another on eight cores.
+The datasheet names them S1 and R1 to R4 (datasheet, section 4), and
+``make datasheet-tables`` generated its tables from them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Real time
+     - User time
+     - Outcome
+   * - S1
+     - ``make signoff``
+     - 11 min 54 s
+     - 79 min 11 s
+     - SIGNOFF PASS on both configurations, all 59 rows of the buffer met,
+       range_polarity caught at 1.90 MHz, miller_triple at 2.20 MHz and
+       long_strap at 2409 mohm
+   * - R1
+     - ``make recorded-figures JOBS=8``, ``make thd-transistors JOBS=8``
+     - 3 min 23 s, 55 s
+     - 18 min 10 s, 4 min 37 s
+     - every bench ran
+   * - R2
+     - ``make plots JOBS=8``
+     - 3 min 45 s
+     - 10 min 51 s
+     - every step passed; doc/wilson_rout.png came out unchanged, since
+       the mirror is unchanged
+   * - R3
+     - ``make model-plots JOBS=8``
+     - 2 min 25 s
+     - 4 min 9 s
+     - every step passed
+   * - R4
+     - ``make load-sweep JOBS=8``
+     - 56 s
+     - 4 min 40 s
+     - every step passed
+
+The rows that section 21 gives, made on the same circuits, read the same in
+run S1. The transistors' THD in run R1 is -86.7 dBc at worst (ff_hot, fast
+range), against -71.9 dBc in section 9 on the circuits of commit e7e9655. The
+model plots of run R3 show that the model does not hold the constant-gm
+steering (datasheet, section 9.3), which stands in signoff/pending as
+model_gm_steering.

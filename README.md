@@ -35,89 +35,94 @@ them into the top cell.
 
 The figures below are the worst over the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 85 C), with the corner where
-each occurs. They were made by `make signoff` on commit 6287e9f on 2026-12-25, which runs
-`signoff run` on both configurations, before the constant-gm input stage was built; they are that
-run's history for the circuit of that commit. The rows of the constant-gm stage and the figures of
-the current circuit are in `doc/runs.rst` (sections 12 to 20); the datasheet has not yet been
-regenerated from a sign-off run of the current circuit. In the run of 6287e9f the input core, `input_pairs`, is its layout
-extracted with capacitance (marked extracted core), and the other blocks are their schematics.
-Trim rows are over 20 fixed-seed mismatch samples at tt. The overlap and strap rows of the drawn
-core alone come from signoff/input_pairs.toml in the same run, which passes DRC, LVS and pex with
-no error. The core has since been redrawn and its strap row has become a resistance row. Section 5
-gives the checks of the current drawing. Antenna rules are not run, and density rules are not run on the core: signoff runs them
-only on cells marked density = true, and the core is not. The datasheet, `doc/datasheet.rst`, gives every figure at every corner in both ranges,
-the trim procedure as a production step, the further figures and the model.
+each occurs. They come from `make signoff` on commit c0a1435 on 2026-12-26 (run S1 of the
+datasheet), which runs `signoff run` on both configurations. Both ended SIGNOFF PASS, with all 59
+rows of signoff/railbuffer.toml met and both planted faults caught. The input core,
+`input_pairs`, is its layout extracted with capacitance (marked extracted core), and the other
+blocks are their schematics. Mismatch rows are over 20 fixed-seed samples at tt. The checks of
+the drawn core alone, from the same run, are in section 5. Antenna rules are not run, and density
+rules are not run on the core: signoff runs them only on cells marked density = true, and the core
+is not. The datasheet, `doc/datasheet.rst`, gives every figure at every corner in both ranges, the
+trim procedure as a production step, the further figures and the model.
 
 | Row | Limit | Fast range | Low-power range | Source |
 |---|---|---|---|---|
-| Phase margin, unity gain, 10 pF | at least 55 deg | 69.0 deg (ff_hot) | 76.2 deg (ff_hot) | extracted core |
-| Gain margin, unity gain, 10 pF | reported | 5.1 dB (ss_cold) | 10.0 dB (ff_cold) | extracted core |
-| Unity-gain bandwidth at 0.9 V | at least 5 MHz fast, 1 MHz low power | 9.45 MHz (ss_hot) | 2.70 MHz (ss_hot) | extracted core |
-| Static follower error, 0.15 V to VDD - 0.15 V | at most 3 mV | 1.29 mV (ff_hot) | 1.98 mV (ff_hot) | extracted core |
-| 0.3 V to 1.3 V step, settling to 1 mV, typical | at most 1 us fast, 4 us low power | 0.253 us (tt) | 0.857 us (tt) | extracted core |
-| 0.3 V to 1.3 V step, settling to 1 mV, all corners | at most 1 us fast, 4 us low power | 0.314 us (ss_cold) | 1.13 us (ss_cold) | extracted core |
-| Start-up, every branch within 10% after VDD crosses 1.62 V | at most 20 us | 1.29 us (ff_cold) | 1.80 us (ss_cold) | extracted core |
-| Start-up, 20 mismatch samples at tt | at most 20 us | 0.498 us | 1.33 us | extracted core |
-| Quiescent current at tt, reference included | at most 400 uA fast, 100 uA low power | 228.5 uA | 65.8 uA | extracted core |
-| Quiescent current, 20 mismatch samples at tt | at most 400 uA fast, 100 uA low power | 237.2 uA | 71.8 uA | extracted core |
-| Overlap of the input pairs at VDD/2 | at least 90% | 95.0% (ff_cold) | | extracted core |
-| Source strap difference of matched devices | at most 0.05 um (own row) | 0 um | | layout |
-| Trim range, lesser side, 0.9 V | at least 8 mV | 9.21 mV (ff_cold) | 9.14 mV (ff_cold) | extracted core |
-| Offset after trim, 0.9 V, every sample | at most 0.4 mV | 0.168 mV | | extracted core |
-| Offset before trim, sigma | reported | 2.24 mV | | extracted core |
-| Offset after trim, low power, held code | reported | | 2.20 mV worst | extracted core |
-| Offset after trim, low power, own code, every sample (own row) | at most 0.4 mV | | 0.183 mV worst (`doc/runs.rst`, section 20) | extracted core |
-| Offset after trim, 0.15 V and VDD - 0.15 V | reported | 7.18 mV and 3.59 mV worst | | extracted core |
-| Drift of the trimmed offset to -40 C and 85 C (stretch) | at most 1.0 mV | 0.331 mV worst | | extracted core |
-| Model against transistor bandwidth | at most 15% | 5.04% (ss_cold) | 0.432% (ff_cold) | model, extracted core |
-| Model's own bandwidth at 0.9 V (own row) | at least 5 MHz fast, 1 MHz low power | 9.35 MHz (ss_hot) | 2.69 MHz (ss_hot) | model |
-| THD at 1 kHz, 1.2 Vpp (stretch) | at most -70 dBc | -71.3 dBc (ff_hot) | | model |
+| Phase margin, unity gain, 10 pF, 0.9 V | at least 55 deg | 82.1 deg (ss_cold) | 85.8 deg (ff_cold) | extracted core |
+| Gain margin, 10 pF, 0.9 V and 0.15 V from each rail (own row) | at least 10 dB | 11.5 dB (ss_hot, 0.15 V) | 15.5 dB (ss_hot, 0.15 V) | extracted core |
+| Phase margin, 22 pF, 0.9 V (own row) | at least 45 deg | 77.7 deg (ss_cold) | 83.8 deg (ff_cold) | extracted core |
+| Gain margin, 22 pF, 0.9 V (own row) | at least 6 dB | 10.9 dB (ff_cold) | 13.7 dB (ff_cold) | extracted core |
+| Unity-gain bandwidth at 0.9 V | at least 5 MHz fast, 1 MHz low power | 6.55 MHz (ss_hot) | 1.90 MHz (ss_hot) | extracted core |
+| Unity-gain bandwidth at 0.15 V (own row) | at least 5 MHz fast, 1 MHz low power | 7.23 MHz (ss_hot) | 2.34 MHz (ss_hot) | extracted core |
+| Unity-gain bandwidth at VDD - 0.15 V (own row) | at least 5 MHz fast, 1 MHz low power | 6.11 MHz (ss_hot) | 1.83 MHz (ss_hot) | extracted core |
+| Static follower error, 0.15 V to VDD - 0.15 V | at most 3 mV | 0.283 mV (ff_hot) | 0.692 mV (ff_hot) | extracted core |
+| 0.3 V to 1.3 V step, settling to 1 mV, typical | at most 1 us fast, 4 us low power | 0.261 us (tt) | 0.951 us (tt) | extracted core |
+| 0.3 V to 1.3 V step, settling to 1 mV, all corners | at most 1 us fast, 4 us low power | 0.303 us (ss_hot) | 1.11 us (ss_hot) | extracted core |
+| 0.5 V step into 0.15 V from a rail and back, trim code 31 (own row) | at most 1 us fast, 4 us low power | 0.234 us (ss_hot, VDD side) | 0.848 us (ss_hot, VDD side) | extracted core |
+| Start-up, every branch within 10% after VDD crosses 1.62 V | at most 20 us | 1.18 us (ff_cold) | 1.80 us (ss_cold) | extracted core |
+| Start-up with IREF before VDD or 5 us after it (own row) | at most 20 us | 6.76 us (ss_cold, late) | 9.89 us (ss_cold, late) | extracted core |
+| Start-up, 20 mismatch samples at tt | at most 20 us | 0.409 us | 2.01 us | extracted core |
+| Supply current at the end of the ramp against idle, three reference cases (own row) | within 2% | 0.0011% (ss_cold) | 0.0029% (tt) | extracted core |
+| Quiescent current at tt, reference included | at most 400 uA fast, 100 uA low power | 300.0 uA | 84.74 uA | extracted core |
+| Quiescent current, 20 mismatch samples at tt | at most 400 uA fast, 100 uA low power | 308.8 uA | 89.19 uA | extracted core |
+| Overlap of the input pairs at VDD/2 | at least 90% | 99.57% (ss_cold) | 99.99% (ss_hot, own row) | extracted core |
+| Same, 20 mismatch samples at tt and at ff_cold (own row) | at least 90% | 99.998% | 99.998% | extracted core |
+| Largest over least input gm, 0.15 V to VDD - 0.15 V (own row) | at most 1.35 | 1.19 (ss_hot) | 1.28 (ss_hot) | extracted core |
+| Trim range, lesser side, 0.9 V | at least 8 mV | 8.64 mV (ff_cold) | 8.50 mV (ff_cold, own row) | extracted core |
+| Offset after trim, 0.9 V, own code, every sample | at most 0.4 mV | 0.149 mV | 0.183 mV (own row) | extracted core |
+| Offset before trim, sigma | reported | 3.65 mV | | extracted core |
+| Offset after trim, low power, fast code held | reported | | 4.53 mV worst | extracted core |
+| Offset after trim, 0.15 V and VDD - 0.15 V | reported | 5.93 mV and 5.42 mV worst | | extracted core |
+| Drift of the trimmed offset to -40 C and 85 C (stretch) | at most 1.0 mV | 0.673 mV worst | | extracted core |
+| Model against transistor bandwidth | at most 15% | 1.57% (ss_cold) | 0.290% (ss_hot) | model, extracted core |
+| Model's own bandwidth at 0.9 V (own row) | at least 5 MHz fast, 1 MHz low power | 6.57 MHz (ss_hot) | 1.90 MHz (ss_hot) | model |
+| THD at 1 kHz, 1.2 Vpp (stretch) | at most -70 dBc | -84.1 dBc (ff_hot) | | model |
 | Wilson output resistance (stretch) | reported | 121 to 176 Mohm | | schematic |
 | gm3*ro2*ro3 over the simulated Wilson output resistance (stretch) | reported | 0.91 to 0.95 | | schematic |
 
-The operating margins of the design are held in rows of the project's own, listed in
-`signoff/railbuffer.toml` and met at every corner but one, as the next table shows. Mirrored
-copies stay within 6.6% of their design currents, and every Wilson-fed branch falls by four
-within 6.5% with RANGE, the class-AB quiescent current included.
+The operating margins of the design are held in further rows of the project's own, listed in
+`signoff/railbuffer.toml` and met at every corner, as the next table shows (run S1).
 
 | Own row | Limit | Worst | Where |
 |---|---|---|---|
-| Least Vds - Vdsat of the saturated devices | at least 50 mV | -25.1 mV fast, 0.3 mV low power | ff_hot, input at 0.15 V |
-| Same, at the other four corners | at least 50 mV | 62.8 mV | ff_cold, low power |
-| V(GP) - V(GN) | at least 300 mV | 309.7 mV | ss_cold, low power |
-| Folding nodes from their rail | at least 150 mV | 172.7 mV | ff_cold, low power |
-| Room under each class-AB replica stack | at least 100 mV | 222.7 mV | ss_cold, low power |
+| Least Vds - Vdsat of the saturated devices | at least 50 mV | 69.0 mV fast, 84.4 mV low power | ff_hot |
+| V(GP) - V(GN) | at least 300 mV | 312.3 mV | ss_cold, low power |
+| Folding nodes from their rail | at least 150 mV | 167.7 mV | ff_hot, fast |
+| Room under each class-AB replica stack | at least 100 mV | 328.8 mV | ss_cold, low power |
 | Wilson output above Vgs(M3) + Vdsat(M2) | at least 100 mV | 156.6 mV | ss_cold, fast |
 | VDD - V(IREF) | at least 200 mV | 364.4 mV | ss_cold |
-| Mirrored copy against its design current, fast range | at most 10% | 6.59% | ff_cold |
-| Fast to low-power ratio of a Wilson-fed branch, from four | at most 10% | 6.54% | ff_cold |
+| Mirrored copy against its design current, fast range | at most 10% | 6.56% | ff_cold |
+| Fast to low-power ratio of a Wilson-fed branch, from four | at most 10% | 7.32% | ff_cold |
 
-At ff_hot the PMOS cascodes and the p pair near VSS are short of the 50 mV margin. The attempts
-and the analysis are in `doc/attempts/headroom_saturation.rst`, and the row stays in
-`signoff/pending`. The trim unit follows the pairs' gm rather than the bias current, so it falls by
-3.3 to 3.4 with RANGE and is printed apart from the ratio row. Near the rails only one input pair
-conducts, so the code found at 0.9 V leaves that pair's own offset there. The hand formula comes
-out 5 to 9% below the simulated Wilson output resistance with this sizing, because the body effect
-of M1 raises the impedance at the mirror's input node more than the 10 Mohm reference source lowers
-it. With a 1 Mohm source the formula overstates by up to a factor of 2.1 (datasheet, section 8).
+The trim unit follows the pairs' gm rather than the bias current, so it falls by 3.31 to 3.41
+with RANGE in run S1 and is printed apart from the ratio row; that miss of the ratio of four
+stands in `signoff/pending` as trim_unit_ratio. Near the rails only one input pair conducts, so
+the code found at 0.9 V leaves that pair's own offset there. The hand formula comes out 5 to 9%
+below the simulated Wilson output resistance with this sizing, because the body effect of M1
+raises the impedance at the mirror's input node more than the 10 Mohm reference source lowers it.
+With a 1 Mohm source the formula overstates by up to a factor of 2.1 (datasheet, section 8).
 
-The same benches were run outside CI at the crossings of slow transistors with low passives and
-fast transistors with high passives (`make crossings`, `doc/runs.rst` section 8). The low-power
-follower error exceeds 3 mV at ff, 85 C, 1.62 V with high passives, which stands in
-`signoff/pending`. signoff does not run the crossings and judges none of their figures: `make
-signoff` ends SIGNOFF OPEN for the whole buffer because headroom_saturation, a row of the five
-corners, misses at ff_hot and stands in `signoff/pending`.
+The same benches were run outside CI at the crossings of slow transistors with low passives, fast
+ones with high passives, and the kit's fs and sf corners (`make crossings` on the work tree of
+commit 38fa5da, whose circuits are those of c0a1435, `doc/runs.rst` section 22). Every row holds
+at the seven crossings but two: headroom_saturation on the class-AB replica diode at the kit's fs
+corner, 85 C (38.0 mV in low power, 41.4 mV fast), and trim_range at ss_cold_lowrc (7.75 mV fast,
+7.58 mV in low power) and at sf_cold_highrc in the fast range (7.06 mV). Both stand in
+`signoff/pending` under crossing_misses. signoff does not run the crossings and judges none of
+their figures.
 
 The Verilog-A model (`model/railbuffer.va`, datasheet section 9) takes every parameter from block
 runs at the same corner and range, made by the model testbench `benches/model.py`, and is compared
 with the transistor loop in the same command. The planted fault `tests/faults/miller_triple.patch`
 draws both Miller capacitors at three times their area, and the model's own bandwidth row catches
-it.
+it (2.20 MHz at ss_hot in run S1). The model's input gm against common mode holds each pair's
+turn-on but not the constant-gm steering, so away from 0.9 V it reads up to 1.44 times the
+transistors' gm (tt, 0.15 V, fast range, datasheet section 9.3); that gap stands in
+`signoff/pending` as model_gm_steering.
 
 Supply rejection, noise, slew rate, output swing and THD on transistors hold no row. They were run
-at the five corners in both ranges and are recorded in `doc/runs.rst` section 9. THD at 1 kHz and
-1.2 Vpp is -71.9 dBc at worst there (ff_hot, fast range), and the model's stretch row gives
--71.3 dBc at the same corner.
+at the five corners in both ranges (`make recorded-figures` and `make thd-transistors` on the same
+work tree, run R1, datasheet section 7). THD at 1 kHz and 1.2 Vpp on transistors is -86.7 dBc at
+worst there (ff_hot, fast range), and the model's stretch row gives -84.1 dBc at the same corner.
 
 ## 3 Ports
 
@@ -192,13 +197,13 @@ narrowest strap drawn (metal1, 0.23 um). The planted fault `tests/faults/long_st
 one XMNT source strap 2 um past its track and back, which DRC and LVS pass and the row catches
 at 2409 mohm. The row capacitance_balance (`railbuffer/capacitance.py`) holds the extracted wiring
 capacitance of DN1 and DN2, DP1 and DP2, and INN and INP within 2% of each other. The figures of
-the current drawing are given below (`signoff run signoff/input_pairs.toml` on the redrawn core,
-`doc/runs.rst` section 15).
+the drawing are given below, from `signoff run signoff/input_pairs.toml` in run S1 (`make
+signoff` on commit c0a1435).
 
 | Check | Limit | Figure |
 |---|---|---|
 | DRC, LVS | no error, match | no violation, 8 devices and 12 ports match |
-| Overlap at VDD/2, five corners | at least 90% | 99.43% (ss_cold) |
+| Overlap at VDD/2, five corners | at least 90% | 99.57% (ss_cold) |
 | Strap path resistance difference | at most 27 mohm | 0 mohm |
 | Wiring capacitance difference | at most 2% | 0.18% (DN1 22.55 fF, DN2 22.51 fF) |
 | Planted long strap | caught | 2409 mohm |
@@ -232,7 +237,7 @@ transistors at tt. `make load-sweep` runs the loop at 2 to 47 pF and a 10 mV ste
 22 pF, at tt and ss_cold in both ranges, and writes their table and plot into `doc/`. All seven
 use two cores unless `JOBS` says otherwise, and log into `build/runs/`.
 `make datasheet-tables` rewrites the datasheet's generated tables from the last sign-off run of
-the buffer.
+the buffer and the logs of the last `make recorded-figures` and `make thd-transistors`.
 
 ## 7 Documents
 
@@ -242,13 +247,13 @@ the buffer.
 - `doc/attempts/`: rows still missed, with their analysis and the attempts made on them.
 - `doc/input_pairs_layout.png`: the drawn core, made by `doc/plot_layout.py` from the built GDS.
 - `doc/datasheet.rst`: the datasheet, with `doc/datasheet_results.rst`, `doc/datasheet_trim.rst` and
-  `doc/datasheet_model.rst` generated from a sign-off run by `doc/datasheet_tables.py`
-  (`make datasheet-tables`).
+  `doc/datasheet_model.rst` generated from a sign-off run, and `doc/datasheet_further.rst` from
+  the recorded-figure logs, by `doc/datasheet_tables.py` (`make datasheet-tables`).
 - `doc/model_gm.png` and `doc/model_step.png`: the model against the transistors, made by
   `doc/plot_model.py` from the runs of `make model-plots`.
 - `doc/wilson_rout.png`, `doc/loop_gain.png`, `doc/follower_error.png` and
   `doc/branch_currents.png`: datasheet plots, each made by the `doc/plot_*.py` script of the same
-  subject from the runs of `make plots` (`doc/runs.rst`, section 10).
+  subject from the runs of `make plots` (run R2 of the datasheet, `doc/runs.rst`, section 23).
 - `doc/datasheet_load.rst` and `doc/load_margins.png`: loop margins and step overshoot against
   load, made by `doc/load_sweep_table.py` and `doc/plot_load_margins.py` from the runs of
   `make load-sweep`.
