@@ -389,7 +389,6 @@ in unity gain is the noise that the next stage sees.
 ------------------------------
 
 Slew rate is the slope between 20% and 80% of a 0.3 V to 1.5 V output step.
-It follows the tail current over the Miller capacitor of about 2.2 pF.
 Output swing is the distance of OUT from each rail with the input driven to
 that rail, into 10 pF.
 
@@ -781,8 +780,8 @@ there. This gap stands in signoff/pending as model_gm_steering.
 .. image:: model_gm.png
 
 The step response of the transistors and of the model at tt is shown below
-(run R3, drawn by doc/plot_model.py). The model slews more slowly than the
-transistors in both ranges.
+(run R3, drawn by doc/plot_model.py). At tt the model slews more slowly than
+the transistors in both ranges.
 
 .. image:: model_step.png
 

@@ -7,6 +7,7 @@
 # a run such as 'psrr tt lowpower=0.0: psrr_1k_db=79.4, ...'. A figure that a
 # table asks for and the run does not hold is an error, never a blank.
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -27,12 +28,17 @@ RECORDED_RUN = "R1"
 # Reading the sign-off run
 # ============================================================================
 
-def row_names():
-    names = set()
+def row_corners():
+    """{row: corners where the configuration holds it}; a row without corners holds all five."""
+    corners = {}
     for config in CONFIGS:
         for spec in tomllib.loads((ROOT / config).read_text()).get("spec", []):
-            names.add(spec["name"])
-    return names
+            corners[spec["name"]] = tuple(spec.get("corners", CORNERS))
+    return corners
+
+
+def row_names():
+    return set(row_corners())
 
 
 def where(text):
@@ -74,7 +80,10 @@ def load(values):
         for record in csv.DictReader(handle):
             if record["row"] not in names:
                 continue
-            table[(record["row"],) + where(record["where"])] = float(record["value"])
+            number = float(record["value"])
+            if not math.isfinite(number):
+                raise ValueError(f"{values}: {record['row']} at {record['where']} is {record['value']}")
+            table[(record["row"],) + where(record["where"])] = number
     if not table:
         raise ValueError(f"{values}: no row of the configuration")
     return table
@@ -114,10 +123,18 @@ def text(number, digits=3):
     return f"{number:.{digits}g}"
 
 
-def cell(table, row, corner, lowpower=None, pick=None, digits=3):
-    """A corner table's cell: the row's one value there, or the worst by pick."""
+def cell(table, row, corner, lowpower=None, pick=None, digits=3, corners=None):
+    """A corner table's cell: the row's one value there, or the worst by pick.
+
+    A dash stands only at a corner where the configuration does not hold the
+    row (corners, from row_corners); a row missing where it is held is an error.
+    """
     values = pick_values(table, row, corner, lowpower)
     if not values:
+        held = corners if corners is not None else row_corners()
+        for name in row if isinstance(row, tuple) else (row,):
+            if corner in held.get(name, CORNERS):
+                raise ValueError(f"{name}: no value at {corner} in the run")
         return "--"
     return text(pick(values) if pick else one(values, row), digits)
 
@@ -159,13 +176,14 @@ def list_table(intro, header, lines):
 def corner_table(table, intro, columns):
     """columns: (label, row, range, pick[, digits]); a row held at tt alone shows a dash elsewhere."""
     header = ["Corner"] + [column[0] for column in columns]
+    held = row_corners()
     lines = []
     for corner in CORNERS:
         line = [corner]
         for column in columns:
             _, row, lowpower, pick = column[:4]
             digits = column[4] if len(column) > 4 else 3
-            line.append(cell(table, row, corner, lowpower, pick, digits))
+            line.append(cell(table, row, corner, lowpower, pick, digits, held))
         lines.append(line)
     return list_table(intro, header, lines)
 
@@ -330,6 +348,8 @@ def recorded(logs):
                 if not re.fullmatch(r"\w+", name) or not number:
                     raise ValueError(f"{log}: unparsed figure {item.strip()!r}")
                 figures[name] = float(number)
+                if not math.isfinite(figures[name]):
+                    raise ValueError(f"{log}: {name} is {number}")
             runs[(match["bench"], match["corner"], int(match["lowpower"]))] = figures
     return runs
 

@@ -897,3 +897,18 @@ in each range and the low-power range gets its own code. That code leaves
 0.183 mV at worst, against 0.149 mV in the fast range, and differs from the
 fast code on 19 of the 20 samples (doc/runs.rst, section 20). Each range
 costs 64 readings at test.
+
+45. Model input gm without the constant-gm steering
+===================================================
+
+The model plots of the datasheet runs (make model-plots on commit c0a1435,
+doc/runs.rst, section 23) show the model's input gm against common mode at
+tt rising to 1.44 times the transistors' at 0.15 V in the fast range and
+1.24 times in low power, with a largest over least gm of 1.51 and 1.39
+against 1.09 and 1.19 on the transistors. The cause is the model's
+structure: each pair's gm is its logistic turn-on times its plateau, a form
+written before the constant-gm stage was built, and the current switches and
+steering mirrors of gm_steering, which hold the sum of the pairs' gm nearly
+flat on the transistors, have no term in it. The model is scaled to the
+transistors at 0.9 V, where its bandwidth row is taken, so no row fails. Not
+fixed yet: it stands in signoff/pending as model_gm_steering.

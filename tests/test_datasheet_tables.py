@@ -30,7 +30,14 @@ def test_cell_takes_the_worst_only_when_asked():
         tables.cell(table, "gain_margin_fast", "tt", 0)
     # a row without a range in its place serves either range
     assert tables.cell(table, "overlap", "tt", 1, None, 4) == "99.5"
-    assert tables.cell(table, "overlap", "ss_hot", 0) == "--"
+
+
+def test_dash_only_where_the_row_is_not_held():
+    table = {("iq_fast", "tt", 0, None, ()): 300.0, ("overlap", "tt", None, None, ()): 99.5}
+    held = {"iq_fast": ("tt",), "overlap": tables.CORNERS}
+    assert tables.cell(table, "iq_fast", "ss_hot", 0, corners=held) == "--"
+    with pytest.raises(ValueError):
+        tables.cell(table, "overlap", "ss_hot", 0, corners=held)
 
 
 def test_missing_samples_fail():
@@ -54,5 +61,8 @@ def test_recorded_log_lines(tmp_path):
     with pytest.raises(ValueError):
         tables.figure(runs, "psrr", "tt", 0, "psrr_1m_db")
     log.write_text("psrr tt lowpower=0.0: psrr_1k_db=79.4, garbled\n")
+    with pytest.raises(ValueError):
+        tables.recorded([log])
+    log.write_text("psrr tt lowpower=0.0: psrr_1k_db=nan\n")
     with pytest.raises(ValueError):
         tables.recorded([log])
